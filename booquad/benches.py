@@ -43,10 +43,20 @@ def bench_response(ctx):
         report("pole_q", quality)
         report("pole_mhz", f0 / 1e6, 5)
         report("lp_gain", abs(lowpass[0]))
-        outp, outn, bp_p, bp_n = sim.operating_point(
-            ["v(outp)", "v(outn)", "v(xdut.bp_p)", "v(xdut.bp_n)"])
+        outp, outn, bp_p, bp_n, lp_p, lp_n = sim.operating_point(
+            ["v(outp)", "v(outn)", "v(xdut.bp_p)", "v(xdut.bp_n)", "v(xdut.lp_p)",
+             "v(xdut.lp_n)"])
         report("output_cm_v", (outp + outn) / 2)
-        report("node1_cm_v", (bp_p + bp_n) / 2)
+        report("output_offset_mv", (outp - outn) * 1e3)
+        nodes = {"node1": (bp_p + bp_n) / 2, "node2": (lp_p + lp_n) / 2}
+        for name, level in nodes.items():
+            report(f"{name}_cm_v", level)
+
+        # Keep the sign of the node farther from vcm, so a spread keeps its direction.
+        name, _ = measure.worst({key: abs(level - CM_TARGET) for key, level in nodes.items()},
+                                lowest=False)
+        print(f"node farther from {CM_TARGET} V: {name}", flush=True)
+        report("node_cm_worst_v", nodes[name])
 
 
 def bench_trim(ctx):
@@ -131,6 +141,11 @@ def bench_startup(ctx):
         report("settle_us", settle * 1e6)
         report("node1_cm_v", node1[-1])
         report("node2_cm_v", node2[-1])
+        own = {name: measure.settle_time(times, level, level[-1], CM_BAND, start)
+               for name, level in (("node1", node1), ("node2", node2))}
+        name, settle = measure.worst(own, lowest=False)
+        print(f"last node to reach its own level: {name}", flush=True)
+        report("own_settle_us", settle * 1e6)
         output = (values[4] + values[5]) / 2
         report("output_settle_us",
                measure.settle_time(times, output, output[-1], CM_BAND, start) * 1e6)
