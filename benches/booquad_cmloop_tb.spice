@@ -26,7 +26,7 @@ vq1 q_code1 0 {vdd*q_b1}
 vq2 q_code2 0 {vdd*q_b2}
 
 xbias vdd vss iref pbias pcas ncas nbias booquad_bias
-xbias_wires vss iref pbias pcas ncas nbias booquad_bias_wires
+xbias_between vss iref pbias pcas ncas nbias booquad_bias_between
 
 * every sense tie of a node runs through that node's probe pair
 xloop vdd vss inp inn bp_p bp_n lp_p lp_n
@@ -49,10 +49,14 @@ xbuffer_outp vdd vss lp_p outp nbias booquad_buffer
 xbuffer_outn vdd vss lp_n outn nbias booquad_buffer
 xbuffer_bpp vdd vss bp_p bpp nbias booquad_buffer
 xbuffer_bpn vdd vss bp_n bpn nbias booquad_buffer
-xbuffer_outp_wires vss lp_p outp nbias booquad_buffer_wires
-xbuffer_outn_wires vss lp_n outn nbias booquad_buffer_wires
-xbuffer_bpp_wires vss bp_p bpp nbias booquad_buffer_wires
-xbuffer_bpn_wires vss bp_n bpn nbias booquad_buffer_wires
+xbuffer_outp_inside vss outp booquad_buffer_inside
+xbuffer_outp_between vss lp_p outp nbias booquad_buffer_between
+xbuffer_outn_inside vss outn booquad_buffer_inside
+xbuffer_outn_between vss lp_n outn nbias booquad_buffer_between
+xbuffer_bpp_inside vss bpp booquad_buffer_inside
+xbuffer_bpp_between vss bp_p bpp nbias booquad_buffer_between
+xbuffer_bpn_inside vss bpn booquad_buffer_inside
+xbuffer_bpn_between vss bp_n bpn nbias booquad_buffer_between
 xload_outp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xload_outn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xload_bpp bpp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

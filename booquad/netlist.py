@@ -11,8 +11,10 @@ CIRCUITS = ROOT / "circuits"
 LEAVES = ["booquad_ota", "booquad_cmfb", "booquad_gm2_slice", "booquad_capbank", "booquad_bias",
           "booquad_buffer"]
 PARENTS = ["booquad_gmcell", "booquad_gm2", "booquad_loop", "booquad"]
-WIRES = ["booquad_gmcell_wires", "booquad_gm2_wires", "booquad_capbank_wires",
-         "booquad_bias_wires", "booquad_buffer_wires"]
+WIRES = ["booquad_gmcell_inside", "booquad_gmcell_between", "booquad_gm2_inside",
+         "booquad_capbank_inside", "booquad_capbank_between", "booquad_bias_between",
+         "booquad_buffer_inside", "booquad_buffer_between"]
+DRAWN_WIRES = CIRCUITS / "wires" / "drawn"
 TESTBENCH = ROOT / "benches" / "booquad_tb.spice"
 CMLOOP_TESTBENCH = ROOT / "benches" / "booquad_cmloop_tb.spice"
 
@@ -56,11 +58,45 @@ def context(corner="tt_27C_1v80", workdir=None, temp=None, vdd=None, seed=None):
                    corner_temp if temp is None else temp, seed or "")
 
 
+def defined_subcircuits(path):
+    """Subcircuit names of a netlist, each with the names of the subcircuits it instantiates."""
+    bodies = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            bodies[current] = set()
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            # Parameters follow the subcircuit name, so take the last word without '='.
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                bodies[current].add(names[-1])
+    return bodies
+
+
+def drawn_blocks(ctx):
+    """Levels that the run's netlist already holds flat, as an extracted layout."""
+    bodies = defined_subcircuits(ctx.leaves)
+    return [name for name in PARENTS
+            if name in bodies and not any(child.startswith("booquad") for child in bodies[name])]
+
+
 def includes(ctx, levels=PARENTS):
     """Include lines for the models, the leaf cells, the wire loads and the levels above."""
+    drawn = drawn_blocks(ctx)
     lines = [f".include {ctx.header}", f".include {ctx.leaves}"]
-    lines += [f".include {CIRCUITS / 'wires' / (name + '.spice')}" for name in WIRES]
-    lines += [f".include {CIRCUITS / (name + '.spice')}" for name in levels]
+    for name in WIRES:
+        inside_drawn = DRAWN_WIRES / f"{name}.spice"
+        block = name.rsplit("_", 1)[0]
+        folder = DRAWN_WIRES if block in drawn and inside_drawn.is_file() else CIRCUITS / "wires"
+        lines.append(f".include {folder / (name + '.spice')}")
+    lines += [f".include {CIRCUITS / (name + '.spice')}" for name in levels if name not in drawn]
     return lines
 
 

@@ -18,10 +18,14 @@ xbuffer_bpp vdd vss bp_p bpp nbias booquad_buffer
 xbuffer_bpn vdd vss bp_n bpn nbias booquad_buffer
 
 * estimated wiring
-xbias_wires vss iref pbias pcas ncas nbias booquad_bias_wires
-xbuffer_outp_wires vss lp_p outp nbias booquad_buffer_wires
-xbuffer_outn_wires vss lp_n outn nbias booquad_buffer_wires
-xbuffer_bpp_wires vss bp_p bpp nbias booquad_buffer_wires
-xbuffer_bpn_wires vss bp_n bpn nbias booquad_buffer_wires
+xbias_between vss iref pbias pcas ncas nbias booquad_bias_between
+xbuffer_outp_inside vss outp booquad_buffer_inside
+xbuffer_outp_between vss lp_p outp nbias booquad_buffer_between
+xbuffer_outn_inside vss outn booquad_buffer_inside
+xbuffer_outn_between vss lp_n outn nbias booquad_buffer_between
+xbuffer_bpp_inside vss bpp booquad_buffer_inside
+xbuffer_bpp_between vss bp_p bpp nbias booquad_buffer_between
+xbuffer_bpn_inside vss bpn booquad_buffer_inside
+xbuffer_bpn_between vss bp_n bpn nbias booquad_buffer_between
 
 .ends booquad

@@ -16,12 +16,18 @@ xc1 bp_p bp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capb
 xgm3 vdd vss bp_p bp_n lp_p lp_n sense2p_gm3 sense2n_gm3 vcm pbias pcas ncas nbias booquad_gmcell
 xc2 lp_p lp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank
 
-* estimated wiring, dropped for a block once it is drawn
-xgm1_wires inp inn bp_p bp_n sense1p_gm1 sense1n_gm1 vcm vss booquad_gmcell_wires
-xgm2_wires bp_p bp_n bp_n bp_p sense1p_gm2 sense1n_gm2 vss booquad_gm2_wires
-xgm4_wires lp_p lp_n bp_n bp_p sense1p_gm4 sense1n_gm4 vcm vss booquad_gmcell_wires
-xgm3_wires bp_p bp_n lp_p lp_n sense2p_gm3 sense2n_gm3 vcm vss booquad_gmcell_wires
-xc1_wires bp_p bp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank_wires
-xc2_wires lp_p lp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank_wires
+* estimated wiring
+* A drawn block keeps the routes between blocks and loses its inside part to its extraction.
+xgm1_inside inp inn bp_p bp_n sense1p_gm1 sense1n_gm1 vcm vss booquad_gmcell_inside
+xgm1_between inp inn bp_p bp_n sense1p_gm1 sense1n_gm1 vcm vss booquad_gmcell_between
+xgm2_inside bp_p bp_n bp_n bp_p sense1p_gm2 sense1n_gm2 vss booquad_gm2_inside
+xgm4_inside lp_p lp_n bp_n bp_p sense1p_gm4 sense1n_gm4 vcm vss booquad_gmcell_inside
+xgm4_between lp_p lp_n bp_n bp_p sense1p_gm4 sense1n_gm4 vcm vss booquad_gmcell_between
+xgm3_inside bp_p bp_n lp_p lp_n sense2p_gm3 sense2n_gm3 vcm vss booquad_gmcell_inside
+xgm3_between bp_p bp_n lp_p lp_n sense2p_gm3 sense2n_gm3 vcm vss booquad_gmcell_between
+xc1_inside bp_p bp_n vss booquad_capbank_inside
+xc1_between vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank_between
+xc2_inside lp_p lp_n vss booquad_capbank_inside
+xc2_between vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank_between
 
 .ends booquad_loop

@@ -1,7 +1,7 @@
 * booquad bias units at their consumers
 .include header.spice
 .include circuits/booquad_bias.spice
-.include circuits/wires/booquad_bias_wires.spice
+.include circuits/wires/booquad_bias_between.spice
 
 * feed the supplies and reference
 vsupply vdd 0 dc {vdd}
@@ -12,7 +12,7 @@ rreference vdd iref 10meg
 
 * place the bias block with its wire loads
 xbias vddbias vss iref pbias pcas ncas nbias booquad_bias
-xbiaswires vss iref pbias pcas ncas nbias booquad_bias_wires
+xbias_between vss iref pbias pcas ncas nbias booquad_bias_between
 
 * place a tail sink at the pair source
 vtail tail vss dc 0.32

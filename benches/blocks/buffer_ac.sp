@@ -2,15 +2,16 @@ booquad buffer small signal
 .include header.spice
 .include circuits/booquad_bias.spice
 .include circuits/booquad_buffer.spice
-.include circuits/wires/booquad_bias_wires.spice
-.include circuits/wires/booquad_buffer_wires.spice
+.include circuits/wires/booquad_bias_between.spice
+.include circuits/wires/booquad_buffer_inside.spice
+.include circuits/wires/booquad_buffer_between.spice
 
 * feed the supplies and reference
 vsupply vdd 0 dc {vdd}
 ireference vdd iref dc 10u
 rreference vdd iref 10meg
 xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
-xbiaswires 0 iref pbias pcas ncas nbias booquad_bias_wires
+xbias_between 0 iref pbias pcas ncas nbias booquad_bias_between
 
 * drive a filter node stand-in at 0.9 V through 1 kohm
 vsource source 0 dc 0.9 ac 1
@@ -19,7 +20,8 @@ rsource source in 1k
 * load the buffer with the ADC sampling capacitor
 vbuffersupply vdd vddbuffer dc 0
 xbuffer vddbuffer 0 in out nbias booquad_buffer
-xbufferwires 0 in out nbias booquad_buffer_wires
+xbuffer_inside 0 out booquad_buffer_inside
+xbuffer_between 0 in out nbias booquad_buffer_between
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

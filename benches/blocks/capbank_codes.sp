@@ -1,7 +1,8 @@
 booquad capacitor array over codes
 .include header.spice
 .include circuits/booquad_capbank.spice
-.include circuits/wires/booquad_capbank_wires.spice
+.include circuits/wires/booquad_capbank_inside.spice
+.include circuits/wires/booquad_capbank_between.spice
 
 * take the code level from the supply
 .csparam supply = {vdd}
@@ -26,7 +27,8 @@ rcode4 drive4 cap_code4 200
 
 * place the array with its wire loads
 xarray outp outn 0 cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank
-xarraywires outp outn 0 cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank_wires
+xarray_inside outp outn 0 booquad_capbank_inside
+xarray_between 0 cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank_between
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 .include circuits/booquad_cmfb.spice
 .include circuits/booquad_gm2_slice.spice
 .include circuits/booquad_gm2.spice
-.include circuits/wires/booquad_gm2_wires.spice
+.include circuits/wires/booquad_gm2_inside.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -27,7 +27,7 @@ vq2 q2 0 {vdd}
 
 * gm2 with 1 pF grounded per output
 xgm2 vdd 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
-xwires inp inn outp outn outp outn 0 booquad_gm2_wires
+x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 xcapp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcapn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 

@@ -5,7 +5,7 @@
 .include circuits/booquad_cmfb.spice
 .include circuits/booquad_gm2_slice.spice
 .include circuits/booquad_gm2.spice
-.include circuits/wires/booquad_gm2_wires.spice
+.include circuits/wires/booquad_gm2_inside.spice
 
 * supplies, gm2 on its own source
 vsupply vdd 0 {vdd}
@@ -30,7 +30,7 @@ vq2 q2 0 0
 
 * block with sense ports tied to its outputs
 xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
-xwires inp inn outp outn outp outn 0 booquad_gm2_wires
+x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 
 * 32 pF MIM per output, ammeter in each
 vmeterp outp capp 0

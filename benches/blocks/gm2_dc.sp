@@ -5,7 +5,7 @@
 .include circuits/booquad_cmfb.spice
 .include circuits/booquad_gm2_slice.spice
 .include circuits/booquad_gm2.spice
-.include circuits/wires/booquad_gm2_wires.spice
+.include circuits/wires/booquad_gm2_inside.spice
 
 * supplies, gm2 on its own source
 vsupply vdd 0 {vdd}
@@ -33,7 +33,7 @@ vq2 q2 0 {vdd}
 * outputs held near 0.9 V
 * The 2 kohm loads stand in for the loop that holds node 1; 33 uA moves an output by under 70 mV.
 xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
-xwires inp inn outp outn outp outn 0 booquad_gm2_wires
+x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 rholdp outp vcm 2k
 rholdn outn vcm 2k
 

@@ -5,7 +5,7 @@
 .include circuits/booquad_cmfb.spice
 .include circuits/booquad_gm2_slice.spice
 .include circuits/booquad_gm2.spice
-.include circuits/wires/booquad_gm2_wires.spice
+.include circuits/wires/booquad_gm2_inside.spice
 
 * supplies, gm2 on its own source
 vsupply vdd 0 {vdd}
@@ -29,7 +29,7 @@ vq1 q1 0 0
 vq2 q2 0 pwl(0 0 5u 0 5.001u {vdd})
 
 xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
-xwires inp inn outp outn outp outn 0 booquad_gm2_wires
+x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 

@@ -4,7 +4,8 @@
 .include circuits/booquad_ota.spice
 .include circuits/booquad_cmfb.spice
 .include circuits/booquad_gmcell.spice
-.include circuits/wires/booquad_gmcell_wires.spice
+.include circuits/wires/booquad_gmcell_inside.spice
+.include circuits/wires/booquad_gmcell_between.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -21,7 +22,8 @@ vinn driven vcm dc 0 ac -0.5
 rloadp drivep inp 1k
 rloadn driven inn 1k
 xload vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias booquad_gmcell
-xloadwires inp inn outp outn outp outn vcm 0 booquad_gmcell_wires
+xload_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
+xload_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 vcapp outp capp 0
 vcapn outn capn 0
 xcapp capp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=160
@@ -33,7 +35,8 @@ rshortn driven shinn 1k
 * Its reference has a separate source so that the CM path can be driven alone.
 vcmshort cmshort 0 dc 0.9 ac 0
 xshort vdd 0 shinp shinn shoutp shoutn shoutp shoutn cmshort pbias pcas ncas nbias booquad_gmcell
-xshortwires shinp shinn shoutp shoutn shoutp shoutn cmshort 0 booquad_gmcell_wires
+xshort_inside shinp shinn shoutp shoutn shoutp shoutn cmshort 0 booquad_gmcell_inside
+xshort_between shinp shinn shoutp shoutn shoutp shoutn cmshort 0 booquad_gmcell_between
 vshortp shoutp vcm 0
 vshortn shoutn vcm 0
 
@@ -41,7 +44,8 @@ vshortn shoutn vcm 0
 rgop vcm goinp 1k
 rgon vcm goinn 1k
 xgo vdd 0 goinp goinn gooutp gooutn gooutp gooutn vcm pbias pcas ncas nbias booquad_gmcell
-xgowires goinp goinn gooutp gooutn gooutp gooutn vcm 0 booquad_gmcell_wires
+xgo_inside goinp goinn gooutp gooutn gooutp gooutn vcm 0 booquad_gmcell_inside
+xgo_between goinp goinn gooutp gooutn gooutp gooutn vcm 0 booquad_gmcell_between
 vgop gooutp vcm dc 0 ac 0.5
 vgon gooutn vcm dc 0 ac -0.5
 

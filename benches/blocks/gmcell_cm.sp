@@ -4,7 +4,8 @@
 .include circuits/booquad_ota.spice
 .include circuits/booquad_cmfb.spice
 .include circuits/booquad_gmcell.spice
-.include circuits/wires/booquad_gmcell_wires.spice
+.include circuits/wires/booquad_gmcell_inside.spice
+.include circuits/wires/booquad_gmcell_between.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -22,7 +23,8 @@ rsrcn vin inn 1k
 
 * cell with 1 pF grounded per output
 xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias booquad_gmcell
-xwires inp inn outp outn outp outn vcm 0 booquad_gmcell_wires
+x_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
+x_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 xcapp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcapn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 

@@ -4,7 +4,8 @@
 .include circuits/booquad_ota.spice
 .include circuits/booquad_cmfb.spice
 .include circuits/booquad_gmcell.spice
-.include circuits/wires/booquad_gmcell_wires.spice
+.include circuits/wires/booquad_gmcell_inside.spice
+.include circuits/wires/booquad_gmcell_between.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -21,7 +22,8 @@ rsrcn driven inn 1k
 
 * outputs held at 0.9 V, currents read as voltages
 xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias booquad_gmcell
-xwires inp inn outp outn outp outn vcm 0 booquad_gmcell_wires
+x_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
+x_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 voutp outp vcm 0
 voutn outn vcm 0
 hsensep senseoutp 0 voutp 1

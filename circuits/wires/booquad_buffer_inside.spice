@@ -1,12 +1,6 @@
-* booquad output buffer wire loads
+* booquad output buffer wiring inside the buffer
 
-.subckt booquad_buffer_wires vss in out nbias
-
-* load the input tap
-cin in vss 20f
-
-* load the output route
-cout out vss 150f
+.subckt booquad_buffer_inside vss out
 
 * add the p-well pocket junction
 * The pocket (about 130 um2, 50 um edge) faces the deep n-well at vdd with about 45 fF.
@@ -14,7 +8,4 @@ cout out vss 150f
 * matrix and breaks the current balance at this node by microamps.
 cwell out vss 45f
 
-* load the bias stub
-cnbias nbias vss 10f
-
-.ends booquad_buffer_wires
+.ends booquad_buffer_inside

@@ -1,6 +1,6 @@
-* booquad capacitor array wire loads
+* booquad capacitor array wiring inside the array
 
-.subckt booquad_capbank_wires outp outn vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4
+.subckt booquad_capbank_inside outp outn vss
 
 * add the floating half bottom plates
 * Each output carries the met3 bottom plate of one floating half (eight cells at 7.3 fF),
@@ -16,11 +16,4 @@ crouten outn vss 100f
 cwellp outp vss 10f
 cwelln outn vss 10f
 
-* load the code lines
-ccode0 cap_code0 vss 20f
-ccode1 cap_code1 vss 20f
-ccode2 cap_code2 vss 20f
-ccode3 cap_code3 vss 20f
-ccode4 cap_code4 vss 20f
-
-.ends booquad_capbank_wires
+.ends booquad_capbank_inside

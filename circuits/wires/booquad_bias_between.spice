@@ -1,6 +1,7 @@
-* booquad bias wire loads
+* booquad bias wiring between blocks
 
-.subckt booquad_bias_wires vss iref pbias pcas ncas nbias
+* The bias generator's own wiring is short against these nets, so it has no inside part.
+.subckt booquad_bias_between vss iref pbias pcas ncas nbias
 
 * load the reference pin
 ciref iref vss 50f
@@ -12,4 +13,4 @@ cpcas pcas vss 150f
 cncas ncas vss 150f
 cnbias nbias vss 150f
 
-.ends booquad_bias_wires
+.ends booquad_bias_between

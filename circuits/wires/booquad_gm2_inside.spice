@@ -1,7 +1,8 @@
-* booquad gm2 wire loads
+* booquad gm2 wiring inside the block
 
 * Estimates take 0.1 fF per um of met1 to met3 routing over field, fringe included.
-.subckt booquad_gm2_wires inp inn outp outn senp senn vss
+* gm2 sits beside the node 1 array, so its routes to other blocks are counted in theirs.
+.subckt booquad_gm2_inside inp inn outp outn senp senn vss
 
 * input bus across the fixed pair and seven slices, about 200 um
 cinp inp vss 20f
@@ -14,4 +15,5 @@ coutn outn vss 12f
 * sense taps to the cmfb pairs, about 40 um
 csenp senp vss 4f
 csenn senn vss 4f
-.ends booquad_gm2_wires
+
+.ends booquad_gm2_inside

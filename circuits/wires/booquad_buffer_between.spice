@@ -1,0 +1,14 @@
+* booquad output buffer wiring between blocks
+
+.subckt booquad_buffer_between vss in out nbias
+
+* load the input tap
+cin in vss 20f
+
+* load the output route
+cout out vss 150f
+
+* load the bias stub
+cnbias nbias vss 10f
+
+.ends booquad_buffer_between
