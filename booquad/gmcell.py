@@ -1,0 +1,89 @@
+"""Transconductance of the drawn gm cell against its schematic, at one corner."""
+
+import re
+import sys
+from pathlib import Path
+
+from booquad import netlist, spice
+
+CELL = "booquad_gmcell"
+SCHEMATIC_NAME = "booquad_gmcell_schematic"
+
+
+def renamed_schematic(text, name=SCHEMATIC_NAME):
+    """The gm cell's schematic under another name, beside the netlist's own gm cell."""
+    pattern = re.compile(rf"^(\.subckt|\.ends)\s+{CELL}\b", re.IGNORECASE | re.MULTILINE)
+    renamed, count = pattern.subn(lambda match: f"{match.group(1)} {name}", text)
+    if count != 2:
+        raise ValueError(f"expected one .subckt and one .ends of {CELL}, found {count} lines")
+    return renamed
+
+
+def deck(header, cells, schematic):
+    lines = [
+        "* gm cell transconductance, drawn and schematic",
+        f".include {header}",
+        f".include {cells}",
+        f".include {schematic}",
+        "vdd vdd 0 {vdd}",
+        "vcm vcm 0 0.9",
+        "vdrivep drivep vcm dc 0 ac 0.5",
+        "vdriven driven vcm dc 0 ac -0.5",
+    ]
+    for tag, subcircuit in (("drawn", CELL), ("schematic", SCHEMATIC_NAME)):
+        lines += [
+            "",
+            f"* {tag} cell with its outputs held at vcm",
+            f"iref_{tag} vdd iref_{tag} 10u",
+            f"rref_{tag} vdd iref_{tag} 100Meg",
+            f"xbias_{tag} vdd 0 iref_{tag} pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} booquad_bias",
+            f"rinp_{tag} drivep inp_{tag} 1k",
+            f"rinn_{tag} driven inn_{tag} 1k",
+            f"x{tag} vdd 0 inp_{tag} inn_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} vcm "
+            f"pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} {subcircuit}",
+            f"vholdp_{tag} outp_{tag} vcm 0",
+            f"vholdn_{tag} outn_{tag} vcm 0",
+        ]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 10k 10k",
+        "let gm_drawn = 1e6 * (mag(i(vholdp_drawn)) + mag(i(vholdn_drawn)))",
+        "let gm_schematic = 1e6 * (mag(i(vholdp_schematic)) + mag(i(vholdn_schematic)))",
+        "echo gm_drawn_us = $&gm_drawn",
+        "echo gm_schematic_us = $&gm_schematic",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    ctx = netlist.context()
+    print(f"gm cell transconductance at {ctx.label}", flush=True)
+    cells_text = Path(ctx.leaves).read_text()
+    if not re.search(rf"^\.subckt\s+{CELL}\b", cells_text, re.IGNORECASE | re.MULTILINE):
+        raise SystemExit(f"the run's netlist {ctx.leaves} has no {CELL}")
+    drawn = netlist.drawn_blocks(ctx)
+    print(f"{CELL} in the run's netlist is {'extracted' if CELL in drawn else 'the schematic'}",
+          flush=True)
+
+    schematic = ctx.workdir / f"{SCHEMATIC_NAME}.spice"
+    schematic.write_text(renamed_schematic((netlist.CIRCUITS / f"{CELL}.spice").read_text()))
+    path = ctx.workdir / "gmcell_gm.sp"
+    path.write_text(deck(ctx.header, ctx.leaves, schematic))
+    figures = spice.read_figures(spice.run_batch(path, ctx.workdir))
+    for name in ("gm_drawn_us", "gm_schematic_us"):
+        if name not in figures:
+            raise SystemExit(f"the run printed no {name}")
+        print(f"{name} = {figures[name]:.5g}", flush=True)
+    if figures["gm_schematic_us"] <= 0:
+        raise SystemExit("schematic Gm is not positive")
+    error = 100 * abs(figures["gm_drawn_us"] / figures["gm_schematic_us"] - 1)
+    print(f"gm_error_pct = {error:.4g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
