@@ -81,6 +81,12 @@ def bench_noise(ctx):
         report("output_uvrms", total * 1e6)
         report("density_1mhz_nv", float(np.interp(1e6, freqs, density)) * 1e9)
 
+        # Run again with a summary, which gives each device's integrated noise.
+        totals = sim.noise_totals(
+            f"noise v(outp,outn) vin_p dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1")
+        for block, share in measure.noise_shares(totals).items():
+            report(f"share_{block}_pct", round(share, 2), 3)
+
 
 def _difference(sim, step, stop, **tones):
     result = trimmed(sim)

@@ -93,6 +93,11 @@ class FilterSession(spice.Session):
             raise ValueError(f"trim points exist at {REFERENCE_HZ:g} and {TONE_HZ:g} Hz, "
                              f"not {frequency:g} Hz") from error
 
+    def noise_totals(self, analysis):
+        """Integrated noise of the whole band and of every source, from a noise summary."""
+        printed = self.command(analysis, "print all", "destroy all")
+        return spice.read_figures(printed)
+
     def transient(self, step, stop, start, vectors):
         return self.table(f"tran {step:g} {stop:g} {start:g} {step:g}", vectors,
                            complex_values=False)

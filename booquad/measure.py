@@ -284,3 +284,53 @@ def step_overshoot(times, values, step_time):
     after = values[times >= step_time]
     beyond = (after - final) / step
     return max(0.0, float(beyond.max())) * 100
+
+
+def _noise_block(name, prefix):
+    """Block that holds a noise source: gm1 to gm4, c1, c2, a buffer, the bias, or the bench."""
+    path = name[len(prefix) + 1:].split(".")
+    if len(path[0]) == 1:
+        path = path[1:]
+    if len(path) > 2 and path[0] == "xdut" and path[1] == "xloop":
+        return path[2].removeprefix("x")
+    if len(path) > 1 and path[0] == "xdut":
+        return path[1].removeprefix("x")
+    return "bench"
+
+
+def noise_shares(totals, prefix="onoise_total"):
+    """Share of the output noise power of each block, in percent.
+
+    totals maps ngspice's integrated noise vectors (rms, the whole band) to
+    their values: the total under prefix, and each device and its sources.
+    A device's total is the vector whose name heads the names of its sources.
+    """
+    if prefix not in totals:
+        raise MeasureError(f"no {prefix} among the noise totals")
+    total = totals[prefix]
+    if not math.isfinite(total) or total <= 0:
+        raise MeasureError(f"{prefix} is {total!r}")
+    names = sorted(name for name in totals if name.startswith(prefix) and name != prefix)
+    devices = [name for index, name in enumerate(names) if _heads(names, index)]
+    if not devices:
+        raise MeasureError("no device noise totals found")
+    power = {}
+    for name in devices:
+        block = _noise_block(name, prefix)
+        power[block] = power.get(block, 0.0) + totals[name] ** 2
+    summed = sum(power.values())
+    if not math.isclose(summed, total ** 2, rel_tol=0.02):
+        raise MeasureError(f"device noise sums to {math.sqrt(summed):.4g} V, "
+                           f"not the total {total:.4g} V")
+    return {block: 100 * value / total ** 2 for block, value in sorted(power.items())}
+
+
+def _heads(names, index):
+    """True if a later name in the sorted list extends names[index] by '.' or '_'."""
+    name = names[index]
+    for later in names[index + 1:]:
+        if not later.startswith(name):
+            return False
+        if later[len(name)] in "._":
+            return True
+    return False

@@ -213,3 +213,33 @@ def test_step_overshoot_of_flat_or_late_step():
         measure.step_overshoot(times, np.ones_like(times), 0.5e-6)
     with pytest.raises(measure.MeasureError):
         measure.step_overshoot(times, times, 2e-6)
+
+
+NOISE_TOTALS = {
+    "onoise_total": 21 ** 0.5 * 1e-6,
+    "onoise_total.m.xdut.xloop.xgm3.xota.xtailp1.msky130_fd_pr__nfet_01v8_lvt": 4e-6,
+    "onoise_total.m.xdut.xloop.xgm3.xota.xtailp1.msky130_fd_pr__nfet_01v8_lvt.id": 3.9e-6,
+    "onoise_total.m.xdut.xloop.xgm3.xota.xtailp1.msky130_fd_pr__nfet_01v8_lvt.1overf": 0.9e-6,
+    "onoise_total_r.xdut.xbuffer_outp.xr1.rbody": 2e-6,
+    "onoise_total_r.xdut.xbuffer_outp.xr1.rbody_thermal": 2e-6,
+    "onoise_total_r.xdut.xbuffer_outp.xr1.rbody_1overf": 0.0,
+    "onoise_total_rin_p": 1e-6,
+    "onoise_total_rin_p_thermal": 1e-6,
+}
+
+
+def test_noise_shares_group_device_power_by_block():
+    shares = measure.noise_shares(NOISE_TOTALS)
+    assert shares == pytest.approx({"gm3": 1600 / 21, "buffer_outp": 400 / 21, "bench": 100 / 21})
+
+
+def test_noise_shares_refuse_a_total_that_the_devices_do_not_make():
+    totals = dict(NOISE_TOTALS, onoise_total=2 * NOISE_TOTALS["onoise_total"])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(totals)
+
+
+@pytest.mark.parametrize("totals", [{}, {"onoise_total": 0.0}, {"onoise_total": 1e-6}])
+def test_noise_shares_refuse_missing_totals(totals):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(totals)
