@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG = signoff/booquad.toml
+CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 
 .PHONY: all typical test pytest signoff gmid blocks sweep-codes results lock clean
@@ -14,8 +15,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, then fail if any of them failed.
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 gmid:
 	$(PYTHON) -m booquad.gmid --out tables
