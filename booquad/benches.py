@@ -62,6 +62,8 @@ def bench_response(ctx):
 def bench_trim(ctx):
     with FilterSession(ctx, "trim") as sim:
         result = trimmed(sim)
+        report("cap_code_room", min(result.cap_code, (1 << trim.CAP_BITS) - 1 - result.cap_code))
+        report("q_code_room", min(result.q_code, (1 << trim.Q_BITS) - 1 - result.q_code))
         codes = [result.cap_code - 1, result.cap_code, result.cap_code + 1]
         metric = [trim.cap_metric_db(sim.trim_point, code, trim.Q_DURING_CAP_SEARCH)
                   for code in codes]
