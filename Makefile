@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG = signoff/booquad.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
+JOBS ?= 2
 
-.PHONY: all typical test pytest signoff gmid blocks sweep-codes results lock clean
+.PHONY: all typical test pytest signoff gmid blocks sweep-codes crossings mismatch results lock clean
 
 all: typical
 
@@ -33,6 +34,12 @@ results: signoff
 
 sweep-codes:
 	$(PYTHON) -m booquad.sweep --out doc/results/code_sweep.csv $(CORNERS)
+
+crossings:
+	$(PYTHON) -m booquad.crossings --out doc/results/crossings.csv --jobs $(JOBS)
+
+mismatch:
+	$(PYTHON) -m booquad.mismatch --out doc/results/mismatch.csv --jobs $(JOBS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -34,29 +34,41 @@ def trimmed(sim):
     return result
 
 
+LEVEL_NODES = ["v(outp)", "v(outn)", "v(xdut.bp_p)", "v(xdut.bp_n)", "v(xdut.lp_p)",
+               "v(xdut.lp_n)"]
+
+
+def response_ac(sim, record=report):
+    """f-3dB, fitted pole and DC gain at the session's present conditions."""
+    freqs, (lowpass, bandpass) = sim.ac(1e3, 20e6, 50)
+    record("f3db_mhz", measure.f3db(freqs, lowpass) / 1e6, 5)
+    f0, quality, gain = measure.fit_lowpass(freqs, lowpass, fmax=2.5e6)
+    record("pole_q", quality)
+    record("pole_mhz", f0 / 1e6, 5)
+    record("lp_gain", abs(lowpass[0]))
+
+
+def response_levels(sim, record=report):
+    """Output level and offset, and the common mode of both nodes."""
+    outp, outn, bp_p, bp_n, lp_p, lp_n = sim.operating_point(LEVEL_NODES)
+    record("output_cm_v", (outp + outn) / 2)
+    record("output_offset_mv", (outp - outn) * 1e3)
+    nodes = {"node1": (bp_p + bp_n) / 2, "node2": (lp_p + lp_n) / 2}
+    for name, level in nodes.items():
+        record(f"{name}_cm_v", level)
+
+    # Keep the sign of the node farther from vcm, so a spread keeps its direction.
+    name, _ = measure.worst({key: abs(level - CM_TARGET) for key, level in nodes.items()},
+                            lowest=False)
+    print(f"node farther from {CM_TARGET} V: {name}", flush=True)
+    record("node_cm_worst_v", nodes[name])
+
+
 def bench_response(ctx):
     with FilterSession(ctx, "response") as sim:
         trimmed(sim)
-        freqs, (lowpass, bandpass) = sim.ac(1e3, 20e6, 50)
-        report("f3db_mhz", measure.f3db(freqs, lowpass) / 1e6, 5)
-        f0, quality, gain = measure.fit_lowpass(freqs, lowpass, fmax=2.5e6)
-        report("pole_q", quality)
-        report("pole_mhz", f0 / 1e6, 5)
-        report("lp_gain", abs(lowpass[0]))
-        outp, outn, bp_p, bp_n, lp_p, lp_n = sim.operating_point(
-            ["v(outp)", "v(outn)", "v(xdut.bp_p)", "v(xdut.bp_n)", "v(xdut.lp_p)",
-             "v(xdut.lp_n)"])
-        report("output_cm_v", (outp + outn) / 2)
-        report("output_offset_mv", (outp - outn) * 1e3)
-        nodes = {"node1": (bp_p + bp_n) / 2, "node2": (lp_p + lp_n) / 2}
-        for name, level in nodes.items():
-            report(f"{name}_cm_v", level)
-
-        # Keep the sign of the node farther from vcm, so a spread keeps its direction.
-        name, _ = measure.worst({key: abs(level - CM_TARGET) for key, level in nodes.items()},
-                                lowest=False)
-        print(f"node farther from {CM_TARGET} V: {name}", flush=True)
-        report("node_cm_worst_v", nodes[name])
+        response_ac(sim)
+        response_levels(sim)
 
 
 def bench_trim(ctx):
@@ -82,20 +94,28 @@ def bench_noise(ctx):
         report("density_1mhz_nv", float(np.interp(1e6, freqs, density)) * 1e9)
 
 
-def _difference(sim, step, stop, **tones):
-    result = trimmed(sim)
+def _tones(sim, result, step, stop, **tones):
     sim.set(result.cap_code, result.q_code, **tones)
     times, (outp, outn) = sim.transient(step, stop, 0, ["v(outp)", "v(outn)"])
     return times, outp - outn
 
 
+def _difference(sim, step, stop, **tones):
+    return _tones(sim, trimmed(sim), step, stop, **tones)
+
+
+def thd_figures(sim, result, record=report):
+    """THD of the full-scale 100 kHz tone at the session's own conditions."""
+    times, output = _tones(sim, result, 20e-9, 60e-6, ac_in=0, tone1_amp=THD_PEAK,
+                           tone1_hz=THD_HZ)
+    record("thd_dbc", measure.thd_dbc(times, output, THD_HZ, periods=4))
+    record("hd3_dbc", measure.harmonic_dbc(times, output, THD_HZ, 3, periods=4))
+    record("output_vpp", float(np.ptp(output[times > 20e-6])))
+
+
 def bench_thd(ctx):
     with FilterSession(ctx, "thd", save=[]) as sim:
-        times, output = _difference(sim, 20e-9, 60e-6, ac_in=0, tone1_amp=THD_PEAK,
-                                    tone1_hz=THD_HZ)
-        report("thd_dbc", measure.thd_dbc(times, output, THD_HZ, periods=4))
-        report("hd3_dbc", measure.harmonic_dbc(times, output, THD_HZ, 3, periods=4))
-        report("output_vpp", float(np.ptp(output[times > 20e-6])))
+        thd_figures(sim, trimmed(sim))
 
 
 def bench_main(ctx):

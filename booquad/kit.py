@@ -6,12 +6,22 @@ from pathlib import Path
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 
-CORNERS = {
+SIGNOFF_CORNERS = {
     "tt_27C_1v80": ("tt", "nom", "nom", 1.80, 27),
     "ss_125C_1v62": ("ss", "high", "high", 1.62, 125),
     "ss_n40C_1v62": ("ss", "high", "high", 1.62, -40),
     "ff_n40C_1v98": ("ff", "low", "low", 1.98, -40),
 }
+
+# Crossings within the specification's ranges that the sign-off corners do not hold
+CROSSINGS = {
+    "ss_n40C_1v62": SIGNOFF_CORNERS["ss_n40C_1v62"],
+    "ff_125C_1v62": ("ff", "low", "low", 1.62, 125),
+    "ss_lrc_n40C_1v62": ("ss", "low", "low", 1.62, -40),
+    "ff_hrc_n40C_1v98": ("ff", "high", "high", 1.98, -40),
+}
+
+CORNERS = {**SIGNOFF_CORNERS, **CROSSINGS}
 
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 

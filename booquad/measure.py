@@ -284,3 +284,41 @@ def step_overshoot(times, values, step_time):
     after = values[times >= step_time]
     beyond = (after - final) / step
     return max(0.0, float(beyond.max())) * 100
+
+
+def limit_margin(value, low=None, high=None):
+    """Distance from a value to the nearer limit, negative outside the limits."""
+    if low is None and high is None:
+        raise MeasureError("no limit given")
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"value is not a finite number: {value!r}")
+    margins = []
+    if low is not None:
+        margins.append(value - low)
+    if high is not None:
+        margins.append(high - value)
+    return min(margins)
+
+
+def within(value, low=None, high=None):
+    """Whether a value meets its limits, both ends included."""
+    return limit_margin(value, low, high) >= 0
+
+
+def worst_against(figures, low=None, high=None):
+    """Name and value of the figure nearest to its limit, or farthest beyond it."""
+    if not figures:
+        raise MeasureError("no figures to compare")
+    margins = {name: limit_margin(value, low, high) for name, value in figures.items()}
+    name = min(margins, key=margins.get)
+    return name, figures[name]
+
+
+def spread(values):
+    """Mean and sample standard deviation of at least two finite values."""
+    try:
+        numbers = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"values are not numbers: {values!r}") from error
+    (array,) = _arrays(("values", numbers))
+    return float(np.mean(array)), float(np.std(array, ddof=1))

@@ -113,3 +113,15 @@ Common-mode loop gain negative on node 2
 
 THD run at twice the amplitude
    The testbench's tone amplitude is a differential peak, and 0.4 V was given for 400 mVpp, so THD read -39 dBc. The bench now gives 0.2 V, and THD reads -56 dBc at tt.
+
+Crossings
+---------
+
+Node common mode 67 mV low at ff_125C_1v62
+   At the crossing of ff devices with low R and C at 125 C and 1.62 V, both nodes of the trimmed filter sit at 0.833 V, below the 0.85 to 0.95 V band. The gm cell alone (``gmcell_cm``) reads a static error of -67 mV there, against -16 to +7 mV at the four sign-off corners, so the error comes from each cell's own common-mode loop and not from the loop around it. Not fixed yet. ``make crossings`` keeps it as missed rows.
+
+Bias PMOS source below vdsat at ff_125C_1v62
+   In ``bias_units`` the degenerated PMOS source has 18.5 mV less VDS than its vdsat at ff_125C_1v62 with its output at 0.9 V, while its current stays within 1.2 % of 10 uA. The same bench at the sign-off corner ss_125C_1v62 shows the source's cascode 20.5 mV short of vdsat with the output at 1.0 V. Not fixed yet.
+
+f-3dB at 0.880 MHz at ff_125C_1v62
+   With the 27 C code held, f-3dB falls to 0.880 MHz at ff_125C_1v62, below the stretch band of 0.96 to 1.04 MHz and below what the sign-off corners reach at 125 C, because Gm has no temperature compensation yet. The Q of 0.714 and the THD of -54.2 dBc hold there.

@@ -213,3 +213,72 @@ def test_step_overshoot_of_flat_or_late_step():
         measure.step_overshoot(times, np.ones_like(times), 0.5e-6)
     with pytest.raises(measure.MeasureError):
         measure.step_overshoot(times, times, 2e-6)
+
+
+def test_limit_margin_sign_and_size():
+    assert measure.limit_margin(0.90, 0.85, 0.95) == pytest.approx(0.05)
+    assert measure.limit_margin(0.97, 0.85, 0.95) == pytest.approx(-0.02)
+    assert measure.limit_margin(0.83, 0.85, 0.95) == pytest.approx(-0.02)
+    assert measure.limit_margin(-52.0, high=-45) == pytest.approx(7.0)
+    assert measure.limit_margin(0.25, low=1 / 3) == pytest.approx(-1 / 12)
+
+
+def test_within_holds_both_ends():
+    assert measure.within(0.657, 0.657, 0.757)
+    assert measure.within(0.757, 0.657, 0.757)
+    assert not measure.within(0.758, 0.657, 0.757)
+    assert not measure.within(-44.9, high=-45)
+    assert measure.within(-45.1, high=-45)
+
+
+def test_limit_margin_refuses_missing_limit_or_value():
+    with pytest.raises(measure.MeasureError):
+        measure.limit_margin(0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.limit_margin(float("nan"), 0.85, 0.95)
+    with pytest.raises(measure.MeasureError):
+        measure.within(None, 0.85, 0.95)
+
+
+@pytest.mark.parametrize("order", [("seed_a", "seed_b"), ("seed_b", "seed_a")])
+def test_worst_against_two_sided_limit_in_either_order(order):
+    print("worst of 0.86 V and 0.93 V in a 0.85 to 0.95 V band")
+    figures = dict(zip(order, (0.86, 0.93)))
+    assert measure.worst_against(figures, 0.85, 0.95) == (order[0], 0.86)
+    figures = dict(zip(order, (0.93, 0.86)))
+    assert measure.worst_against(figures, 0.85, 0.95) == (order[1], 0.86)
+    figures = dict(zip(order, (0.83, 0.96)))
+    assert measure.worst_against(figures, 0.85, 0.95) == (order[0], 0.83)
+
+
+@pytest.mark.parametrize("values", [(-52.0, -57.0), (-57.0, -52.0)])
+def test_worst_against_upper_limit_takes_the_highest(values):
+    figures = dict(zip(("tt", "ss"), values))
+    name, value = measure.worst_against(figures, high=-45)
+    assert value == -52.0 and figures[name] == -52.0
+
+
+def test_worst_against_refuses_empty_or_garbled():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_against({}, 0.85, 0.95)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_against({"seed_a": 0.9, "seed_b": float("nan")}, 0.85, 0.95)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_against({"seed_a": 0.9})
+
+
+def test_spread_is_the_sample_deviation():
+    mean, sigma = measure.spread([1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    # The population deviation would be 1.118, the sample deviation is sqrt(5/3).
+    assert sigma == pytest.approx(math.sqrt(5 / 3))
+    mean, sigma = measure.spread([-0.010, -0.020])
+    assert mean == pytest.approx(-0.015)
+    assert sigma == pytest.approx(0.005 * math.sqrt(2))
+
+
+@pytest.mark.parametrize("values", [[], [0.9], [0.9, float("nan")], [0.9, None], ["0.9", "x"],
+                                    None])
+def test_spread_refuses_short_or_garbled_input(values):
+    with pytest.raises(measure.MeasureError):
+        measure.spread(values)

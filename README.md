@@ -64,6 +64,8 @@ Other targets:
 | `make gmid` | sweeps the devices in ngspice and writes the gm/ID tables in tables/ |
 | `make blocks` | runs the block benches of benches/blocks at the corners of the design review |
 | `make sweep-codes` | f-3dB and Q at every trim code and corner, written to doc/results/code_sweep.csv |
+| `make crossings` | each block's shortest bench and the trimmed filter's response and THD at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
+| `make mismatch` | 30 trimmed mismatch samples at tt_27C_1v80 and ss_n40C_1v62 (f-3dB at both supply ends, Q, THD, node common modes, output offset) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
 | `make results` | runs the sign-off and copies its table to doc/results/signoff_table.md |
 
 ## Layout of the project
