@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/booquad.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 
-.PHONY: all typical test pytest signoff gmid blocks sweep-codes results lock clean
+.PHONY: all typical test pytest signoff gmid blocks sweep-codes results lock layout layout-png clean
 
 all: typical
 
@@ -33,6 +33,9 @@ results: signoff
 
 sweep-codes:
 	$(PYTHON) -m booquad.sweep --out doc/results/code_sweep.csv $(CORNERS)
+
+layout:
+	$(PYTHON) layout/booquad_gmcell.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
