@@ -1,6 +1,7 @@
 # booquad gm cell layout
 
 import re
+import string
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -18,20 +19,62 @@ MAGICRC = "/opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc"
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
 MOS = {
     "pair": ("nfet_01v8_lvt", 40, 1, 5),
+    "pair_replica": ("nfet_01v8_lvt", 5, 1, 5),
     "tail": ("nfet_01v8_lvt", 3.2, 2, 3.2),
+    "tail_quarter": ("nfet_01v8_lvt", 3.3, 2, 3.3),
+    "sink": ("nfet_01v8_lvt", 4, 0.5, 4),
+    "ncas": ("nfet_01v8", 16, 0.5, 4),
+    "gate_diode": ("nfet_01v8_lvt", 1, 0.5, 1),
+    "cmfb_pair": ("nfet_01v8_lvt", 10, 1, 5),
+    "source": ("pfet_01v8_lvt", 90, 1, 7.5),
+    "source_replica": ("pfet_01v8_lvt", 22.5, 1, 7.5),
+    "pcas": ("pfet_01v8_lvt", 40, 0.5, 5),
+    "pcas_replica": ("pfet_01v8_lvt", 14, 0.5, 3.5),
+    "load": ("pfet_01v8_lvt", 10, 0.5, 5),
+    "load_cascode": ("pfet_01v8_lvt", 40, 1, 5),
+    "cascode_bias": ("pfet_01v8_lvt", 2, 4, 2),
 }
 
 # Resistor groups: strip width, strip l, strips per schematic device.
 RESISTORS = {
+    "degen": (1.41, 5.52, 4),
+    "source": (2.85, 6.05, 2),
+    "sink": (0.69, 25.42, 2),
+    "sense": (0.69, 4.19, 2),
+    "cmfb_degen": (0.35, 23.63, 10),
+    "gate": (0.69, 22.33, 16),
 }
 
 # schematic instances of each group
 INSTANCES = {
     "pair": ["xinp", "xinn"],
+    "pair_replica": ["xrepinp", "xrepinn"],
     "tail": [f"xtail{side}{unit}" for side in "pn" for unit in range(1, 11)]
     + ["xreptail1", "xreptail2", "xtailpa", "xtailpb", "xtailna", "xtailnb",
        "xcascodetail1", "xcascodetail2"],
+    "tail_quarter": ["xrepquarter1", "xrepquarter2"],
+    "sink": [f"xsink{side}{unit}" for side in "pn" for unit in range(1, 5)]
+    + ["xdiode", "xdiodecascode"],
+    "ncas": ["xncasp", "xncasn"],
+    "gate_diode": ["xgatediode"],
+    "cmfb_pair": ["xsensep", "xrefp", "xsensen", "xrefn"],
+    "source": ["xsrcp", "xsrcn"],
+    "source_replica": ["xrepsrc"],
+    "pcas": ["xpcasp", "xpcasn"],
+    "pcas_replica": ["xrepcas"],
+    "load": ["xloadsense", "xmirror"],
+    "load_cascode": ["xloadcascode", "xmirrorcascode"],
+    "cascode_bias": ["xcascodebias", "xgatesource"],
+    "degen": ["xdegen"],
+    "source_resistor": ["xrsrcp", "xrsrcn", "xrrep1", "xrrep2", "xrrep3", "xrrep4"],
+    "sink_resistor": [f"xrsink{side}{unit}" for side in "pn" for unit in range(1, 5)] + ["xrdiode"],
+    "sense_resistor": ["xrsense", "xrmirror"],
+    "cmfb_degen": ["xdegenp", "xdegenn"],
+    "gate_resistor": ["xrgate"],
 }
+RESISTOR_GROUP = {"source_resistor": "source", "sink_resistor": "sink", "sense_resistor": "sense",
+                  "gate_resistor": "gate"}
+SCHEMATICS = ["circuits/booquad_ota.spice", "circuits/booquad_cmfb.spice"]
 
 # GDS layers
 NWELL = (64, 20)
@@ -159,6 +202,57 @@ def mos_cell(kit, group, nf):
     return MosCell(cell, strips, pads, diff, (x0, y0, x1, y1), model.startswith("pfet"))
 
 
+@dataclass
+class ResCell:
+    cell: gdstk.Cell
+    tops: list
+    bottoms: list
+    bbox: tuple
+
+
+def res_cell(kit, group, count):
+    width, length, _ = RESISTORS[group]
+    code = f"{width:.2f}".replace(".", "p")
+    name = f"res_high_po_{code}_l{number(length)}_nx{count}"
+    settings = {"l": length, "nx": count, "guard": 0}
+    cell = kit.load(name, generator_script(name, f"sky130_fd_pr__res_high_po_{code}", settings))
+    metal = rectangles(cell, MET1)
+    tops = sorted((m for m in metal if m[1] > 0), key=lambda m: m[0])
+    bottoms = sorted((m for m in metal if m[3] < 0), key=lambda m: m[0])
+    if len(tops) != count or len(bottoms) != count:
+        sys.exit(f"{name}: found {len(tops)} and {len(bottoms)} heads")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return ResCell(cell, tops, bottoms, (x0, y0, x1, y1))
+
+
+# sizes against the schematic
+def check_schematic():
+    found = {}
+    for path in SCHEMATICS:
+        for line in (ROOT / path).read_text().splitlines():
+            words = line.split("$")[0].split()
+            if words and words[0].startswith("x"):
+                values = dict(word.split("=") for word in words if "=" in word)
+                model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+                found[words[0]] = (model.removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]))
+    wrong = []
+    for group, names in INSTANCES.items():
+        if group in MOS:
+            model, width, length, _ = MOS[group]
+            wanted = {name: (model, width, length) for name in names}
+        else:
+            width, length, count = RESISTORS[RESISTOR_GROUP.get(group, group)]
+            wanted = {name + string.ascii_lowercase[index]: ("res_high_po", width, length)
+                      for name in names for index in range(count)}
+            wanted.update({name + string.ascii_lowercase[count]: None for name in names})
+        for name, size in wanted.items():
+            if found.get(name) != size:
+                wrong.append(f"{name}: drawn {size}, schematic {found.get(name)}")
+    if wrong:
+        sys.exit("sizes differ from the schematic:\n  " + "\n  ".join(wrong))
+    print(f"sizes of {len(found)} schematic devices agree with the table", flush=True)
+
+
 # placement and wiring
 @dataclass
 class Pin:
@@ -177,18 +271,35 @@ class Row:
     pins: list = field(default_factory=list)
 
 
+@dataclass
+class Channel:
+    bottom: float
+    tracks: dict
+
+
 class Layout:
     def __init__(self):
         self.library = gdstk.Library("booquad_gmcell")
         self.top = self.library.new_cell("booquad_gmcell")
         self.kit = Kit(self.library)
         self.rows = []
+        self.channels = []
         self.wells = []
+        self.ceiling = 0.0
 
     def via1(self, x, y):
         centred(self.top, MET1, x, y, 0.32, 0.32)
         centred(self.top, VIA1, x, y, 0.15, 0.15)
         centred(self.top, MET2, x, y, 0.26, 0.32)
+
+    def start_row(self, name, rail=""):
+        base = self.ceiling + CHANNEL_MARGIN
+        if rail:
+            base += RAIL_HEIGHT + RAIL_GAP + 0.3
+        row = Row(name, rail=rail, base=base, top=base)
+        self.rows.append(row)
+        print(f"row {name}", flush=True)
+        return row
 
     def place_mos(self, row, x, group, strips, gates):
         mos = mos_cell(self.kit, group, len(gates))
@@ -225,11 +336,75 @@ class Layout:
             row.pins.append(Pin(gates[start], cx, cy))
             start = end + 1
 
+        right = x + mos.bbox[2] - mos.bbox[0]
         if mos.nwell:
-            self.wells.append((x, row.base, x + mos.bbox[2] - mos.bbox[0], row.base))
-        row.top = max(row.top, mos.bbox[3] + dy)
-        row.right = max(row.right, x + mos.bbox[2] - mos.bbox[0])
-        return x + mos.bbox[2] - mos.bbox[0]
+            self.wells.append(row)
+        row.top = max(row.top, mos.bbox[3] + dy + 0.3)
+        row.right = max(row.right, right)
+        return right + CELL_GAP
+
+    def place_res(self, row, x, group, count, strings, dummies=()):
+        res = res_cell(self.kit, group, count)
+        dx = x - res.bbox[0]
+        dy = row.base - res.bbox[1]
+        self.top.add(gdstk.Reference(res.cell, (dx, dy)))
+        tops = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.tops]
+        bottoms = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.bottoms]
+        row.top = max(row.top, res.bbox[3] + dy)
+        used = set()
+
+        def terminal(index, net):
+            head = tops[index]
+            cx = (head[0] + head[2]) / 2
+            cy = head[3] - 0.3
+            self.via1(cx, cy)
+            row.pins.append(Pin(net, cx, cy))
+
+        # strings of strips with alternate bottom and top jumpers
+        for first_net, last_net, order in strings:
+            if used & set(order):
+                sys.exit(f"{group}: strip used twice")
+            used |= set(order)
+            terminal(order[0], first_net)
+            terminal(order[-1], last_net)
+            for step, (left, right) in enumerate(zip(order, order[1:])):
+                heads = bottoms if step % 2 == 0 else tops
+                outward = -1 if step % 2 == 0 else 1
+                left, right = sorted((left, right))
+                a, b = heads[left], heads[right]
+                edge = a[1] if outward < 0 else a[3]
+                if right - left == 1:
+                    box(self.top, MET1, (a[0] + a[2]) / 2, edge - outward * 0.4,
+                        (b[0] + b[2]) / 2, edge)
+                    continue
+                # A jumper over other strips leaves the heads and runs outside them.
+                half = min(a[2] - a[0], 0.3) / 2
+                far = edge + outward * 0.75
+                for head in (a, b):
+                    cx = (head[0] + head[2]) / 2
+                    box(self.top, MET1, cx - half, edge - outward * 0.2, cx + half, far)
+                box(self.top, MET1, (a[0] + a[2]) / 2 - half, far - outward * 0.3,
+                    (b[0] + b[2]) / 2 + half, far)
+                if outward > 0:
+                    row.top = max(row.top, far + 0.3)
+
+        # dummy strips, both heads on one net
+        for index, net, side in dummies:
+            used.add(index)
+            terminal(index, net)
+            top, bottom = tops[index], bottoms[index]
+            edge = top[0] - 0.6 if side < 0 else top[2] + 0.3
+            for head in (top, bottom):
+                cy = (head[1] + head[3]) / 2
+                box(self.top, MET1, edge, cy - 0.15, (head[0] + head[2]) / 2, cy + 0.15)
+            box(self.top, MET1, edge, (bottom[1] + bottom[3]) / 2 - 0.15, edge + 0.3,
+                (top[1] + top[3]) / 2 + 0.15)
+        if used != set(range(count)):
+            sys.exit(f"{group}: strips {sorted(set(range(count)) - used)} left open")
+
+        right = x + res.bbox[2] - res.bbox[0]
+        row.right = max(row.right, right)
+        return right + CELL_GAP
 
     def rail(self, row):
         x0, x1 = 0.2, row.right
@@ -249,14 +424,98 @@ class Layout:
             centred(self.top, MCON, x0 + 0.285 + index * 0.36, cy, 0.17, 0.17)
         self.via1(RAIL_STUB_X, cy)
         row.pins.append(Pin(row.rail, RAIL_STUB_X, cy))
-        return y0 - 0.125
 
-    def write(self, path):
+    def finish_row(self, row):
+        if row.rail:
+            self.rail(row)
+
+        # channel above the row, one track per net
+        nets = sorted({pin.net for pin in row.pins})
+        bottom = row.top + CHANNEL_MARGIN
+        tracks = {}
+        for index, net in enumerate(nets):
+            tracks[net] = (bottom + TRACK_PITCH / 2 + index * TRACK_PITCH, [])
+        for pin in row.pins:
+            y, xs = tracks[pin.net]
+            box(self.top, MET2, pin.x - STUB_WIDTH / 2, pin.y, pin.x + STUB_WIDTH / 2, y)
+            xs.append(pin.x)
+        self.channels.append(Channel(bottom, tracks))
+        self.ceiling = bottom + len(nets) * TRACK_PITCH
+
+    def trunks(self, width):
+        # one met4 trunk for each net that reaches more than one channel
+        reach = {}
+        for channel in self.channels:
+            for net, (y, xs) in channel.tracks.items():
+                reach.setdefault(net, []).append((y, xs))
+        taken = set()
+        slots = int(width / TRUNK_PITCH)
+        positions = {}
+        for net in sorted(reach):
+            if len(reach[net]) < 2:
+                continue
+            xs = [x for _, pins in reach[net] for x in pins]
+            wanted = min(max(round((sum(xs) / len(xs) - TRUNK_PITCH / 2) / TRUNK_PITCH), 0), slots - 1)
+            for offset in range(2 * slots):
+                slot = wanted + (offset + 1) // 2 * (1 if offset % 2 else -1)
+                if 0 <= slot < slots and slot not in taken:
+                    break
+            else:
+                sys.exit("no room for another trunk")
+            taken.add(slot)
+            x = TRUNK_PITCH / 2 + slot * TRUNK_PITCH
+            positions[net] = x
+            ys = [y for y, _ in reach[net]]
+            box(self.top, MET4, x - TRUNK_WIDTH / 2, min(ys) - TRUNK_WIDTH / 2,
+                x + TRUNK_WIDTH / 2, max(ys) + TRUNK_WIDTH / 2)
+            for y in ys:
+                centred(self.top, VIA3, x, y, 0.2, 0.2)
+        return positions
+
+    def tracks(self, trunks, ports):
+        labelled = set()
+        for channel in self.channels:
+            for net, (y, xs) in channel.tracks.items():
+                ends = sorted(xs)
+                if net in trunks:
+                    ends = sorted(ends + [trunks[net]])
+                x0, x1 = ends[0] - 0.3, ends[-1] + 0.3
+                if x1 - x0 < 1.0:
+                    x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
+                box(self.top, MET3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+
+                # Stubs closer than a via pitch share one via and a met2 bridge.
+                last = None
+                for x in sorted(xs):
+                    if last is not None and x - last < 0.7:
+                        box(self.top, MET2, last - 0.14, y - 0.185, x + 0.14, y + 0.185)
+                        continue
+                    centred(self.top, MET2, x, y, 0.28, 0.37)
+                    centred(self.top, VIA2, x, y, 0.2, 0.2)
+                    last = x
+                if net in ports and net not in labelled:
+                    self.top.add(gdstk.Label(net, (snap(xs[0]), snap(y)), layer=MET3_LABEL[0],
+                                             texttype=MET3_LABEL[1]))
+                    labelled.add(net)
+        missing = set(ports) - labelled
+        if missing:
+            sys.exit(f"ports with no metal: {sorted(missing)}")
+
+    def wells_and_write(self, path):
+        if self.wells:
+            bottom = min(row.base for row in self.wells) - RAIL_GAP - RAIL_HEIGHT - 0.3
+            top = max(row.top for row in self.wells) + 0.2
+            right = max(row.right for row in self.wells) + 0.5
+            box(self.top, NWELL, -0.2, bottom, right, top)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(str(path), timestamp=datetime(2000, 1, 1))
 
 
 # arrangement
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm",
+         "pbias", "pcas", "ncas", "nbias"]
+
+
 def tail_row_strips():
     # Each drain strip serves two half units; the order puts both sides' centroids on the row's centre.
     order = "pnnpprnnpnp"
@@ -269,18 +528,120 @@ def tail_row_strips():
     return strips, gates
 
 
+def alternate(first, second, fingers):
+    return [first if index % 2 == 0 else second for index in range(fingers + 1)]
+
+
+PAIR_UNITS = {
+    "a": (["srcp", "foldn", "srcp"], ["inp", "inp"]),
+    "b": (["srcn", "foldp", "srcn"], ["inn", "inn"]),
+    "dummy": (["vss", "vss", "vss"], ["vss", "vss"]),
+}
+CMFB_UNITS = {
+    "sensep": (["srcpa", "sense"], ["senp"]),
+    "refp": (["srcpb", "cmfb"], ["vcm"]),
+    "sensen": (["srcna", "sense"], ["senn"]),
+    "refn": (["srcnb", "cmfb"], ["vcm"]),
+    "dummy": (["vss", "vss"], ["vss"]),
+}
+
+
 def build():
+    check_schematic()
     layout = Layout()
 
-    print("row of tail units", flush=True)
-    row = Row("tails", rail="vss", base=2.0)
+    # tails, CMFB tails and the stacked quarter units
+    row = layout.start_row("tails", rail="vss")
     strips, gates = tail_row_strips()
-    layout.place_mos(row, ROW_LEFT, "tail", strips, gates)
-    layout.rail(row)
-    layout.rows.append(row)
+    x = layout.place_mos(row, ROW_LEFT, "tail", strips, gates)
+    x = layout.place_mos(row, x, "tail", ["srcpa", "vss", "srcpb"], ["nbias", "nbias"])
+    x = layout.place_mos(row, x, "tail", ["srcna", "vss", "srcnb"], ["nbias", "nbias"])
+    x = layout.place_mos(row, x + 1.0, "tail", ["cascode", None, "vss"], ["nbias", "nbias"])
+    x = layout.place_mos(row, x + 1.0, "tail_quarter", ["reptail", None, "vss"], ["nbias", "nbias"])
+    layout.finish_row(row)
 
+    # input pair and CMFB pair, common centroid over two rows
+    for name, pair, cmfb in (("pair a", "dummy a b b a dummy", "dummy sensep refp sensen refn dummy"),
+                             ("pair b", "dummy b a a b dummy", "dummy refn sensen refp sensep dummy")):
+        row = layout.start_row(name, rail="vss")
+        x = ROW_LEFT
+        for unit in pair.split():
+            x = layout.place_mos(row, x, "pair", *PAIR_UNITS[unit])
+        x += 1.0
+        for unit in cmfb.split():
+            x = layout.place_mos(row, x, "cmfb_pair", *CMFB_UNITS[unit])
+        if name == "pair a":
+            x = layout.place_mos(row, x + 2.0, "pair_replica", ["reptail", "repfold", "reptail"],
+                                 ["inp", "inn"])
+        layout.finish_row(row)
+
+    # sinks, NMOS cascodes and the CMFB diode
+    row = layout.start_row("sinks", rail="vss")
+    x = ROW_LEFT
+    for side, first, second in (("p", 1, 2), ("n", 1, 2), ("n", 3, 4), ("p", 3, 4)):
+        x = layout.place_mos(row, x, "sink", [f"bot{side}{first}", f"sink{side}", f"bot{side}{second}"],
+                             ["cmfb", "cmfb"])
+    for side in "pn":
+        x = layout.place_mos(row, x, "ncas", alternate(f"sink{side}", f"out{side}", 4), ["ncas"] * 4)
+    x = layout.place_mos(row, x + 2.0, "sink", ["cmfb", None, "diodebot"], ["gate", "cmfb"])
+    x = layout.place_mos(row, x + 1.0, "gate_diode", ["gate", "gatebottom"], ["gate"])
+    layout.finish_row(row)
+
+    # short resistors
+    row = layout.start_row("short resistors")
+    x = layout.place_res(row, ROW_LEFT, "degen", 6,
+                         [("srcp", "degenmid", [1, 4]), ("degenmid", "srcn", [2, 3])],
+                         dummies=[(0, "vss", -1), (5, "vss", 1)])
+    x = layout.place_res(row, x, "source", 12,
+                         [("vdd", "topp", [0, 3]), ("vdd", "topn", [1, 2]),
+                          ("vdd", "reptop", list(range(4, 12)))])
+    x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
+    layout.finish_row(row)
+
+    # long resistors
+    row = layout.start_row("long resistors")
+    strings = []
+    for unit in range(4):
+        strings += [(f"botp{unit + 1}", "vss", [4 * unit, 4 * unit + 3]),
+                    (f"botn{unit + 1}", "vss", [4 * unit + 1, 4 * unit + 2])]
+    strings.append(("diodebot", "vss", [16, 17]))
+    x = layout.place_res(row, ROW_LEFT, "sink", 18, strings)
+    x = layout.place_res(row, x + 1.0, "gate", 16, [("gatebottom", "vss", list(range(16)))])
+    p_order = [index for block in range(5) for index in (4 * block, 4 * block + 3)]
+    n_order = [index for block in range(5) for index in (4 * block + 1, 4 * block + 2)]
+    x = layout.place_res(row, x, "cmfb_degen", 20, [("srcpa", "srcpb", p_order), ("srcna", "srcnb", n_order)])
+    layout.finish_row(row)
+
+    # PMOS sources, cascodes and CMFB loads
+    row = layout.start_row("sources", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "source", alternate("topp", "foldp", 12), ["pbias"] * 12)
+    x = layout.place_mos(row, x + 1.0, "source_replica", alternate("reptop", "repfold", 3), ["pbias"] * 3)
+    x = layout.place_mos(row, x + 1.0, "source", alternate("topn", "foldn", 12), ["pbias"] * 12)
+    layout.finish_row(row)
+
+    row = layout.start_row("cascodes", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "pcas", alternate("foldp", "outp", 8), ["pcas"] * 8)
+    x = layout.place_mos(row, x + 1.0, "pcas_replica", alternate("repfold", "cmfb", 4), ["pcas"] * 4)
+    x = layout.place_mos(row, x + 1.0, "pcas", alternate("foldn", "outn", 8), ["pcas"] * 8)
+    layout.finish_row(row)
+
+    row = layout.start_row("cmfb loads", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "load", alternate("sensetop", "sensemid", 2), ["sense"] * 2)
+    x = layout.place_mos(row, x, "load_cascode", alternate("sensemid", "sense", 8), ["cascode"] * 8)
+    x = layout.place_mos(row, x, "load_cascode", alternate("mirrormid", "cmfb", 8), ["cascode"] * 8)
+    x = layout.place_mos(row, x, "load", alternate("mirrortop", "mirrormid", 2), ["sense"] * 2)
+    x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "cascode"], ["cascode"])
+    x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "gate"], ["cascode"])
+    layout.finish_row(row)
+
+    print("trunks and tracks", flush=True)
+    width = max(row.right for row in layout.rows) + 1.0
+    trunks = layout.trunks(width)
+    layout.tracks(trunks, PORTS)
     out = BUILD / "booquad_gmcell.gds"
-    layout.write(out)
+    layout.wells_and_write(out)
+    (x0, y0), (x1, y1) = layout.top.bounding_box()
+    print(f"cell {x1 - x0:.2f} x {y1 - y0:.2f} um", flush=True)
     print(f"wrote {out.relative_to(ROOT)}", flush=True)
 
 
