@@ -37,6 +37,9 @@ sweep-codes:
 layout:
 	$(PYTHON) layout/booquad_gmcell.py
 
+layout-png: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
+
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -101,7 +101,7 @@ RAIL_GAP = 0.5
 RAIL_HEIGHT = 0.41
 RAIL_STUB_X = 0.6
 STUB_WIDTH = 0.14
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.66
 TRACK_WIDTH = 0.33
 CHANNEL_MARGIN = 0.7
 TRUNK_PITCH = 0.8
@@ -441,6 +441,7 @@ class Layout:
             xs.append(pin.x)
         self.channels.append(Channel(bottom, tracks))
         self.ceiling = bottom + len(nets) * TRACK_PITCH
+        print(f"  {row.right:.1f} um wide, {len(row.pins)} pins on {len(nets)} tracks", flush=True)
 
     def trunks(self, width):
         # one met4 trunk for each net that reaches more than one channel
@@ -550,14 +551,35 @@ def build():
     check_schematic()
     layout = Layout()
 
-    # tails, CMFB tails and the stacked quarter units
+    # long resistors
+    row = layout.start_row("long resistors")
+    strings = []
+    for unit in range(4):
+        strings += [(f"botp{unit + 1}", "vss", [4 * unit, 4 * unit + 3]),
+                    (f"botn{unit + 1}", "vss", [4 * unit + 1, 4 * unit + 2])]
+    strings.append(("diodebot", "vss", [16, 17]))
+    x = layout.place_res(row, ROW_LEFT, "sink", 18, strings)
+    x = layout.place_res(row, x + 1.0, "gate", 16, [("gatebottom", "vss", list(range(16)))])
+    p_order = [index for block in range(5) for index in (4 * block, 4 * block + 3)]
+    n_order = [index for block in range(5) for index in (4 * block + 1, 4 * block + 2)]
+    x = layout.place_res(row, x, "cmfb_degen", 20, [("srcpa", "srcpb", p_order), ("srcna", "srcnb", n_order)])
+    layout.finish_row(row)
+
+    # short resistors
+    row = layout.start_row("short resistors")
+    x = layout.place_res(row, ROW_LEFT, "degen", 6,
+                         [("srcp", "degenmid", [1, 4]), ("degenmid", "srcn", [2, 3])],
+                         dummies=[(0, "vss", -1), (5, "vss", 1)])
+    x = layout.place_res(row, x, "source", 12,
+                         [("vdd", "topp", [0, 3]), ("vdd", "topn", [1, 2]),
+                          ("vdd", "reptop", list(range(4, 12)))])
+    x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
+    layout.finish_row(row)
+
+    # tail half units of both sides and the replica
     row = layout.start_row("tails", rail="vss")
     strips, gates = tail_row_strips()
-    x = layout.place_mos(row, ROW_LEFT, "tail", strips, gates)
-    x = layout.place_mos(row, x, "tail", ["srcpa", "vss", "srcpb"], ["nbias", "nbias"])
-    x = layout.place_mos(row, x, "tail", ["srcna", "vss", "srcnb"], ["nbias", "nbias"])
-    x = layout.place_mos(row, x + 1.0, "tail", ["cascode", None, "vss"], ["nbias", "nbias"])
-    x = layout.place_mos(row, x + 1.0, "tail_quarter", ["reptail", None, "vss"], ["nbias", "nbias"])
+    layout.place_mos(row, ROW_LEFT, "tail", strips, gates)
     layout.finish_row(row)
 
     # input pair and CMFB pair, common centroid over two rows
@@ -575,7 +597,7 @@ def build():
                                  ["inp", "inn"])
         layout.finish_row(row)
 
-    # sinks, NMOS cascodes and the CMFB diode
+    # sinks, NMOS cascodes, CMFB tails and diode, stacked quarter units
     row = layout.start_row("sinks", rail="vss")
     x = ROW_LEFT
     for side, first, second in (("p", 1, 2), ("n", 1, 2), ("n", 3, 4), ("p", 3, 4)):
@@ -585,44 +607,23 @@ def build():
         x = layout.place_mos(row, x, "ncas", alternate(f"sink{side}", f"out{side}", 4), ["ncas"] * 4)
     x = layout.place_mos(row, x + 2.0, "sink", ["cmfb", None, "diodebot"], ["gate", "cmfb"])
     x = layout.place_mos(row, x + 1.0, "gate_diode", ["gate", "gatebottom"], ["gate"])
+    x = layout.place_mos(row, x + 1.0, "tail", ["srcpa", "vss", "srcpb"], ["nbias", "nbias"])
+    x = layout.place_mos(row, x, "tail", ["srcna", "vss", "srcnb"], ["nbias", "nbias"])
+    x = layout.place_mos(row, x + 1.0, "tail", ["cascode", None, "vss"], ["nbias", "nbias"])
+    x = layout.place_mos(row, x + 1.0, "tail_quarter", ["reptail", None, "vss"], ["nbias", "nbias"])
     layout.finish_row(row)
 
-    # short resistors
-    row = layout.start_row("short resistors")
-    x = layout.place_res(row, ROW_LEFT, "degen", 6,
-                         [("srcp", "degenmid", [1, 4]), ("degenmid", "srcn", [2, 3])],
-                         dummies=[(0, "vss", -1), (5, "vss", 1)])
-    x = layout.place_res(row, x, "source", 12,
-                         [("vdd", "topp", [0, 3]), ("vdd", "topn", [1, 2]),
-                          ("vdd", "reptop", list(range(4, 12)))])
-    x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
-    layout.finish_row(row)
-
-    # long resistors
-    row = layout.start_row("long resistors")
-    strings = []
-    for unit in range(4):
-        strings += [(f"botp{unit + 1}", "vss", [4 * unit, 4 * unit + 3]),
-                    (f"botn{unit + 1}", "vss", [4 * unit + 1, 4 * unit + 2])]
-    strings.append(("diodebot", "vss", [16, 17]))
-    x = layout.place_res(row, ROW_LEFT, "sink", 18, strings)
-    x = layout.place_res(row, x + 1.0, "gate", 16, [("gatebottom", "vss", list(range(16)))])
-    p_order = [index for block in range(5) for index in (4 * block, 4 * block + 3)]
-    n_order = [index for block in range(5) for index in (4 * block + 1, 4 * block + 2)]
-    x = layout.place_res(row, x, "cmfb_degen", 20, [("srcpa", "srcpb", p_order), ("srcna", "srcnb", n_order)])
-    layout.finish_row(row)
-
-    # PMOS sources, cascodes and CMFB loads
-    row = layout.start_row("sources", rail="vdd")
-    x = layout.place_mos(row, ROW_LEFT, "source", alternate("topp", "foldp", 12), ["pbias"] * 12)
-    x = layout.place_mos(row, x + 1.0, "source_replica", alternate("reptop", "repfold", 3), ["pbias"] * 3)
-    x = layout.place_mos(row, x + 1.0, "source", alternate("topn", "foldn", 12), ["pbias"] * 12)
-    layout.finish_row(row)
-
+    # PMOS cascodes, sources and CMFB loads
     row = layout.start_row("cascodes", rail="vdd")
     x = layout.place_mos(row, ROW_LEFT, "pcas", alternate("foldp", "outp", 8), ["pcas"] * 8)
     x = layout.place_mos(row, x + 1.0, "pcas_replica", alternate("repfold", "cmfb", 4), ["pcas"] * 4)
     x = layout.place_mos(row, x + 1.0, "pcas", alternate("foldn", "outn", 8), ["pcas"] * 8)
+    layout.finish_row(row)
+
+    row = layout.start_row("sources", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "source", alternate("topp", "foldp", 12), ["pbias"] * 12)
+    x = layout.place_mos(row, x + 1.0, "source_replica", alternate("reptop", "repfold", 3), ["pbias"] * 3)
+    x = layout.place_mos(row, x + 1.0, "source", alternate("topn", "foldn", 12), ["pbias"] * 12)
     layout.finish_row(row)
 
     row = layout.start_row("cmfb loads", rail="vdd")
