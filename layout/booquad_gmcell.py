@@ -30,8 +30,8 @@ MOS = {
     "source_replica": ("pfet_01v8_lvt", 22.5, 1, 7.5),
     "pcas": ("pfet_01v8_lvt", 40, 0.5, 5),
     "pcas_replica": ("pfet_01v8_lvt", 14, 0.5, 3.5),
-    "load": ("pfet_01v8_lvt", 10, 0.5, 5),
-    "load_cascode": ("pfet_01v8_lvt", 40, 1, 5),
+    "load": ("pfet_01v8_lvt", 10, 0.5, 10),
+    "load_cascode": ("pfet_01v8_lvt", 40, 1, 10),
     "cascode_bias": ("pfet_01v8_lvt", 2, 4, 2),
 }
 
@@ -529,8 +529,21 @@ def tail_row_strips():
     return strips, gates
 
 
-def alternate(first, second, fingers):
-    return [first if index % 2 == 0 else second for index in range(fingers + 1)]
+def fingers(group, parts=1):
+    _, width, _, finger = MOS[group]
+    count = width / finger / parts
+    if abs(count - round(count)) > 1e-6:
+        sys.exit(f"{group}: w {width} is no whole number of {parts} x {finger} um fingers")
+    return round(count)
+
+
+def alternate(first, second, count):
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+def fingered(group, first, second, gate):
+    count = fingers(group)
+    return alternate(first, second, count), [gate] * count
 
 
 PAIR_UNITS = {
@@ -583,8 +596,13 @@ def build():
     layout.finish_row(row)
 
     # input pair and CMFB pair, common centroid over two rows
-    for name, pair, cmfb in (("pair a", "dummy a b b a dummy", "dummy sensep refp sensen refn dummy"),
-                             ("pair b", "dummy b a a b dummy", "dummy refn sensen refp sensep dummy")):
+    rows = (("pair a", "dummy a b b a dummy", "dummy sensep refp sensen refn dummy"),
+            ("pair b", "dummy b a a b dummy", "dummy refn sensen refp sensep dummy"))
+    for group, units, unit in (("pair", PAIR_UNITS, "a"), ("cmfb_pair", CMFB_UNITS, "sensep")):
+        count = sum(row[1 if group == "pair" else 2].split().count(unit) for row in rows)
+        if count * len(units[unit][1]) != fingers(group):
+            sys.exit(f"{group}: {count} units drawn for w {MOS[group][1]}")
+    for name, pair, cmfb in rows:
         row = layout.start_row(name, rail="vss")
         x = ROW_LEFT
         for unit in pair.split():
@@ -604,7 +622,7 @@ def build():
         x = layout.place_mos(row, x, "sink", [f"bot{side}{first}", f"sink{side}", f"bot{side}{second}"],
                              ["cmfb", "cmfb"])
     for side in "pn":
-        x = layout.place_mos(row, x, "ncas", alternate(f"sink{side}", f"out{side}", 4), ["ncas"] * 4)
+        x = layout.place_mos(row, x, "ncas", *fingered("ncas", f"sink{side}", f"out{side}", "ncas"))
     x = layout.place_mos(row, x + 2.0, "sink", ["cmfb", None, "diodebot"], ["gate", "cmfb"])
     x = layout.place_mos(row, x + 1.0, "gate_diode", ["gate", "gatebottom"], ["gate"])
     x = layout.place_mos(row, x + 1.0, "tail", ["srcpa", "vss", "srcpb"], ["nbias", "nbias"])
@@ -615,22 +633,22 @@ def build():
 
     # PMOS cascodes, sources and CMFB loads
     row = layout.start_row("cascodes", rail="vdd")
-    x = layout.place_mos(row, ROW_LEFT, "pcas", alternate("foldp", "outp", 8), ["pcas"] * 8)
-    x = layout.place_mos(row, x + 1.0, "pcas_replica", alternate("repfold", "cmfb", 4), ["pcas"] * 4)
-    x = layout.place_mos(row, x + 1.0, "pcas", alternate("foldn", "outn", 8), ["pcas"] * 8)
+    x = layout.place_mos(row, ROW_LEFT, "pcas", *fingered("pcas", "foldp", "outp", "pcas"))
+    x = layout.place_mos(row, x + 1.0, "pcas_replica", *fingered("pcas_replica", "repfold", "cmfb", "pcas"))
+    x = layout.place_mos(row, x + 1.0, "pcas", *fingered("pcas", "foldn", "outn", "pcas"))
     layout.finish_row(row)
 
     row = layout.start_row("sources", rail="vdd")
-    x = layout.place_mos(row, ROW_LEFT, "source", alternate("topp", "foldp", 12), ["pbias"] * 12)
-    x = layout.place_mos(row, x + 1.0, "source_replica", alternate("reptop", "repfold", 3), ["pbias"] * 3)
-    x = layout.place_mos(row, x + 1.0, "source", alternate("topn", "foldn", 12), ["pbias"] * 12)
+    x = layout.place_mos(row, ROW_LEFT, "source", *fingered("source", "topp", "foldp", "pbias"))
+    x = layout.place_mos(row, x + 1.0, "source_replica", *fingered("source_replica", "reptop", "repfold", "pbias"))
+    x = layout.place_mos(row, x + 1.0, "source", *fingered("source", "topn", "foldn", "pbias"))
     layout.finish_row(row)
 
     row = layout.start_row("cmfb loads", rail="vdd")
-    x = layout.place_mos(row, ROW_LEFT, "load", alternate("sensetop", "sensemid", 2), ["sense"] * 2)
-    x = layout.place_mos(row, x, "load_cascode", alternate("sensemid", "sense", 8), ["cascode"] * 8)
-    x = layout.place_mos(row, x, "load_cascode", alternate("mirrormid", "cmfb", 8), ["cascode"] * 8)
-    x = layout.place_mos(row, x, "load", alternate("mirrortop", "mirrormid", 2), ["sense"] * 2)
+    x = layout.place_mos(row, ROW_LEFT, "load", *fingered("load", "sensetop", "sensemid", "sense"))
+    x = layout.place_mos(row, x, "load_cascode", *fingered("load_cascode", "sensemid", "sense", "cascode"))
+    x = layout.place_mos(row, x, "load_cascode", *fingered("load_cascode", "mirrormid", "cmfb", "cascode"))
+    x = layout.place_mos(row, x, "load", *fingered("load", "mirrortop", "mirrormid", "sense"))
     x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "cascode"], ["cascode"])
     x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "gate"], ["cascode"])
     layout.finish_row(row)
