@@ -598,10 +598,11 @@ def build():
     # input pair and CMFB pair, common centroid over two rows
     rows = (("pair a", "dummy a b b a dummy", "dummy sensep refp sensen refn dummy"),
             ("pair b", "dummy b a a b dummy", "dummy refn sensen refp sensep dummy"))
-    for group, units, unit in (("pair", PAIR_UNITS, "a"), ("cmfb_pair", CMFB_UNITS, "sensep")):
-        count = sum(row[1 if group == "pair" else 2].split().count(unit) for row in rows)
-        if count * len(units[unit][1]) != fingers(group):
-            sys.exit(f"{group}: {count} units drawn for w {MOS[group][1]}")
+    for group, units, column in (("pair", PAIR_UNITS, 1), ("cmfb_pair", CMFB_UNITS, 2)):
+        for unit in units:
+            count = sum(row[column].split().count(unit) for row in rows)
+            if unit != "dummy" and count * len(units[unit][1]) != fingers(group):
+                sys.exit(f"{group}: {count} units {unit} drawn for w {MOS[group][1]}")
     for name, pair, cmfb in rows:
         row = layout.start_row(name, rail="vss")
         x = ROW_LEFT
