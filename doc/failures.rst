@@ -113,3 +113,18 @@ Common-mode loop gain negative on node 2
 
 THD run at twice the amplitude
    The testbench's tone amplitude is a differential peak, and 0.4 V was given for 400 mVpp, so THD read -39 dBc. The bench now gives 0.2 V, and THD reads -56 dBc at tt.
+
+Layout
+------
+
+Output and cmfb wires across the resistor rows
+   The first floorplan put both resistor rows between the NMOS and the PMOS rows, so outp, outn and cmfb ran over them and carried 36, 31 and 69 fF in the extraction, on a cell of 16,100 um². With the resistors under the NMOS rows and the PMOS rows on top they carry 21, 19 and 57 fF on 11,300 um².
+
+CMFB degeneration lumped at its ends
+   With the 245 um degeneration of each CMFB pair drawn as ten strips, the common-mode path pole of ``python3 -m booquad.blocks gmcell_ac`` fell from 47.4 to 41.2 MHz at tt and from 39.2 to 32.7 MHz at ss_125C_1v62. A single device puts half of its body capacitance on each source of the pair, which adds a lead that the drawn string does not have. The schematic now lists the strips, so the common-mode loop is judged with the distribution that is drawn.
+
+Resistor strings off the single device at the corners
+   Each strip's l keeps its string within 0.06 % of the single device at tt, but the head has no temperature coefficient and its own corner factor. The four-strip degeneration reads 0.70 % low at ss_125C_1v62 and 0.63 % high at ff_n40C_1v98, and Gm moves by -0.5 to +0.5 %. For w = 0.35 the kit's model narrows the strip by 0.0672 (0.69 - w), so its head is 717.6 ohm rather than 345.8/(w + 0.156) = 683 ohm, and the strip lengths were solved with the model's figure.
+
+Replica source drawn with other fingers than the source
+   Drawn as nine W = 10 um fingers beside a replica of nine W = 2.5 um fingers, the extracted cell's static common-mode error went to -119 mV, because the 4:1 ratio holds only between equal fingers. Both now use W = 7.5 um fingers. W = 10 um fingers on the PMOS cascodes against the replica cascode's 3.5 um gave -19.6 mV, and W = 5 um fingers -16.6 mV, which was kept. The schematic gives -12.6 mV at tt and -14.3 mV at ss_125C_1v62, the extracted cell -16.6 and -19.2 mV, and that residue is still open.
