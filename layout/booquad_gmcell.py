@@ -1,6 +1,6 @@
 # booquad gm cell layout
 
-import re
+import os
 import string
 import subprocess
 import sys
@@ -13,7 +13,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 CELLS = BUILD / "cells"
-MAGICRC = "/opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 # device sizes
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
@@ -135,7 +136,7 @@ def run_magic(name, script):
     tcl = CELLS / f"{name}.tcl"
     tcl.write_text(script)
     result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, tcl.name],
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
         cwd=CELLS, capture_output=True, text=True, timeout=300,
     )
     if result.returncode != 0 or not gds.exists():
@@ -337,7 +338,7 @@ class Layout:
             start = end + 1
 
         right = x + mos.bbox[2] - mos.bbox[0]
-        if mos.nwell:
+        if mos.nwell and row not in self.wells:
             self.wells.append(row)
         row.top = max(row.top, mos.bbox[3] + dy + 0.3)
         row.right = max(row.right, right)
@@ -564,7 +565,7 @@ def build():
     check_schematic()
     layout = Layout()
 
-    # long resistors
+    # place the long resistors
     row = layout.start_row("long resistors")
     strings = []
     for unit in range(4):
@@ -578,7 +579,7 @@ def build():
     x = layout.place_res(row, x, "cmfb_degen", 20, [("srcpa", "srcpb", p_order), ("srcna", "srcnb", n_order)])
     layout.finish_row(row)
 
-    # short resistors
+    # place the short resistors
     row = layout.start_row("short resistors")
     x = layout.place_res(row, ROW_LEFT, "degen", 6,
                          [("srcp", "degenmid", [1, 4]), ("degenmid", "srcn", [2, 3])],
@@ -589,13 +590,13 @@ def build():
     x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
     layout.finish_row(row)
 
-    # tail half units of both sides and the replica
+    # interleave the tail half units of both sides and the replica
     row = layout.start_row("tails", rail="vss")
     strips, gates = tail_row_strips()
     layout.place_mos(row, ROW_LEFT, "tail", strips, gates)
     layout.finish_row(row)
 
-    # input pair and CMFB pair, common centroid over two rows
+    # place the input pair and the CMFB pair, common centroid over two rows
     rows = (("pair a", "dummy a b b a dummy", "dummy sensep refp sensen refn dummy"),
             ("pair b", "dummy b a a b dummy", "dummy refn sensen refp sensep dummy"))
     for group, units, column in (("pair", PAIR_UNITS, 1), ("cmfb_pair", CMFB_UNITS, 2)):
@@ -616,7 +617,7 @@ def build():
                                  ["inp", "inn"])
         layout.finish_row(row)
 
-    # sinks, NMOS cascodes, CMFB tails and diode, stacked quarter units
+    # place the sinks, NMOS cascodes, CMFB tails and diode, and the stacks
     row = layout.start_row("sinks", rail="vss")
     x = ROW_LEFT
     for side, first, second in (("p", 1, 2), ("n", 1, 2), ("n", 3, 4), ("p", 3, 4)):
@@ -632,7 +633,7 @@ def build():
     x = layout.place_mos(row, x + 1.0, "tail_quarter", ["reptail", None, "vss"], ["nbias", "nbias"])
     layout.finish_row(row)
 
-    # PMOS cascodes, sources and CMFB loads
+    # place the PMOS cascodes, sources and CMFB loads
     row = layout.start_row("cascodes", rail="vdd")
     x = layout.place_mos(row, ROW_LEFT, "pcas", *fingered("pcas", "foldp", "outp", "pcas"))
     x = layout.place_mos(row, x + 1.0, "pcas_replica", *fingered("pcas_replica", "repfold", "cmfb", "pcas"))
