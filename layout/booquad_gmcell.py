@@ -235,7 +235,8 @@ def check_schematic():
             if words and words[0].startswith("x"):
                 values = dict(word.split("=") for word in words if "=" in word)
                 model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-                found[words[0]] = (model.removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]))
+                model = model.removeprefix("sky130_fd_pr__")
+                found[words[0]] = (model, float(values["w"]), float(values["l"]))
     wrong = []
     for group, names in INSTANCES.items():
         if group in MOS:
@@ -642,7 +643,8 @@ def build():
 
     row = layout.start_row("sources", rail="vdd")
     x = layout.place_mos(row, ROW_LEFT, "source", *fingered("source", "topp", "foldp", "pbias"))
-    x = layout.place_mos(row, x + 1.0, "source_replica", *fingered("source_replica", "reptop", "repfold", "pbias"))
+    x = layout.place_mos(row, x + 1.0, "source_replica",
+                         *fingered("source_replica", "reptop", "repfold", "pbias"))
     x = layout.place_mos(row, x + 1.0, "source", *fingered("source", "topn", "foldn", "pbias"))
     layout.finish_row(row)
 
