@@ -4,7 +4,7 @@ CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 JOBS ?= 2
 
-.PHONY: all typical test pytest signoff gmid blocks sweep-codes crossings mismatch results lock clean
+.PHONY: all typical test pytest signoff gmid blocks sweep-codes crossings mismatch results lock layout layout-png clean
 
 all: typical
 
@@ -17,7 +17,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration, then fail if any of them failed.
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 gmid:
@@ -42,6 +42,12 @@ crossings:
 
 mismatch:
 	$(PYTHON) -m booquad.mismatch --out doc/results/mismatch.csv --jobs $(JOBS)
+
+layout:
+	$(PYTHON) layout/booquad_gmcell.py
+
+layout-png: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
