@@ -7,16 +7,26 @@ from pathlib import Path
 from booquad import netlist, spice
 
 CELL = "booquad_gmcell"
-SCHEMATIC_NAME = "booquad_gmcell_schematic"
+PARTS = ["booquad_gmcell", "booquad_ota", "booquad_cmfb"]
+SUFFIX = "_schematic"
+SCHEMATIC_NAME = CELL + SUFFIX
 
 
-def renamed_schematic(text, name=SCHEMATIC_NAME):
-    """The gm cell's schematic under another name, beside the netlist's own gm cell."""
-    pattern = re.compile(rf"^(\.subckt|\.ends)\s+{CELL}\b", re.IGNORECASE | re.MULTILINE)
-    renamed, count = pattern.subn(lambda match: f"{match.group(1)} {name}", text)
-    if count != 2:
-        raise ValueError(f"expected one .subckt and one .ends of {CELL}, found {count} lines")
-    return renamed
+def renamed_schematic(texts):
+    """The gm cell's schematic and its parts under other names, beside the drawn cell.
+
+    texts maps each part to its subcircuit file's text.
+    """
+    out = []
+    for part in PARTS:
+        text = texts.get(part, "")
+        heads = re.findall(rf"^(?:\.subckt|\.ends)\s+{part}\b", text, re.IGNORECASE | re.MULTILINE)
+        if len(heads) != 2:
+            raise ValueError(f"expected one .subckt and one .ends of {part}, found {len(heads)} lines")
+        for name in PARTS:
+            text = re.sub(rf"\b{name}\b", name + SUFFIX, text)
+        out.append(text)
+    return "\n".join(out)
 
 
 def deck(header, cells, schematic):
@@ -70,7 +80,8 @@ def main():
           flush=True)
 
     schematic = ctx.workdir / f"{SCHEMATIC_NAME}.spice"
-    schematic.write_text(renamed_schematic((netlist.CIRCUITS / f"{CELL}.spice").read_text()))
+    schematic.write_text(renamed_schematic(
+        {part: (netlist.CIRCUITS / f"{part}.spice").read_text() for part in PARTS}))
     path = ctx.workdir / "gmcell_gm.sp"
     path.write_text(deck(ctx.header, ctx.leaves, schematic))
     figures = spice.read_figures(spice.run_batch(path, ctx.workdir))

@@ -2,27 +2,38 @@ import pytest
 
 from booquad import gmcell
 
-SCHEMATIC = """\
+GMCELL = """\
 * booquad gm cell
 .subckt booquad_gmcell vdd vss inp inn outp outn senp senn vcm pbias pcas ncas nbias
 xota vdd vss inp inn outp outn cmfb pbias pcas ncas nbias booquad_ota
+xcmfb vdd vss senp senn vcm cmfb nbias booquad_cmfb
 .ends booquad_gmcell
 """
+OTA = ".subckt booquad_ota a b\nxinp a b sky130_fd_pr__nfet_01v8_lvt w=40 l=1\n.ends booquad_ota\n"
+CMFB = ".subckt booquad_cmfb a b\nxdiode a b sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5\n.ends booquad_cmfb\n"
+TEXTS = {"booquad_gmcell": GMCELL, "booquad_ota": OTA, "booquad_cmfb": CMFB}
 
 
-def test_schematic_is_renamed_at_both_ends():
-    text = gmcell.renamed_schematic(SCHEMATIC, "booquad_gmcell_schematic")
+def test_schematic_and_parts_are_renamed_together():
+    text = gmcell.renamed_schematic(TEXTS)
     assert ".subckt booquad_gmcell_schematic vdd vss" in text
     assert ".ends booquad_gmcell_schematic" in text
-    assert "booquad_ota" in text
-    assert ".subckt booquad_gmcell " not in text
+    assert "nbias booquad_ota_schematic\n" in text
+    assert "nbias booquad_cmfb_schematic\n" in text
+    assert ".subckt booquad_ota_schematic a b" in text
+    assert "sky130_fd_pr__nfet_01v8_lvt" in text
+    assert "booquad_gmcell " not in text and "booquad_ota\n" not in text
 
 
-@pytest.mark.parametrize("text", ["", SCHEMATIC.replace(".ends booquad_gmcell\n", ".ends\n"),
-                                  SCHEMATIC + SCHEMATIC])
-def test_a_garbled_schematic_is_refused(text):
+@pytest.mark.parametrize("texts", [
+    {},
+    dict(TEXTS, booquad_ota=""),
+    dict(TEXTS, booquad_gmcell=GMCELL.replace(".ends booquad_gmcell\n", ".ends\n")),
+    dict(TEXTS, booquad_cmfb=CMFB + CMFB),
+])
+def test_a_garbled_schematic_is_refused(texts):
     with pytest.raises(ValueError):
-        gmcell.renamed_schematic(text)
+        gmcell.renamed_schematic(texts)
 
 
 def test_deck_drives_both_cells_alike(tmp_path):
