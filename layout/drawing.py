@@ -1,0 +1,471 @@
+# booquad cell drawing
+
+import os
+import string
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from datetime import datetime
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+CELLS = BUILD / "cells"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+# GDS layers
+NWELL = (64, 20)
+TAP = (65, 44)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+# drawing rules
+GRID = 0.005
+CELL_GAP = 1.2
+ROW_LEFT = 1.5
+RAIL_GAP = 0.5
+RAIL_HEIGHT = 0.41
+RAIL_STUB_X = 0.6
+STUB_WIDTH = 0.14
+TRACK_PITCH = 0.66
+TRACK_WIDTH = 0.33
+CHANNEL_MARGIN = 0.7
+TRUNK_PITCH = 0.8
+TRUNK_WIDTH = 0.33
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def centred(cell, layer, x, y, width, height):
+    box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+# kit device cells
+def run_magic(name, script):
+    CELLS.mkdir(parents=True, exist_ok=True)
+    gds = CELLS / f"{name}.gds"
+    if gds.exists():
+        return gds
+    tcl = CELLS / f"{name}.tcl"
+    tcl.write_text(script)
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
+        cwd=CELLS, capture_output=True, text=True, timeout=300,
+    )
+    if result.returncode != 0 or not gds.exists():
+        sys.exit(f"magic failed on {tcl}:\n{result.stdout}\n{result.stderr}")
+    return gds
+
+
+def generator_script(name, proc, settings):
+    lines = [f"load {name}", f"set p [sky130::{proc}_defaults]"]
+    lines += [f"dict set p {key} {value}" for key, value in settings.items()]
+    lines += [f"sky130::{proc}_draw $p", f"save {name}", f"gds write {name}.gds", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Kit:
+    library: gdstk.Library
+    cells: dict = field(default_factory=dict)
+
+    def load(self, name, script):
+        if name not in self.cells:
+            print(f"  device cell {name}", flush=True)
+            gds = run_magic(name, script)
+            source = gdstk.read_gds(str(gds))
+            cell = next(c for c in source.cells if c.name == name)
+            self.library.add(cell)
+            self.cells[name] = cell
+        return self.cells[name]
+
+
+def rectangles(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((snap(x0), snap(y0), snap(x1), snap(y1)))
+    return sorted(found)
+
+
+@dataclass
+class MosCell:
+    cell: gdstk.Cell
+    strips: list
+    pads: list
+    diff: tuple
+    bbox: tuple
+    nwell: bool
+
+
+def mos_cell(kit, size, nf):
+    model, _, length, finger = size
+    name = f"{model}_w{number(finger)}_l{number(length)}_nf{nf}"
+    settings = {"w": finger, "l": length, "nf": nf, "guard": 0, "topc": 1, "botc": 0}
+    cell = kit.load(name, generator_script(name, f"sky130_fd_pr__{model}", settings))
+    diffs = rectangles(cell, (65, 20))
+    diff = (min(d[0] for d in diffs), min(d[1] for d in diffs),
+            max(d[2] for d in diffs), max(d[3] for d in diffs))
+    metal = rectangles(cell, MET1)
+    strips = sorted((m for m in metal if m[1] <= diff[1] + 0.01), key=lambda m: m[0])
+    pads = sorted((m for m in metal if m[1] > diff[3]), key=lambda m: m[0])
+    if len(strips) != nf + 1 or len(pads) != nf:
+        sys.exit(f"{name}: found {len(strips)} strips and {len(pads)} gate pads")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return MosCell(cell, strips, pads, diff, (x0, y0, x1, y1), model.startswith("pfet"))
+
+
+@dataclass
+class ResCell:
+    cell: gdstk.Cell
+    tops: list
+    bottoms: list
+    bbox: tuple
+
+
+def res_cell(kit, size, count):
+    width, length, _ = size
+    code = f"{width:.2f}".replace(".", "p")
+    name = f"res_high_po_{code}_l{number(length)}_nx{count}"
+    settings = {"l": length, "nx": count, "guard": 0}
+    cell = kit.load(name, generator_script(name, f"sky130_fd_pr__res_high_po_{code}", settings))
+    metal = rectangles(cell, MET1)
+    tops = sorted((m for m in metal if m[1] > 0), key=lambda m: m[0])
+    bottoms = sorted((m for m in metal if m[3] < 0), key=lambda m: m[0])
+    if len(tops) != count or len(bottoms) != count:
+        sys.exit(f"{name}: found {len(tops)} and {len(bottoms)} heads")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return ResCell(cell, tops, bottoms, (x0, y0, x1, y1))
+
+
+# sizes against the schematic
+def check_schematic(schematics, instances, mos, resistors, resistor_group=None):
+    resistor_group = resistor_group or {}
+    found = {}
+    for path in schematics:
+        for line in (ROOT / path).read_text().splitlines():
+            words = line.split("$")[0].split()
+            if words and words[0].startswith("x"):
+                values = dict(word.split("=") for word in words if "=" in word)
+                model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+                model = model.removeprefix("sky130_fd_pr__")
+                found[words[0]] = (model, float(values["w"]), float(values["l"]))
+    wrong = []
+    for group, names in instances.items():
+        if group in mos:
+            model, width, length, _ = mos[group]
+            wanted = {name: (model, width, length) for name in names}
+        else:
+            width, length, count = resistors[resistor_group.get(group, group)]
+            wanted = {name + string.ascii_lowercase[index]: ("res_high_po", width, length)
+                      for name in names for index in range(count)}
+            wanted.update({name + string.ascii_lowercase[count]: None for name in names})
+        for name, size in wanted.items():
+            if found.get(name) != size:
+                wrong.append(f"{name}: drawn {size}, schematic {found.get(name)}")
+    if wrong:
+        sys.exit("sizes differ from the schematic:\n  " + "\n  ".join(wrong))
+    print(f"sizes of {len(found)} schematic devices agree with the table", flush=True)
+
+
+# placement and wiring
+def alternate(first, second, count):
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float
+
+
+@dataclass
+class Row:
+    name: str
+    rail: str = ""
+    base: float = 0.0
+    top: float = 0.0
+    right: float = 0.0
+    pins: list = field(default_factory=list)
+
+
+@dataclass
+class Channel:
+    bottom: float
+    tracks: dict
+
+
+class Layout:
+    def __init__(self, name, mos, resistors):
+        self.library = gdstk.Library(name)
+        self.top = self.library.new_cell(name)
+        self.kit = Kit(self.library)
+        self.mos = mos
+        self.resistors = resistors
+        self.rows = []
+        self.channels = []
+        self.wells = []
+        self.ceiling = 0.0
+
+    def via1(self, x, y):
+        centred(self.top, MET1, x, y, 0.32, 0.32)
+        centred(self.top, VIA1, x, y, 0.15, 0.15)
+        centred(self.top, MET2, x, y, 0.26, 0.32)
+
+    def fingers(self, group, parts=1):
+        _, width, _, finger = self.mos[group]
+        count = width / finger / parts
+        if abs(count - round(count)) > 1e-6:
+            sys.exit(f"{group}: w {width} is no whole number of {parts} x {finger} um fingers")
+        return round(count)
+
+    def fingered(self, group, first, second, gate):
+        count = self.fingers(group)
+        return alternate(first, second, count), [gate] * count
+
+    def start_row(self, name, rail=""):
+        base = self.ceiling + CHANNEL_MARGIN
+        if rail:
+            base += RAIL_HEIGHT + RAIL_GAP + 0.3
+        row = Row(name, rail=rail, base=base, top=base)
+        self.rows.append(row)
+        print(f"row {name}", flush=True)
+        return row
+
+    def place_mos(self, row, x, group, strips, gates):
+        mos = mos_cell(self.kit, self.mos[group], len(gates))
+        if len(strips) != len(mos.strips):
+            sys.exit(f"{group}: {len(strips)} strip nets for {len(mos.strips)} strips")
+        dx = x - mos.bbox[0]
+        dy = row.base - mos.diff[1]
+        self.top.add(gdstk.Reference(mos.cell, (dx, dy)))
+
+        # source and drain strips
+        for net, (x0, y0, x1, y1) in zip(strips, mos.strips):
+            cx = (x0 + x1) / 2 + dx
+            if net is None:
+                continue
+            if net == row.rail:
+                box(self.top, MET1, x0 + dx, y0 + dy + 0.1, x1 + dx, row.base - RAIL_GAP - 0.1)
+            else:
+                cy = (y0 + y1) / 2 + dy
+                self.via1(cx, cy)
+                row.pins.append(Pin(net, cx, cy))
+
+        # gates joined run by run
+        start = 0
+        while start < len(gates):
+            end = start
+            while end + 1 < len(gates) and gates[end + 1] == gates[start]:
+                end += 1
+            first, last = mos.pads[start], mos.pads[end]
+            box(self.top, MET1, first[0] + dx, first[1] + dy, last[2] + dx, last[3] + dy)
+            middle = mos.pads[(start + end) // 2]
+            cx = (middle[0] + middle[2]) / 2 + dx
+            cy = middle[1] + dy + 0.16
+            self.via1(cx, cy)
+            row.pins.append(Pin(gates[start], cx, cy))
+            start = end + 1
+
+        right = x + mos.bbox[2] - mos.bbox[0]
+        if mos.nwell and row not in self.wells:
+            self.wells.append(row)
+        row.top = max(row.top, mos.bbox[3] + dy + 0.3)
+        row.right = max(row.right, right)
+        return right + CELL_GAP
+
+    def place_res(self, row, x, group, count, strings, dummies=()):
+        res = res_cell(self.kit, self.resistors[group], count)
+        dx = x - res.bbox[0]
+        dy = row.base - res.bbox[1]
+        self.top.add(gdstk.Reference(res.cell, (dx, dy)))
+        tops = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.tops]
+        bottoms = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.bottoms]
+        row.top = max(row.top, res.bbox[3] + dy)
+        used = set()
+
+        def terminal(index, net):
+            head = tops[index]
+            cx = (head[0] + head[2]) / 2
+            cy = head[3] - 0.3
+            self.via1(cx, cy)
+            row.pins.append(Pin(net, cx, cy))
+
+        # strings of strips with alternate bottom and top jumpers
+        for first_net, last_net, order in strings:
+            if used & set(order):
+                sys.exit(f"{group}: strip used twice")
+            used |= set(order)
+            terminal(order[0], first_net)
+            terminal(order[-1], last_net)
+            for step, (left, right) in enumerate(zip(order, order[1:])):
+                heads = bottoms if step % 2 == 0 else tops
+                outward = -1 if step % 2 == 0 else 1
+                left, right = sorted((left, right))
+                a, b = heads[left], heads[right]
+                edge = a[1] if outward < 0 else a[3]
+                if right - left == 1:
+                    box(self.top, MET1, (a[0] + a[2]) / 2, edge - outward * 0.4,
+                        (b[0] + b[2]) / 2, edge)
+                    continue
+                # A jumper over other strips leaves the heads and runs outside them.
+                half = min(a[2] - a[0], 0.3) / 2
+                far = edge + outward * 0.75
+                for head in (a, b):
+                    cx = (head[0] + head[2]) / 2
+                    box(self.top, MET1, cx - half, edge - outward * 0.2, cx + half, far)
+                box(self.top, MET1, (a[0] + a[2]) / 2 - half, far - outward * 0.3,
+                    (b[0] + b[2]) / 2 + half, far)
+                if outward > 0:
+                    row.top = max(row.top, far + 0.3)
+
+        # dummy strips, both heads on one net
+        for index, net, side in dummies:
+            used.add(index)
+            terminal(index, net)
+            top, bottom = tops[index], bottoms[index]
+            edge = top[0] - 0.6 if side < 0 else top[2] + 0.3
+            for head in (top, bottom):
+                cy = (head[1] + head[3]) / 2
+                box(self.top, MET1, edge, cy - 0.15, (head[0] + head[2]) / 2, cy + 0.15)
+            box(self.top, MET1, edge, (bottom[1] + bottom[3]) / 2 - 0.15, edge + 0.3,
+                (top[1] + top[3]) / 2 + 0.15)
+        if used != set(range(count)):
+            sys.exit(f"{group}: strips {sorted(set(range(count)) - used)} left open")
+
+        right = x + res.bbox[2] - res.bbox[0]
+        row.right = max(row.right, right)
+        return right + CELL_GAP
+
+    def rail(self, row):
+        x0, x1 = 0.2, row.right
+        y1 = row.base - RAIL_GAP
+        y0 = y1 - RAIL_HEIGHT
+        implant = PSDM if row.rail == "vss" else NSDM
+        box(self.top, TAP, x0, y0, x1, y1)
+        box(self.top, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        box(self.top, LI, x0, y0, x1, y1)
+        box(self.top, MET1, x0, y0, x1, y1)
+        cy = (y0 + y1) / 2
+        count = int((x1 - x0 - 0.4) / 0.34)
+        for index in range(count):
+            centred(self.top, LICON, x0 + 0.285 + index * 0.34, cy, 0.17, 0.17)
+        count = int((x1 - x0 - 0.4) / 0.36)
+        for index in range(count):
+            centred(self.top, MCON, x0 + 0.285 + index * 0.36, cy, 0.17, 0.17)
+        self.via1(RAIL_STUB_X, cy)
+        row.pins.append(Pin(row.rail, RAIL_STUB_X, cy))
+
+    def finish_row(self, row):
+        if row.rail:
+            self.rail(row)
+
+        # channel above the row, one track per net
+        nets = sorted({pin.net for pin in row.pins})
+        bottom = row.top + CHANNEL_MARGIN
+        tracks = {}
+        for index, net in enumerate(nets):
+            tracks[net] = (bottom + TRACK_PITCH / 2 + index * TRACK_PITCH, [])
+        for pin in row.pins:
+            y, xs = tracks[pin.net]
+            box(self.top, MET2, pin.x - STUB_WIDTH / 2, pin.y, pin.x + STUB_WIDTH / 2, y)
+            xs.append(pin.x)
+        self.channels.append(Channel(bottom, tracks))
+        self.ceiling = bottom + len(nets) * TRACK_PITCH
+        print(f"  {row.right:.1f} um wide, {len(row.pins)} pins on {len(nets)} tracks", flush=True)
+
+    def trunks(self, width):
+        # one met4 trunk for each net that reaches more than one channel
+        reach = {}
+        for channel in self.channels:
+            for net, (y, xs) in channel.tracks.items():
+                reach.setdefault(net, []).append((y, xs))
+        taken = set()
+        slots = int(width / TRUNK_PITCH)
+        positions = {}
+        for net in sorted(reach):
+            if len(reach[net]) < 2:
+                continue
+            xs = [x for _, pins in reach[net] for x in pins]
+            wanted = min(max(round((sum(xs) / len(xs) - TRUNK_PITCH / 2) / TRUNK_PITCH), 0), slots - 1)
+            for offset in range(2 * slots):
+                slot = wanted + (offset + 1) // 2 * (1 if offset % 2 else -1)
+                if 0 <= slot < slots and slot not in taken:
+                    break
+            else:
+                sys.exit("no room for another trunk")
+            taken.add(slot)
+            x = TRUNK_PITCH / 2 + slot * TRUNK_PITCH
+            positions[net] = x
+            ys = [y for y, _ in reach[net]]
+            box(self.top, MET4, x - TRUNK_WIDTH / 2, min(ys) - TRUNK_WIDTH / 2,
+                x + TRUNK_WIDTH / 2, max(ys) + TRUNK_WIDTH / 2)
+            for y in ys:
+                centred(self.top, VIA3, x, y, 0.2, 0.2)
+        return positions
+
+    def tracks(self, trunks, ports):
+        labelled = set()
+        for channel in self.channels:
+            for net, (y, xs) in channel.tracks.items():
+                ends = sorted(xs)
+                if net in trunks:
+                    ends = sorted(ends + [trunks[net]])
+                x0, x1 = ends[0] - 0.3, ends[-1] + 0.3
+                if x1 - x0 < 1.0:
+                    x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
+                box(self.top, MET3, x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+
+                # Stubs closer than a via pitch share one via and a met2 bridge.
+                last = None
+                for x in sorted(xs):
+                    if last is not None and x - last < 0.7:
+                        box(self.top, MET2, last - 0.14, y - 0.185, x + 0.14, y + 0.185)
+                        continue
+                    centred(self.top, MET2, x, y, 0.28, 0.37)
+                    centred(self.top, VIA2, x, y, 0.2, 0.2)
+                    last = x
+                if net in ports and net not in labelled:
+                    self.top.add(gdstk.Label(net, (snap(xs[0]), snap(y)), layer=MET3_LABEL[0],
+                                             texttype=MET3_LABEL[1]))
+                    labelled.add(net)
+        missing = set(ports) - labelled
+        if missing:
+            sys.exit(f"ports with no metal: {sorted(missing)}")
+
+    def wells_and_write(self, path):
+        if self.wells:
+            bottom = min(row.base for row in self.wells) - RAIL_GAP - RAIL_HEIGHT - 0.3
+            top = max(row.top for row in self.wells) + 0.2
+            right = max(row.right for row in self.wells) + 0.5
+            box(self.top, NWELL, -0.2, bottom, right, top)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(str(path), timestamp=datetime(2000, 1, 1))
