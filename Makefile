@@ -45,6 +45,7 @@ mismatch:
 
 layout:
 	$(PYTHON) layout/booquad_gmcell.py
+	$(PYTHON) layout/booquad_bias.py
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py

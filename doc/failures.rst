@@ -140,3 +140,6 @@ Resistor strings off the single device at the corners
 
 Replica source drawn with other fingers than the source
    Drawn as nine W = 10 um fingers beside a replica of nine W = 2.5 um fingers, the extracted cell's static common-mode error went to -119 mV, because the 4:1 ratio holds only between equal fingers. Both now use W = 7.5 um fingers. W = 10 um fingers on the PMOS cascodes against the replica cascode's 3.5 um gave -19.6 mV, and W = 5 um fingers -16.6 mV, which was kept. The schematic gives -12.6 mV at tt and -14.3 mV at ss_125C_1v62, the extracted cell -16.6 and -19.2 mV, and that residue is still open.
+
+pcas diode of the bias generator drawn in W = 5 um fingers
+   Drawn as two 5 um fingers, the W = 10 um pcas diode of the extracted bias generator sat in another model bin than its schematic device, and pcas rose by 8 mV at tt (0.8017 against 0.7933 V). The cascoded PMOS sources of ``bias_units`` then ran 0.2 % low, and so did the sink that one of them sets. The pcas diode and the pbias cascode are now single W = 10 um fingers like the pbias unit, and the extracted generator gives the schematic's currents within 0.01 %.

@@ -1,6 +1,5 @@
 # resistor strings against single devices
 
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -9,24 +8,37 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from booquad import kit, spice  # noqa: E402
-from booquad_gmcell import RESISTORS  # noqa: E402
+import booquad_bias  # noqa: E402
+import booquad_gmcell  # noqa: E402
 
 # single devices that the strings replace: w, l
 SINGLE = {
-    "degen": (1.41, 25.69),
-    "source": (2.85, 13.36),
-    "sink": (0.69, 51.96),
-    "sense": (0.69, 9.49),
-    "cmfb_degen": (0.35, 245),
-    "gate": (0.69, 374),
+    "gmcell": {
+        "degen": (1.41, 25.69),
+        "source": (2.85, 13.36),
+        "sink": (0.69, 51.96),
+        "sense": (0.69, 9.49),
+        "cmfb_degen": (0.35, 245),
+        "gate": (0.69, 374),
+    },
+    "bias": {
+        "reference": (1.41, 216),
+        "pcas_drop": (1.41, 172.5),
+        "pbias_degen": (1.41, 63.9),
+        "ncas_degen": (1.41, 194.9),
+    },
 }
+RESISTORS = {"gmcell": booquad_gmcell.RESISTORS, "bias": booquad_bias.RESISTORS}
+GROUPS = [(cell, group) for cell in SINGLE for group in SINGLE[cell]]
 LIMIT_PCT = 0.3
 
 
 def deck(corner):
     lines = ["* resistor strings", kit.header(corner)]
-    for group, (width, length) in SINGLE.items():
-        strip_width, strip_length, count = RESISTORS[group]
+    for cell, name in GROUPS:
+        width, length = SINGLE[cell][name]
+        strip_width, strip_length, count = RESISTORS[cell][name]
+        group = f"{cell}_{name}"
         lines.append(f"v{group}_single {group}_single 0 1")
         lines.append(f"x{group}_single {group}_single 0 0 sky130_fd_pr__res_high_po w={width} l={length}")
         lines.append(f"v{group}_string {group}_n0 0 1")
@@ -35,7 +47,8 @@ def deck(corner):
                          f"sky130_fd_pr__res_high_po w={strip_width} l={strip_length}")
         lines.append(f"r{group}_end {group}_n{count} 0 1e-3")
     lines += [".control", "set num_threads=1", "op"]
-    for group in SINGLE:
+    for cell, name in GROUPS:
+        group = f"{cell}_{name}"
         lines.append(f"let {group}_single_ohm = -1 / i(v{group}_single)")
         lines.append(f"let {group}_string_ohm = -1 / i(v{group}_string) - 1e-3")
         lines.append(f"echo {group}_single_ohm = $&{group}_single_ohm")
@@ -53,12 +66,12 @@ def main():
             path.write_text(deck(corner))
             figures = spice.read_figures(spice.run_batch(path, workdir))
             print(f"resistor strings at {corner}", flush=True)
-            for group in SINGLE:
-                single = figures[f"{group}_single_ohm"]
-                string = figures[f"{group}_string_ohm"]
+            for cell, name in GROUPS:
+                single = figures[f"{cell}_{name}_single_ohm"]
+                string = figures[f"{cell}_{name}_string_ohm"]
                 error = 100 * (string / single - 1)
                 verdict = "ok" if abs(error) <= LIMIT_PCT else "OFF"
-                print(f"  {group}: single {single:.1f} ohm, string of {RESISTORS[group][2]} "
+                print(f"  {cell} {name}: single {single:.1f} ohm, string of {RESISTORS[cell][name][2]} "
                       f"{string:.1f} ohm, {error:+.3f} % {verdict}", flush=True)
                 failed |= abs(error) > LIMIT_PCT
     return 1 if failed else 0
