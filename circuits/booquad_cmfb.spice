@@ -5,31 +5,35 @@
 * difference pair on senp
 xsensep sense senp srcpa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 0.5 uA/um keeps VGS low for a 0.8 V sense input; L 1 for matching
 xrefp cmfb vcm srcpb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 0.5 uA/um keeps VGS low for a 0.8 V sense input; L 1 for matching
-xtailpa srcpa nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailpb srcpb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xdegenp srcpa srcpb vss sky130_fd_pr__res_high_po w=0.35 l=245 $ 246 kohm: the diode now takes the sense and reference swings together, so R doubles for the same 48 uS per output
+xtailpa1 srcpa nbias tailpa vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ stack of two nbias half units, a quarter unit: at half the old current the mirror and tails add less error
+xtailpa2 tailpa nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
+xtailpb1 srcpb nbias tailpb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ stack of two nbias half units, a quarter unit: at half the old current the mirror and tails add less error
+xtailpb2 tailpb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
+xdegenp srcpa srcpb vss sky130_fd_pr__res_high_po w=0.35 l=52.5 $ 53 kohm: 2.9 x the old pair gain into two diode units, 1.4 x the old loop gain, leaves 66 deg of cm phase margin
 
 * difference pair on senn
 xsensen sense senn srcna vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 0.5 uA/um keeps VGS low for a 0.8 V sense input; L 1 for matching
 xrefn cmfb vcm srcnb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 0.5 uA/um keeps VGS low for a 0.8 V sense input; L 1 for matching
-xtailna srcna nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailnb srcnb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xdegenn srcna srcnb vss sky130_fd_pr__res_high_po w=0.35 l=245 $ 246 kohm, copy of xdegenp
+xtailna1 srcna nbias tailna vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ stack of two nbias half units, a quarter unit: at half the old current the mirror and tails add less error
+xtailna2 tailna nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
+xtailnb1 srcnb nbias tailnb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ stack of two nbias half units, a quarter unit: at half the old current the mirror and tails add less error
+xtailnb2 tailnb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
+xdegenn srcna srcnb vss sky130_fd_pr__res_high_po w=0.35 l=52.5 $ 53 kohm, copy of xdegenp
 
 * PMOS load and mirror
 * The reference drains pull straight on cmfb, so the diode takes the sense current less the
 * reference current, zero at balance, on top of the replica leg that the transconductor sources.
-xrsense vdd sensetop vss sky130_fd_pr__res_high_po w=0.69 l=9.49 $ 5 kohm, 0.05 V evens out the units
-xrmirror vdd mirrortop vss sky130_fd_pr__res_high_po w=0.69 l=9.49 $ 5 kohm, copy of the sense load
-xloadsense sensemid sense sensetop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 10.5 at 1 uA/um keeps the sense node high at ss and -40 C; short L for the mirror pole
-xloadcascode sense cascode sensemid vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 20 at 0.25 uA/um, low VSG leaves the sense node its swing; L 1 for gm/gds 60, so the mirror drains stay within 10 mV
-xmirror mirrormid sense mirrortop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 10.5, copy of the sense load for a 1:1 mirror
-xmirrorcascode cmfb cascode mirrormid vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 20, copy of xloadcascode
+xrsense vdd sensetop vss sky130_fd_pr__res_high_po w=0.69 l=41.3 $ 20 kohm, 0.1 V at 5 uA: degeneration halves the current error from the load's VT
+xrmirror vdd mirrortop vss sky130_fd_pr__res_high_po w=0.69 l=41.3 $ 20 kohm, copy of the sense load
+xloadsense sensemid sense sensetop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 14 at 0.5 uA/um keeps the sense node high at ss and -40 C; short L for the mirror pole
+xloadcascode sense cascode sensemid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 0.25 uA/um, low VSG leaves the sense node its swing; L 1 for gm/gds 60, so the mirror drains stay within 10 mV
+xmirror mirrormid sense mirrortop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 14, copy of the sense load for a 1:1 mirror
+xmirrorcascode cmfb cascode mirrormid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20, copy of xloadcascode
 
 * bias the mirror cascodes
 * Hold both mirror drains at one VDS from a fixed gate. The self-cascode it replaces let the
 * output drain follow cmfb, and the mirror copied 3 % high at ff and -40 C and 3 % low at ss and -40 C.
-xcascodebias cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 5 at 1.25 uA/um sits 0.2 to 0.28 V above the cascodes' VSG over corners, the VDS of each mirror device; L 4 for a steady VSG
+xcascodebias cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ gm/ID 4 at 1.8 uA/um; narrower than W 2 so its VSG also covers the load resistors' 0.1 V, leaving each mirror device 0.2 to 0.29 V over corners; L 4 for a steady VSG
 xcascodetail1 cascode nbias cascodetail vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ stack of two nbias half units, a quarter unit of 2.5 uA; lvt at L 2 for low flicker
 xcascodetail2 cascodetail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
 
@@ -37,13 +41,18 @@ xcascodetail2 cascodetail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad
 * Copy the ncas generator at a quarter of the current: 0.45 V of res_high_po plus the VGS of a
 * quarter-width copy of the diode's cascode. The CMFB has no ncas pin, and the sinks' drains sit
 * at that res_high_po drop, so the diode follows them over corners where a fixed drop does not.
-xgatesource gate cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xcascodebias, 2.5 uA
+xgatesource gate cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ copy of xcascodebias, 2.5 uA
 xgatediode gate gate gatebottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of xdiodecascode at its density, gm/ID 16
 xrgate gatebottom vss vss sky130_fd_pr__res_high_po w=0.69 l=374 $ 180 kohm, 0.45 V at 2.5 uA like the ncas generator's 45 kohm at 10 uA
 
-* cmfb diode
-xdiodecascode cmfb gate diodemid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16 at 2.5 uA/um, holds the unit's drain at the sinks' 0.45 V; L 0.5 keeps the cmfb pole high
-xdiode diodemid cmfb diodebot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xrdiode diodebot vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96 $ 25 kohm, 0.25 V at 10 uA
+* cmfb diode, two units
+* Each unit sets four sinks rather than eight. Against a pair gain raised 2.9 times, the spread
+* from the diode, the replica leg and the CMFB itself reaches the nodes at half or less.
+xdiodecascode1 cmfb gate diodemid1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16 at 2.5 uA/um, holds the unit's drain at the sinks' 0.45 V; L 0.5 keeps the cmfb pole high
+xdiode1 diodemid1 cmfb diodebot1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
+xrdiode1 diodebot1 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96 $ 25 kohm, 0.25 V at 10 uA
+xdiodecascode2 cmfb gate diodemid2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xdiodecascode1
+xdiode2 diodemid2 cmfb diodebot2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second cmfb unit, which also lifts the cmfb pole
+xrdiode2 diodebot2 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96 $ 25 kohm, 0.25 V at 10 uA
 
 .ends booquad_cmfb

@@ -105,27 +105,40 @@ xsinkn5 nmidn cmfb nbotn5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1
 xndegn5 nbotn5 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
 
 * replica leg into cmfb
-* A fifth of one side's fold, source less all tails, leaves what one cmfb unit must sink at balance.
-xrrep1 vdd reptop1 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ five source resistors in series so the ends track
-xrrep2 reptop1 reptop2 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ second of five
-xrrep3 reptop2 reptop3 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ third of five
-xrrep4 reptop3 reptop4 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ fourth of five
-xrrep5 reptop4 reptop vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ fifth of five
-xrepsrc repfold pbias reptop vdd sky130_fd_pr__pfet_01v8_lvt w=24.32 l=1 ad=7.05 as=7.05 pd=49.22 ps=49.22 $ fifth of xpsrcp, gm/ID 9 at 1 uA/um; L 1 of the unit
-xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1.4 pcas units, gm/ID 11 at 0.7 uA/um; wider than a fifth of xpcasp so it still holds repfold at ss, where cmfb rises near the fold
-xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=1 ad=1.52 as=1.52 pd=11.06 ps=11.06 $ tenth of xfixinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
-xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=1 ad=1.52 as=1.52 pd=11.06 ps=11.06 $ tenth of xfixinn; with xrepinp the input swing cancels in the sum
-* Copy a fifth of 13 half units and seven slice tails as a unit, a quarter unit and two slice tails.
+* Two fifths of one side's fold, source less all tails, leaves what the two cmfb diode units must
+* sink at balance. Two parallel strings of five copies of xpdegp give 2.5 x its value, heads included.
+xrrep1a vdd reptopa1 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ copy of xpdegp, first string of five in series
+xrrep2a reptopa1 reptopa2 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrrep3a reptopa2 reptopa3 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrrep4a reptopa3 reptopa4 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrrep5a reptopa4 reptop vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrrep1b vdd reptopb1 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ second string, in parallel with the first
+xrrep2b reptopb1 reptopb2 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrrep3b reptopb2 reptopb3 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrrep4b reptopb3 reptopb4 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrrep5b reptopb4 reptop vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
+xrepsrc repfold pbias reptop vdd sky130_fd_pr__pfet_01v8_lvt w=48.64 l=1 ad=14.11 as=14.11 pd=97.86 ps=97.86 $ two fifths of xpsrcp, gm/ID 9 at 1 uA/um; L 1 of the unit
+xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 2.8 pcas units, gm/ID 11 at 0.7 uA/um; wider than two fifths of xpcasp so it still holds repfold at ss, where cmfb rises near the fold
+xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.48 l=1 ad=3.04 as=3.04 pd=21.54 ps=21.54 $ fifth of xfixinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
+xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.48 l=1 ad=3.04 as=3.04 pd=21.54 ps=21.54 $ fifth of xfixinn; with xrepinp the input swing cancels in the sum
+* Copy two fifths of 13 half units and seven slice tails as five half units and four slice tails.
 xreptail1 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
 xreptail2 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xrepquarter1 reptail nbias repquarter vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ stack of two near-half units gives a quarter unit; W 3.3 trims the stack's 0.96
-xrepquarter2 repquarter nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ bottom of the stack
+xreptail3 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+xreptail4 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+xreptail5 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
 xrepslice1a reptail nbias repslice1a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
 xrepslice1b repslice1a nbias repslice1b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
 xrepslice1c repslice1b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
 xrepslice2a reptail nbias repslice2a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
 xrepslice2b repslice2a nbias repslice2b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
 xrepslice2c repslice2b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
+xrepslice3a reptail nbias repslice3a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
+xrepslice3b repslice3a nbias repslice3b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
+xrepslice3c repslice3b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
+xrepslice4a reptail nbias repslice4a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
+xrepslice4b repslice4a nbias repslice4b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
+xrepslice4c repslice4b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
 
 * common-mode feedback
 xcmfb vdd vss senp senn vcm cmfb nbias booquad_cmfb

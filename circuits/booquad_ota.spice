@@ -63,20 +63,20 @@ xsinkn4 sinkn cmfb botn4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 xrsinkn4 botn4 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96 $ 25 kohm, 0.25 V at 10 uA
 
 * replica leg into cmfb
-* A quarter of one side's fold, source less tail, leaves what one cmfb unit must sink at balance,
-* so the diode copies the sinks' true share whatever the pbias to nbias ratio does.
-xrrep1 vdd reptop1 vss sky130_fd_pr__res_high_po w=2.85 l=13.36 $ four source resistors in series, 6.68 kohm, so the ends track
-xrrep2 reptop1 reptop2 vss sky130_fd_pr__res_high_po w=2.85 l=13.36 $ second of four
-xrrep3 reptop2 reptop3 vss sky130_fd_pr__res_high_po w=2.85 l=13.36 $ third of four
-xrrep4 reptop3 reptop vss sky130_fd_pr__res_high_po w=2.85 l=13.36 $ fourth of four
-xrepsrc repfold pbias reptop vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ quarter of xsrcp, gm/ID 9 at 1 uA/um; L 1 of the unit
-xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1.4 pcas units, gm/ID 11 at 0.7 uA/um; wider than a quarter of xpcasp so it still holds repfold at ss, where cmfb rises near the fold
-xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eighth of xinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
-xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eighth of xinn; with xrepinp the input swing cancels in the sum
+* Half of one side's fold, source less tail, leaves what the two cmfb diode units must sink at
+* balance, so the diodes copy the sinks' true share whatever the pbias to nbias ratio does.
+* It is built from exact halves of the fold's own devices, because stacked copies with more area
+* drifted by 1.4 % at ss_n40C_1v62.
+xrrep1 vdd reptop1 vss sky130_fd_pr__res_high_po w=2.85 l=13.36 $ two source resistors in series, 3.34 kohm, so the ends track
+xrrep2 reptop1 reptop vss sky130_fd_pr__res_high_po w=2.85 l=13.36 $ second of two
+xrepsrc repfold pbias reptop vdd sky130_fd_pr__pfet_01v8_lvt w=43.9 l=1 ad=12.73 as=12.73 pd=88.38 ps=88.38 $ half of xsrcp less 2.4 %, which nulls the node common mode at tt; gm/ID 9 at 1 uA/um, L 1 of the unit
+xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 2.8 pcas units, gm/ID 11 at 0.7 uA/um; wider than half of xpcasp so it still holds repfold at ss, where cmfb rises near the fold
+xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of xinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
+xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of xinn; with xrepinp the input swing cancels in the sum
 xreptail1 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
 xreptail2 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-* Make the odd quarter unit from a stack of two near-half units, which tracks the unit over corners.
-xrepquarter1 reptail nbias repquarter vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ stack of two near-half units gives a quarter unit; W 3.3 trims the stack's 0.96
-xrepquarter2 repquarter nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ bottom of the stack
+xreptail3 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+xreptail4 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+xreptail5 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
 
 .ends booquad_ota

@@ -119,11 +119,11 @@ foreach device xrepsrc xrepcas
 let total_replica = total_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 let white_replica = white_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt.id^2
 end
-foreach device xrepinp xrepinn xreptail1 xreptail2 xrepquarter1 xrepquarter2
+foreach device xrepinp xrepinn xreptail1 xreptail2 xreptail3 xreptail4 xreptail5
 let total_replica = total_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
 let white_replica = white_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
 end
-foreach device xrrep1 xrrep2 xrrep3 xrrep4
+foreach device xrrep1 xrrep2
 let total_replica = total_replica + onoise_r.xcell.xota.{$device}.rbody^2
 let white_replica = white_replica + onoise_r.xcell.xota.{$device}.rbody_thermal^2
 let total_replica = total_replica + onoise_r.xcell.xota.{$device}.rhead^2
@@ -133,7 +133,7 @@ end
 * sum the cmfb group
 let total_cmfb = 0
 let white_cmfb = 0
-foreach device xsensep xrefp xtailpa xtailpb xsensen xrefn xtailna xtailnb xcascodetail1 xcascodetail2 xgatediode xdiodecascode xdiode
+foreach device xsensep xrefp xtailpa1 xtailpa2 xtailpb1 xtailpb2 xsensen xrefn xtailna1 xtailna2 xtailnb1 xtailnb2 xcascodetail1 xcascodetail2 xgatediode xdiodecascode1 xdiode1 xdiodecascode2 xdiode2
 let total_cmfb = total_cmfb + onoise.m.xcell.xcmfb.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
 let white_cmfb = white_cmfb + onoise.m.xcell.xcmfb.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
 end
@@ -141,7 +141,7 @@ foreach device xloadsense xloadcascode xmirror xmirrorcascode xcascodebias xgate
 let total_cmfb = total_cmfb + onoise.m.xcell.xcmfb.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 let white_cmfb = white_cmfb + onoise.m.xcell.xcmfb.{$device}.msky130_fd_pr__pfet_01v8_lvt.id^2
 end
-foreach device xdegenp xdegenn xrsense xrmirror xrgate xrdiode
+foreach device xdegenp xdegenn xrsense xrmirror xrgate xrdiode1 xrdiode2
 let total_cmfb = total_cmfb + onoise_r.xcell.xcmfb.{$device}.rbody^2
 let white_cmfb = white_cmfb + onoise_r.xcell.xcmfb.{$device}.rbody_thermal^2
 let total_cmfb = total_cmfb + onoise_r.xcell.xcmfb.{$device}.rhead^2
