@@ -60,6 +60,18 @@ Sense-mirror cascode bias too low
 Buffer follower at W = 96 um
    A wider follower gains little gm at 125 C while its output keeps rising, to 0.462 V at ss_125C_1v62, above the output-level row. W = 48 um was kept.
 
+Node common mode spread of 3 sigma 0.75 to 0.98 V under mismatch
+   With 8 mismatch samples at tt_27C_1v80 node 1 had a sigma of 20 mV and node 2 of 42 mV. Each device's VT was moved by 1 mV in turn (a resistor by 1 %) and the change of both node common modes was weighed by the device's Pelgrom sigma from the kit's matching constants. This predicted 21 and 36 mV. Node 2, held by gm3's loop alone, was led by gm3's CMFB PMOS load and mirror (18 mV each), its four CMFB tails (16 mV), the replica tails (12 mV), the replica source (10 mV) and the cmfb diode (7 mV). The fold's own tails, sources and sinks gave only 6.7 mV together. Every one of the leading errors is a current into the cmfb diode, divided by the CMFB pair's transconductance, so the count of sinks per diode does not enter. The CMFB tails became quarter units, which halves the mirror and pair currents, the mirror got 20 kohm of degeneration, the diode became two units with a replica of half a side instead of a quarter, and the pair gain rose 2.9 times (degeneration 246 to 53 kohm). The cm loop gain then rose 1.4 times, with 66 deg of phase margin left at ff_n40C_1v98, because the second diode unit also lifts the cmfb pole. gm2 follows with two diode units and a replica of two fifths of a side. The supply rose by 51 uA at tt. With the same 8 samples the predicted sigma of node 2 is 11 mV, and the 3 sigma span is 0.854 to 0.929 V at tt_27C_1v80 and 0.861 to 0.948 V at ss_n40C_1v62.
+
+Cascode bias on the load resistors starving the diode's gate source
+   With 0.3 V of degeneration under the sense load and mirror, the cascode-bias diode and the gate-generator source were moved onto the two load resistors to keep the mirror's VDS. At ss_125C_1v62 the gate source was then left 0.27 V against a vdsat of 0.42 V and gave 1.94 uA instead of 2.34 uA, so the mirror copied 7 % high and the diode drains sat 118 mV below the sinks', and both nodes fell to 0.85 V. Both devices are back at vdd, the degeneration is 0.1 V, and a narrower bias diode (W = 1.4 um) raises the cascode gate drop by that much.
+
+Stacked replica copies drifting 1.4 %
+   A replica tail of ten quarter-unit stacks and a source of two stacked W = 90 um devices had four times the area of plain halves, but at ss_n40C_1v62 the stacks ran 1.4 % high and 1.3 % low against the fold's own units. Both errors lower the replica current, and node 2 sat at 0.936 V nominal. The replica is now made of exact halves: xrepsrc at W = 44 um and five nbias half units.
+
+Pair gain raised with one diode unit
+   Raising the CMFB pair gain 1.36 times with one diode unit per cell cut the phase margin at ff_n40C_1v98 from 72.1 to 63.8 deg. A second unit only in the gm cells left gm2 at ten sinks per diode, and node 1 crossed over at 20.1 MHz with 66.2 deg. With two units in every CMFB, gm2 included, the margin was 75.8 deg at 15.4 MHz, 3.7 deg more than with one unit at nearly the same crossover, since the second unit halves the cmfb node's resistance.
+
 gm2
 ---
 
