@@ -41,7 +41,8 @@ FILTER_LIMITS = {
     },
 }
 
-BRANCH = "every fold branch above a third of its quiescent current (design review, R1)"
+BRANCH = "every fold branch above a third of its quiescent current (Design review, R1)"
+BUDGETS = "booquad architecture, section Budgets"
 SATURATION = "drain-source voltage above vdsat"
 BLOCK_LIMITS = {
     "gmcell_dc": {
@@ -49,11 +50,10 @@ BLOCK_LIMITS = {
         "branch_quiescent_uA": RECORDED,
     },
     "gmcell_cm": {
-        "static_cm_error": Limit(-3, 3, "the CMFB budget of 3 mV static error (architecture, "
-                                        "Budgets)"),
-        "static_cm_error_after_step": Limit(-3, 3, "the CMFB budget of 3 mV static error "
-                                                   "(architecture, Budgets)"),
-        "cm_overshoot": Limit(None, 20, "50 mV step under 20 % overshoot (design review, R4)"),
+        "static_cm_error": Limit(-3, 3, f"the CMFB budget of 3 mV static error ({BUDGETS})"),
+        "static_cm_error_after_step": Limit(-3, 3, f"the CMFB budget of 3 mV static error "
+                                                   f"({BUDGETS})"),
+        "cm_overshoot": Limit(None, 20, "50 mV step under 20 % overshoot (Design review, R4)"),
     },
     "gm2_dc": {
         "branch_min_over_quiescent": Limit(1 / 3, None, BRANCH),
@@ -72,14 +72,14 @@ BLOCK_LIMITS = {
         "ratio_code0": RECORDED,
         "ratio_code31": RECORDED,
         "step_min_pf": Limit(0, None, "capacitance rising with every code, as the trim needs"),
-        "tau_lsb_ns": Limit(None, 1.6, "the switch budget of 1.6 ns (architecture, Budgets)"),
-        "tau_msb_ns": Limit(None, 1.6, "the switch budget of 1.6 ns (architecture, Budgets)"),
+        "tau_lsb_ns": Limit(None, 1.6, f"the switch budget of 1.6 ns ({BUDGETS})"),
+        "tau_msb_ns": Limit(None, 1.6, f"the switch budget of 1.6 ns ({BUDGETS})"),
     },
     "buffer_ac": {
         "output_dc_v": RECORDED,
         "gain_10k": RECORDED,
         "pole_mhz": Limit(20, None, "the buffer budget, pole above 20 MHz into 2 pF "
-                                    "(architecture, Budgets)"),
+                                    f"({BUDGETS})"),
         "sink_vds_margin_mv": Limit(0, None, SATURATION),
     },
 }
