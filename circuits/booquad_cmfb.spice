@@ -9,7 +9,8 @@ xtailpa1 srcpa nbias tailpa vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 a
 xtailpa2 tailpa nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
 xtailpb1 srcpb nbias tailpb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ stack of two nbias half units, a quarter unit: at half the old current the mirror and tails add less error
 xtailpb2 tailpb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
-xdegenp srcpa srcpb vss sky130_fd_pr__res_high_po w=0.35 l=52.5 $ 53 kohm: 2.9 x the old pair gain into two diode units, 1.4 x the old loop gain, leaves 66 deg of cm phase margin
+xdegenpa srcpa degenpmid vss sky130_fd_pr__res_high_po w=0.35 l=25.77 $ first of two strips, 53 kohm with their heads: 2.9 x the old pair gain into two diode units, 1.4 x the old loop gain, leaves 66 deg of cm phase margin
+xdegenpb degenpmid srcpb vss sky130_fd_pr__res_high_po w=0.35 l=25.77 $ strip 2 of 2
 
 * difference pair on senn
 xsensen sense senn srcna vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 at 0.5 uA/um keeps VGS low for a 0.8 V sense input; L 1 for matching
@@ -18,13 +19,16 @@ xtailna1 srcna nbias tailna vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 a
 xtailna2 tailna nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
 xtailnb1 srcnb nbias tailnb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ stack of two nbias half units, a quarter unit: at half the old current the mirror and tails add less error
 xtailnb2 tailnb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom of the stack
-xdegenn srcna srcnb vss sky130_fd_pr__res_high_po w=0.35 l=52.5 $ 53 kohm, copy of xdegenp
+xdegenna srcna degennmid vss sky130_fd_pr__res_high_po w=0.35 l=25.77 $ first of two strips, 53 kohm with their heads, copy of xdegenp
+xdegennb degennmid srcnb vss sky130_fd_pr__res_high_po w=0.35 l=25.77 $ strip 2 of 2
 
 * PMOS load and mirror
 * The reference drains pull straight on cmfb, so the diode takes the sense current less the
 * reference current, zero at balance, on top of the replica leg that the transconductor sources.
-xrsense vdd sensetop vss sky130_fd_pr__res_high_po w=0.69 l=41.3 $ 20 kohm, 0.1 V at 5 uA: degeneration halves the current error from the load's VT
-xrmirror vdd mirrortop vss sky130_fd_pr__res_high_po w=0.69 l=41.3 $ 20 kohm, copy of the sense load
+xrsensea vdd rsensemid vss sky130_fd_pr__res_high_po w=0.69 l=20.09 $ first of two strips, 20 kohm with their heads, 0.1 V at 5 uA: degeneration halves the current error from the load's VT
+xrsenseb rsensemid sensetop vss sky130_fd_pr__res_high_po w=0.69 l=20.09 $ strip 2 of 2
+xrmirrora vdd rmirrormid vss sky130_fd_pr__res_high_po w=0.69 l=20.09 $ first of two strips, 20 kohm with their heads, copy of the sense load
+xrmirrorb rmirrormid mirrortop vss sky130_fd_pr__res_high_po w=0.69 l=20.09 $ strip 2 of 2
 xloadsense sensemid sense sensetop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 14 at 0.5 uA/um keeps the sense node high at ss and -40 C; short L for the mirror pole
 xloadcascode sense cascode sensemid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 20 at 0.25 uA/um, low VSG leaves the sense node its swing; L 1 for gm/gds 60, so the mirror drains stay within 10 mV
 xmirror mirrormid sense mirrortop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 14, copy of the sense load for a 1:1 mirror

@@ -6,22 +6,23 @@ from drawing import BUILD, ROOT, ROW_LEFT, Layout, check_schematic
 
 # device sizes
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
+# No whole count of the sources' 7.5 um fingers gives xrepsrc's 43.9 um, so it takes six fingers
+# of 43.9/6 um, which the kit's grid draws at 7.32 um in the same model bin.
 MOS = {
     "pair": ("nfet_01v8_lvt", 40, 1, 5),
-    "pair_replica": ("nfet_01v8_lvt", 5, 1, 5),
+    "pair_replica": ("nfet_01v8_lvt", 10, 1, 5),
     "tail": ("nfet_01v8_lvt", 3.2, 2, 3.2),
-    "tail_quarter": ("nfet_01v8_lvt", 3.3, 2, 3.3),
     "sink": ("nfet_01v8_lvt", 4, 0.5, 4),
     "ncas": ("nfet_01v8", 16, 0.5, 4),
     "gate_diode": ("nfet_01v8_lvt", 1, 0.5, 1),
     "cmfb_pair": ("nfet_01v8_lvt", 10, 1, 5),
     "source": ("pfet_01v8_lvt", 90, 1, 7.5),
-    "source_replica": ("pfet_01v8_lvt", 22.5, 1, 7.5),
-    "pcas": ("pfet_01v8_lvt", 40, 0.5, 5),
-    "pcas_replica": ("pfet_01v8_lvt", 14, 0.5, 3.5),
+    "source_replica": ("pfet_01v8_lvt", 43.9, 1, 43.9 / 6),
+    "pcas": ("pfet_01v8_lvt", 40, 0.5, 4),
+    "pcas_replica": ("pfet_01v8_lvt", 28, 0.5, 4),
     "load": ("pfet_01v8_lvt", 10, 0.5, 10),
-    "load_cascode": ("pfet_01v8_lvt", 40, 1, 10),
-    "cascode_bias": ("pfet_01v8_lvt", 2, 4, 2),
+    "load_cascode": ("pfet_01v8_lvt", 20, 1, 10),
+    "cascode_bias": ("pfet_01v8_lvt", 1.4, 4, 1.4),
 }
 
 # Resistor groups: strip width, strip l, strips per schematic device.
@@ -29,8 +30,8 @@ RESISTORS = {
     "degen": (1.41, 5.52, 4),
     "source": (2.85, 6.05, 2),
     "sink": (0.69, 25.42, 2),
-    "sense": (0.69, 4.19, 2),
-    "cmfb_degen": (0.35, 23.63, 10),
+    "sense": (0.69, 20.09, 2),
+    "cmfb_degen": (0.35, 25.77, 2),
     "gate": (0.69, 22.33, 16),
 }
 
@@ -39,11 +40,11 @@ INSTANCES = {
     "pair": ["xinp", "xinn"],
     "pair_replica": ["xrepinp", "xrepinn"],
     "tail": [f"xtail{side}{unit}" for side in "pn" for unit in range(1, 11)]
-    + ["xreptail1", "xreptail2", "xtailpa", "xtailpb", "xtailna", "xtailnb",
-       "xcascodetail1", "xcascodetail2"],
-    "tail_quarter": ["xrepquarter1", "xrepquarter2"],
+    + [f"xreptail{unit}" for unit in range(1, 6)]
+    + [f"xtail{pair}{end}{level}" for pair in "pn" for end in "ab" for level in (1, 2)]
+    + ["xcascodetail1", "xcascodetail2"],
     "sink": [f"xsink{side}{unit}" for side in "pn" for unit in range(1, 5)]
-    + ["xdiode", "xdiodecascode"],
+    + ["xdiode1", "xdiodecascode1", "xdiode2", "xdiodecascode2"],
     "ncas": ["xncasp", "xncasn"],
     "gate_diode": ["xgatediode"],
     "cmfb_pair": ["xsensep", "xrefp", "xsensen", "xrefn"],
@@ -55,8 +56,9 @@ INSTANCES = {
     "load_cascode": ["xloadcascode", "xmirrorcascode"],
     "cascode_bias": ["xcascodebias", "xgatesource"],
     "degen": ["xdegen"],
-    "source_resistor": ["xrsrcp", "xrsrcn", "xrrep1", "xrrep2", "xrrep3", "xrrep4"],
-    "sink_resistor": [f"xrsink{side}{unit}" for side in "pn" for unit in range(1, 5)] + ["xrdiode"],
+    "source_resistor": ["xrsrcp", "xrsrcn", "xrrep1", "xrrep2"],
+    "sink_resistor": [f"xrsink{side}{unit}" for side in "pn" for unit in range(1, 5)]
+    + ["xrdiode1", "xrdiode2"],
     "sense_resistor": ["xrsense", "xrmirror"],
     "cmfb_degen": ["xdegenp", "xdegenn"],
     "gate_resistor": ["xrgate"],
@@ -71,14 +73,15 @@ PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm",
 
 
 def tail_row_strips():
-    # Each drain strip serves two half units; the order puts both sides' centroids on the row's centre.
-    order = "pnnpprnnpnp"
+    # Each drain strip serves two half units; the order puts both sides' centroids on the same finger.
+    # The replica's odd fifth unit ends the row with no dummy, because LVS keeps a dummy shorted to reptail.
+    order = "pnnrprpnpnnp"
     nets = {"p": "srcp", "n": "srcn", "r": "reptail"}
     strips = ["vss", "vss"]
     for side in order:
         strips += [nets[side], "vss"]
-    strips.append("vss")
-    gates = ["vss"] + ["nbias"] * (2 * len(order)) + ["vss"]
+    strips.append("reptail")
+    gates = ["vss"] + ["nbias"] * (2 * len(order) + 1)
     return strips, gates
 
 
@@ -101,17 +104,18 @@ def build():
     layout = Layout("booquad_gmcell", MOS, RESISTORS)
 
     # place the long resistors
+    # The two diode units' strips take the middle of the sink strips.
     row = layout.start_row("long resistors")
     strings = []
-    for unit in range(4):
-        strings += [(f"botp{unit + 1}", "vss", [4 * unit, 4 * unit + 3]),
-                    (f"botn{unit + 1}", "vss", [4 * unit + 1, 4 * unit + 2])]
-    strings.append(("diodebot", "vss", [16, 17]))
-    x = layout.place_res(row, ROW_LEFT, "sink", 18, strings)
+    for block, (first, second) in enumerate((("botp1", "botn1"), ("botp2", "botn2"),
+                                             ("diodebot1", "diodebot2"),
+                                             ("botp3", "botn3"), ("botp4", "botn4"))):
+        strings += [(first, "vss", [4 * block, 4 * block + 3]),
+                    (second, "vss", [4 * block + 1, 4 * block + 2])]
+    x = layout.place_res(row, ROW_LEFT, "sink", 20, strings)
     x = layout.place_res(row, x + 1.0, "gate", 16, [("gatebottom", "vss", list(range(16)))])
-    p_order = [index for block in range(5) for index in (4 * block, 4 * block + 3)]
-    n_order = [index for block in range(5) for index in (4 * block + 1, 4 * block + 2)]
-    x = layout.place_res(row, x, "cmfb_degen", 20, [("srcpa", "srcpb", p_order), ("srcna", "srcnb", n_order)])
+    x = layout.place_res(row, x, "cmfb_degen", 4, [("srcpa", "srcpb", [0, 3]), ("srcna", "srcnb", [1, 2])])
+    x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
     layout.finish_row(row)
 
     # place the short resistors
@@ -119,10 +123,9 @@ def build():
     x = layout.place_res(row, ROW_LEFT, "degen", 6,
                          [("srcp", "degenmid", [1, 4]), ("degenmid", "srcn", [2, 3])],
                          dummies=[(0, "vss", -1), (5, "vss", 1)])
-    x = layout.place_res(row, x, "source", 12,
+    x = layout.place_res(row, x, "source", 8,
                          [("vdd", "topp", [0, 3]), ("vdd", "topn", [1, 2]),
-                          ("vdd", "reptop", list(range(4, 12)))])
-    x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
+                          ("vdd", "reptop", list(range(4, 8)))])
     layout.finish_row(row)
 
     # interleave the tail half units of both sides and the replica
@@ -131,56 +134,59 @@ def build():
     layout.place_mos(row, ROW_LEFT, "tail", strips, gates)
     layout.finish_row(row)
 
-    # place the input pair and the CMFB pair, common centroid over two rows
-    rows = (("pair a", "dummy a b b a dummy", "dummy sensep refp sensen refn dummy"),
-            ("pair b", "dummy b a a b dummy", "dummy refn sensen refp sensep dummy"))
+    # place the CMFB tail stacks, each pair mirrored about its ground strip
+    row = layout.start_row("cmfb tails", rail="vss")
+    x = layout.place_mos(row, ROW_LEFT, "tail", ["srcpa", None, "vss", None, "srcpb"], ["nbias"] * 4)
+    x = layout.place_mos(row, x, "tail", ["srcnb", None, "vss", None, "srcna"], ["nbias"] * 4)
+    layout.finish_row(row)
+
+    # place the CMFB pair, the input pair and the replica pair, common centroid over two rows
+    # The CMFB pair takes the left end, under the sinks' gates and the CMFB loads.
+    rows = (("pair a", "dummy a b b a dummy", "dummy sensep refp sensen refn dummy", ["inp", "inn"]),
+            ("pair b", "dummy b a a b dummy", "dummy refn sensen refp sensep dummy", ["inn", "inp"]))
     for group, units, column in (("pair", PAIR_UNITS, 1), ("cmfb_pair", CMFB_UNITS, 2)):
         for unit in units:
             count = sum(row[column].split().count(unit) for row in rows)
             if unit != "dummy" and count * len(units[unit][1]) != layout.fingers(group):
                 sys.exit(f"{group}: {count} units {unit} drawn for w {MOS[group][1]}")
-    for name, pair, cmfb in rows:
+    if len(rows) != layout.fingers("pair_replica"):
+        sys.exit(f"pair_replica: {len(rows)} fingers drawn for w {MOS['pair_replica'][1]}")
+    for name, pair, cmfb, replica in rows:
         row = layout.start_row(name, rail="vss")
         x = ROW_LEFT
-        for unit in pair.split():
-            x = layout.place_mos(row, x, "pair", *PAIR_UNITS[unit])
-        x += 1.0
         for unit in cmfb.split():
             x = layout.place_mos(row, x, "cmfb_pair", *CMFB_UNITS[unit])
-        if name == "pair a":
-            x = layout.place_mos(row, x + 2.0, "pair_replica", ["reptail", "repfold", "reptail"],
-                                 ["inp", "inn"])
+        x += 1.0
+        for unit in pair.split():
+            x = layout.place_mos(row, x, "pair", *PAIR_UNITS[unit])
+        x = layout.place_mos(row, x + 2.0, "pair_replica", ["reptail", "repfold", "reptail"], replica)
         layout.finish_row(row)
 
-    # place the sinks, NMOS cascodes, CMFB tails and diode, and the stacks
+    # place the sinks with the two diode units in their middle, the NMOS cascodes and the gate diode
     row = layout.start_row("sinks", rail="vss")
     x = ROW_LEFT
-    for side, first, second in (("p", 1, 2), ("n", 1, 2), ("n", 3, 4), ("p", 3, 4)):
+    for side, first, second in (("p", 1, 2), ("n", 1, 2), ("diode", 0, 0), ("n", 3, 4), ("p", 3, 4)):
+        if side == "diode":
+            x = layout.place_mos(row, x, "sink", ["diodebot1", None, "cmfb", None, "diodebot2"],
+                                 ["cmfb", "gate", "gate", "cmfb"])
+            continue
         x = layout.place_mos(row, x, "sink", [f"bot{side}{first}", f"sink{side}", f"bot{side}{second}"],
                              ["cmfb", "cmfb"])
     for side in "pn":
         x = layout.place_mos(row, x, "ncas", *layout.fingered("ncas", f"sink{side}", f"out{side}", "ncas"))
-    x = layout.place_mos(row, x + 2.0, "sink", ["cmfb", None, "diodebot"], ["gate", "cmfb"])
     x = layout.place_mos(row, x + 1.0, "gate_diode", ["gate", "gatebottom"], ["gate"])
-    x = layout.place_mos(row, x + 1.0, "tail", ["srcpa", "vss", "srcpb"], ["nbias", "nbias"])
-    x = layout.place_mos(row, x, "tail", ["srcna", "vss", "srcnb"], ["nbias", "nbias"])
     x = layout.place_mos(row, x + 1.0, "tail", ["cascode", None, "vss"], ["nbias", "nbias"])
-    x = layout.place_mos(row, x + 1.0, "tail_quarter", ["reptail", None, "vss"], ["nbias", "nbias"])
     layout.finish_row(row)
 
-    # place the PMOS cascodes, sources and CMFB loads
+    # place the PMOS cascodes, CMFB loads and sources
+    # The loads sit next to the cascodes, which keeps the cmfb and sense wires short.
+    # The replicas use the finger widths of the devices they copy, because a ratio holds only
+    # between equal fingers.
     row = layout.start_row("cascodes", rail="vdd")
     x = layout.place_mos(row, ROW_LEFT, "pcas", *layout.fingered("pcas", "foldp", "outp", "pcas"))
     x = layout.place_mos(row, x + 1.0, "pcas_replica",
                          *layout.fingered("pcas_replica", "repfold", "cmfb", "pcas"))
     x = layout.place_mos(row, x + 1.0, "pcas", *layout.fingered("pcas", "foldn", "outn", "pcas"))
-    layout.finish_row(row)
-
-    row = layout.start_row("sources", rail="vdd")
-    x = layout.place_mos(row, ROW_LEFT, "source", *layout.fingered("source", "topp", "foldp", "pbias"))
-    x = layout.place_mos(row, x + 1.0, "source_replica",
-                         *layout.fingered("source_replica", "reptop", "repfold", "pbias"))
-    x = layout.place_mos(row, x + 1.0, "source", *layout.fingered("source", "topn", "foldn", "pbias"))
     layout.finish_row(row)
 
     row = layout.start_row("cmfb loads", rail="vdd")
@@ -192,6 +198,13 @@ def build():
     x = layout.place_mos(row, x, "load", *layout.fingered("load", "mirrortop", "mirrormid", "sense"))
     x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "cascode"], ["cascode"])
     x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "gate"], ["cascode"])
+    layout.finish_row(row)
+
+    row = layout.start_row("sources", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "source", *layout.fingered("source", "topp", "foldp", "pbias"))
+    x = layout.place_mos(row, x + 1.0, "source_replica",
+                         *layout.fingered("source_replica", "reptop", "repfold", "pbias"))
+    x = layout.place_mos(row, x + 1.0, "source", *layout.fingered("source", "topn", "foldn", "pbias"))
     layout.finish_row(row)
 
     print("trunks and tracks", flush=True)
