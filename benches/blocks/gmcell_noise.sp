@@ -51,7 +51,7 @@ noise v(senseoutp, senseoutn) vinp lin 1 100k 100k 1
 * sum the degeneration resistor
 let total_r = 0
 let white_r = 0
-foreach device xdegen
+foreach device xdegena xdegenb xdegenc xdegend
 let total_r = total_r + onoise_r.xcell.xota.{$device}.rbody^2
 let white_r = white_r + onoise_r.xcell.xota.{$device}.rbody_thermal^2
 let total_r = total_r + onoise_r.xcell.xota.{$device}.rhead^2
@@ -81,7 +81,7 @@ foreach device xsrcp xsrcn
 let total_sources = total_sources + onoise.m.xcell.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 let white_sources = white_sources + onoise.m.xcell.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt.id^2
 end
-foreach device xrsrcp xrsrcn
+foreach device xrsrcpa xrsrcpb xrsrcna xrsrcnb
 let total_sources = total_sources + onoise_r.xcell.xota.{$device}.rbody^2
 let white_sources = white_sources + onoise_r.xcell.xota.{$device}.rbody_thermal^2
 let total_sources = total_sources + onoise_r.xcell.xota.{$device}.rhead^2
@@ -95,7 +95,7 @@ foreach device xsinkp1 xsinkp2 xsinkp3 xsinkp4 xsinkn1 xsinkn2 xsinkn3 xsinkn4
 let total_sinks = total_sinks + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
 let white_sinks = white_sinks + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
 end
-foreach device xrsinkp1 xrsinkp2 xrsinkp3 xrsinkp4 xrsinkn1 xrsinkn2 xrsinkn3 xrsinkn4
+foreach device xrsinkp1a xrsinkp1b xrsinkp2a xrsinkp2b xrsinkp3a xrsinkp3b xrsinkp4a xrsinkp4b xrsinkn1a xrsinkn1b xrsinkn2a xrsinkn2b xrsinkn3a xrsinkn3b xrsinkn4a xrsinkn4b
 let total_sinks = total_sinks + onoise_r.xcell.xota.{$device}.rbody^2
 let white_sinks = white_sinks + onoise_r.xcell.xota.{$device}.rbody_thermal^2
 let total_sinks = total_sinks + onoise_r.xcell.xota.{$device}.rhead^2
@@ -125,7 +125,7 @@ foreach device xrepinp xrepinn xreptail1 xreptail2 xreptail3 xreptail4 xreptail5
 let total_replica = total_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
 let white_replica = white_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
 end
-foreach device xrrep1 xrrep2
+foreach device xrrep1a xrrep1b xrrep2a xrrep2b
 let total_replica = total_replica + onoise_r.xcell.xota.{$device}.rbody^2
 let white_replica = white_replica + onoise_r.xcell.xota.{$device}.rbody_thermal^2
 let total_replica = total_replica + onoise_r.xcell.xota.{$device}.rhead^2
@@ -143,7 +143,7 @@ foreach device xloadsense xloadcascode xmirror xmirrorcascode xcascodebias xgate
 let total_cmfb = total_cmfb + onoise.m.xcell.xcmfb.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 let white_cmfb = white_cmfb + onoise.m.xcell.xcmfb.{$device}.msky130_fd_pr__pfet_01v8_lvt.id^2
 end
-foreach device xdegenp xdegenn xrsense xrmirror xrgate xrdiode1 xrdiode2
+foreach device xdegenpa xdegenpb xdegenna xdegennb xrsensea xrsenseb xrmirrora xrmirrorb xrgatea xrgateb xrgatec xrgated xrgatee xrgatef xrgateg xrgateh xrgatei xrgatej xrgatek xrgatel xrgatem xrgaten xrgateo xrgatep xrdiode1a xrdiode1b xrdiode2a xrdiode2b
 let total_cmfb = total_cmfb + onoise_r.xcell.xcmfb.{$device}.rbody^2
 let white_cmfb = white_cmfb + onoise_r.xcell.xcmfb.{$device}.rbody_thermal^2
 let total_cmfb = total_cmfb + onoise_r.xcell.xcmfb.{$device}.rhead^2
@@ -165,7 +165,7 @@ foreach device xmpcasd xmpbias xmpbiasc xmncasmd xmncasp
 let total_bias = total_bias + onoise.m.xbias.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 let white_bias = white_bias + onoise.m.xbias.{$device}.msky130_fd_pr__pfet_01v8_lvt.id^2
 end
-foreach device xrref xrpcas xrpbias xrncas
+foreach device xrrefa xrrefb xrrefc xrrefd xrrefe xrreff xrrefg xrrefh xrrefi xrrefj xrpcasa xrpcasb xrpcasc xrpcasd xrpcase xrpcasf xrpcasg xrpcash xrpbiasa xrpbiasb xrpbiasc xrpbiasd xrncasa xrncasb xrncasc xrncasd xrncase xrncasf xrncasg xrncash
 let total_bias = total_bias + onoise_r.xbias.{$device}.rbody^2
 let white_bias = white_bias + onoise_r.xbias.{$device}.rbody_thermal^2
 let total_bias = total_bias + onoise_r.xbias.{$device}.rhead^2
