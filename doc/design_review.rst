@@ -73,3 +73,67 @@ The plan of booquad was reviewed twice from the specification and the plan alone
      - The followers sit in an isolated p-well with body tied to source. The response bench prints the gain and output level, which are the project's own rows output_gain and output_common_mode, and the datasheet gives both.
      - response bench, every corner and mismatch sample
      - passes: gain 0.967 to 0.977, output level 0.330 to 0.409 V
+
+Review of the first whole circuit and of the drawn cell
+-------------------------------------------------------
+
+The first whole circuit was then reviewed from its netlists and waveforms (R8 to R10), and the plan for the drawn gm cell, the model and the trim register was reviewed for faults between those parts (R11 to R15). The status column gives the result on the filter with gm1, gm3 and gm4 simulated from the extracted layout of the gm cell and every other block from its schematic (``signoff run signoff/booquad.toml`` and ``signoff run signoff/booquad_gmcell.toml``, 2026-12-24), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Status
+   * - R8
+     - With mismatch the nodes sat far from 0.9 V: the 3 sigma span of 8 samples at tt was 0.745 to 0.979 V, and at ss_n40C_1v62 most samples never settled within 20 mV of 0.9 V.
+     - blocks start-up under mismatch, eats headroom
+     - A 1 mV shift of each device's VT, weighed by its Pelgrom sigma, showed that the CMFB's own mirror, load and tails, the replica leg and the cmfb diode set the spread, each as a current into the diode divided by the CMFB pair's transconductance. The CMFB tails became quarter units, the load and mirror got 20 kohm of degeneration, the diode became two units fed by a replica of half a side built from exact halves of the fold's devices, and the pair gain rose 2.9 times. The replica source was trimmed to null the nominal error. The supply rose by 51 uA.
+     - project rows node_cm_mismatch and startup_mismatch (8 samples at tt_27C_1v80 and ss_n40C_1v62); ``make mismatch`` (30 samples)
+     - passes: 3 sigma span 0.876 to 0.917 V, every sample settles at the end of the ramp; nominal nodes within 10 mV of 0.9 V at every corner
+   * - R9
+     - The differential DC offset at outp - outn was not stated.
+     - major for the user
+     - The response bench prints output_offset_mv and both node common modes. The mismatch sweep records the offset of every sample.
+     - response bench; ``make mismatch``
+     - recorded over 30 samples (``make mismatch``, schematic): mean -2.4 mV and sigma 10.1 mV at tt_27C_1v80, mean -2.7 mV and sigma 11.4 mV at ss_n40C_1v62
+   * - R10
+     - The noise shares of each block were not printed, so the next noise attempt had no guide.
+     - guides the noise row
+     - The noise bench prints each block's share of the output noise power (share_gm1_pct and so on), from ngspice's per-device noise summary.
+     - noise bench at ss_125C_1v62
+     - recorded on the extracted cell at ss_125C_1v62: gm3 39.4 %, gm2 18.0 %, gm1 and gm4 13.5 % each, output followers 15.3 %; the noise row stays pending at 113.4 uVrms
+   * - R11
+     - A resistor drawn as several strips gains a head per strip, which LVS does not see, so the drawn Gm would fall about 2.8 %.
+     - breaks the trim at ss
+     - Each resistor is listed strip by strip as drawn, each strip's l solved with the kit model's head so the string keeps its value at tt. Ratioed resistors share one strip geometry.
+     - own rows gmcell_gm_tt, gmcell_gm_ss and gmcell_gm_ff (drawn Gm within 1 % of the schematic's); own rows trim_cap_code_room and trim_q_code_room (two codes from each end)
+     - passes: Gm within 0.51 %; landing room at least 5 capacitor codes and 2 Q codes at every process corner
+   * - R12
+     - The R8 fix had to fit the 52 uA of power margin and keep the common-mode phase margin.
+     - blocks R8 as first written
+     - The fix of R8 spends 51 uA and keeps the phase margin above 60 deg on the extracted cell.
+     - power and cmloop benches, every corner
+     - passes: 2.196 mW (4 uW of margin left); worst common-mode phase margin 64.7 deg
+   * - R13
+     - The function bench cannot show that the trim register delivered the codes.
+     - a check that cannot fail
+     - The bench will read the code pins and sdo after the register loads the landed word.
+     - function bench with the register (not built yet)
+     - open: the trim register is not built; listed in signoff/pending
+   * - R14
+     - Dropping the gm cell's wire loads also dropped the routing between blocks.
+     - figures called extracted with less wiring than the schematic
+     - Each wire-load file is split into wiring inside the block and wiring between blocks. A drawn gm cell loses only its inside part to its extraction.
+     - every bench of signoff/booquad.toml on the extracted cell
+     - passes: the between-block routes stay in every run
+   * - R15
+     - The drawn cell's own row loaded it with a whole node, its easiest use.
+     - weak row
+     - gmcell_cmloop loads each output with a third of node 1's common-mode load at code 0, 0.544 pF per side at tt as the block bench node1_cm_load measures it (the array at code 0, gm3's input, the trim followers and the routes).
+     - gmcell_cm_phase_margin in signoff/booquad_gmcell.toml
+     - passes on the extracted cell: 62.0 deg worst (ff_n40C_1v98)

@@ -130,13 +130,13 @@ Crossings
 ---------
 
 Node common mode 67 mV low at ff_125C_1v62
-   At the crossing of ff devices with low R and C at 125 C and 1.62 V, both nodes of the trimmed filter sit at 0.833 V, below the 0.85 to 0.95 V band. The gm cell alone (``gmcell_cm``) reads a static error of -67 mV there, against -16 to +7 mV at the four sign-off corners, so the error comes from each cell's own common-mode loop and not from the loop around it. Not fixed yet. ``make crossings`` keeps it as missed rows.
+   At the crossing of ff devices with low R and C at 125 C and 1.62 V, both nodes of the trimmed filter sat at 0.833 V, below the 0.85 to 0.95 V band, and the gm cell alone (``gmcell_cm``) read a static error of -67 mV. The re-sized common-mode feedback (see "Node common mode spread of 3 sigma 0.75 to 0.98 V under mismatch") lifts both nodes to 0.872 and 0.876 V there. The gm cell alone still reads -23.4 mV at that crossing, 9.0 mV at ss_n40C_1v62 and 3.8 mV at ss_lrc_n40C_1v62, against the 3 mV budget, and ``make crossings`` keeps those as missed rows.
 
 Bias PMOS source below vdsat at ff_125C_1v62
-   In ``bias_units`` the degenerated PMOS source has 18.5 mV less VDS than its vdsat at ff_125C_1v62 with its output at 0.9 V, while its current stays within 1.2 % of 10 uA. The same bench at the sign-off corner ss_125C_1v62 shows the source's cascode 20.5 mV short of vdsat with the output at 1.0 V. Not fixed yet.
+   In ``bias_units`` the degenerated PMOS source has 18.7 mV less VDS than its vdsat at ff_125C_1v62 with its output at 0.9 V, while its current stays within 1.2 % of 10 uA. The same bench at the sign-off corner ss_125C_1v62 shows the source's cascode 20.5 mV short of vdsat with the output at 1.0 V. Not fixed yet.
 
-f-3dB at 0.880 MHz at ff_125C_1v62
-   With the 27 C code held, f-3dB falls to 0.880 MHz at ff_125C_1v62, below the stretch band of 0.96 to 1.04 MHz and below what the sign-off corners reach at 125 C, because Gm has no temperature compensation yet. The Q of 0.714 and the THD of -54.2 dBc hold there.
+f-3dB at 0.889 MHz at ff_125C_1v62
+   With the 27 C code held, f-3dB falls to 0.889 MHz at ff_125C_1v62, below the stretch band of 0.96 to 1.04 MHz and below what the sign-off corners reach at 125 C, because Gm has no temperature compensation yet. The Q of 0.722 and the THD of -54.2 dBc hold there.
 
 Layout
 ------

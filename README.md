@@ -17,29 +17,40 @@ Four degenerated folded-cascode transconductors, each with its own continuous-ti
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads; no block is drawn yet), in the run `signoff run signoff/booquad.toml` of 2026-12-24 whose table is [doc/results/signoff_table.md](doc/results/signoff_table.md). Each run trims its own circuit at 1.80 V and 27 C and then holds the codes.
+The gm cell (gm1, gm3 and gm4) is drawn and extracted. The column "drawn gm cell" comes from `signoff run signoff/booquad.toml` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the cell's C-only extraction and every other block from its schematic with estimated wire loads. Its table is [doc/results/signoff_table.md](doc/results/signoff_table.md). The column "schematic" comes from `signoff sim signoff/booquad.toml response trim noise thd main power startup cmloop --schematic` of the same day. Each run trims its own circuit at 1.80 V and 27 C and then holds the codes.
 
-| Row | Limit | Worst figure (where) | Status |
+| Row | Limit | Schematic, worst | Drawn gm cell, worst (where) | Status |
+|---|---|---|---|---|
+| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 1.012 MHz | 1.010 MHz (ff, 1.98 V); range 0.992 to 1.010 | met |
+| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 0.992 MHz | 1.009 MHz (tt, 1.98 V) | met |
+| pole Q | 0.657 to 0.757 | 0.725 | 0.718 to 0.720 | met |
+| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 113.3 uVrms | 113.4 uVrms (ss_125C_1v62) | missed, pending |
+| THD, 400 mVpp at 100 kHz | at most -45 dBc | -54.4 dBc | -54.4 dBc (ff_n40C_1v98) | met |
+| THD with mismatch | at most -45 dBc | -56.2 dBc | -54.8 dBc (tt, sample 2) | met |
+| THD at typical (stretch) | at most -55 dBc | -57.3 dBc | -57.4 dBc | met |
+| common-mode phase margin, code 0 | at least 55 deg | 66.0 deg | 64.7 deg (ff_n40C_1v98) | met |
+| power at typical | at most 2.2 mW | 2.197 mW | 2.196 mW | met |
+| f-3dB over temperature, code held (stretch) | 0.96 to 1.04 MHz | 0.910 to 1.094 MHz | 0.903 to 1.088 MHz | missed, gates nothing |
+| landed capacitor code error | at most 0.5 LSB | 0.43 LSB | 0.36 LSB (tt) | met |
+| landed Q code error | at most 0.5 LSB | 0.37 LSB | 0.32 LSB (ff) | met |
+| 5 MHz rejection, typical | at least 25 dB | 28.0 dB | 28.0 dB | met |
+| 5 MHz rejection, every corner | at least 25 dB | 26.6 dB | 26.6 dB (ff_n40C_1v98) | met |
+| start-up, node common mode within 20 mV | at most 20 us | 0 us | 0 us after the 10 us ramp | met |
+| DC gain to the buffered output (own row) | 0.95 to 0.99 | 0.967 to 0.977 | 0.965 to 0.978 | met |
+| output DC level (own row) | 0.20 to 0.45 V | 0.333 to 0.424 V | 0.333 to 0.424 V | met |
+| node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | 0.873 to 0.928 V | 0.876 to 0.917 V | met |
+| start-up with mismatch, each node to its own level (own row) | at most 20 us | 0 us | 0 us in all 16 samples | met |
+| room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 5 and 2 | 5 capacitor codes and 2 Q codes (ss) | met |
+| model f-3dB against transistors | at most 3 % | no model yet | no model yet | pending |
+| trim register bench, reset and flow | zero failures and violations, slack at least 0 | no register yet | no register yet | pending |
+
+The drawn cell has its own sign-off, `signoff run signoff/booquad_gmcell.toml`, which ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match for the gm cell and for the bias generator that its benches use, and these rows on the extracted cells.
+
+| Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 0.989 MHz (ff, 1.62 V); range 0.989 to 1.008 | met |
-| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 1.009 MHz (tt, 1.98 V) | met |
-| pole Q | 0.657 to 0.757 | 0.717 to 0.723 | met |
-| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 113.5 uVrms (ss_125C_1v62) | missed, pending |
-| THD, 400 mVpp at 100 kHz | at most -45 dBc | -54.2 dBc (ff_n40C_1v98) | met |
-| THD with mismatch | at most -45 dBc | -54.6 dBc (tt, sample 2) | met |
-| THD at typical (stretch) | at most -55 dBc | -57.3 dBc | met |
-| common-mode phase margin, code 0 | at least 55 deg | 72.3 deg (ff_n40C_1v98) | met |
-| power at typical | at most 2.2 mW | 2.106 mW | met |
-| f-3dB over temperature, code held (stretch) | 0.96 to 1.04 MHz | 0.898 to 1.091 MHz | missed, gates nothing |
-| landed capacitor code error | at most 0.5 LSB | 0.50 LSB (tt) | met |
-| landed Q code error | at most 0.5 LSB | 0.40 LSB (ss) | met |
-| 5 MHz rejection, typical | at least 25 dB | 27.9 dB | met |
-| 5 MHz rejection, every corner | at least 25 dB | 26.5 dB (ff_n40C_1v98) | met |
-| start-up, node common mode within 20 mV | at most 20 us | 0 us after the 10 us ramp | met |
-| DC gain to the buffered output (own row) | 0.95 to 0.99 | 0.967 to 0.977 | met |
-| output DC level (own row) | 0.20 to 0.45 V | 0.330 to 0.409 V | met |
-| model f-3dB against transistors | at most 3 % | no model yet | pending |
-| trim register bench, reset and flow | zero failures and violations, slack at least 0 | no register yet | pending |
+| common-mode phase margin of one gm cell at its third of node 1's code-0 load | at least 55 deg | 62.0 deg (ff_n40C_1v98, crossover 24.8 MHz) | met |
+| drawn Gm against the schematic, per process corner (own rows) | at most 1 % | 0.01 % (tt), 0.51 % (ss), 0.38 % (ff) | met |
+| gm cell area | | 61.9 x 191.6 um, 11,862 um2 | |
 
 Rows not met yet, and parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -55,7 +66,7 @@ This runs the tests, the unit tests of the product code and then the whole sign-
 
 CI (`.ci/run`) installs what it needs and runs `make test` on a clean clone.
 
-The sign-off is the machine's `signoff` command, a tool that this project needs and does not contain. `make test` runs `signoff run signoff/booquad.toml`, which simulates every bench at the typical, slow and fast corners with a fixed-seed mismatch run and holds each figure to the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sign-off is the machine's `signoff` command, a tool that this project needs and does not contain. `make test` draws the gm cell and the bias generator (`make layout`) and runs `signoff run` on signoff/booquad.toml and signoff/booquad_gmcell.toml. The first simulates every bench of the whole filter at the typical, slow and fast corners with a fixed-seed mismatch run and holds each figure to the specification. The second checks the drawn cells with DRC and LVS and simulates their extraction. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other targets:
 
@@ -66,16 +77,19 @@ Other targets:
 | `make sweep-codes` | f-3dB and Q at every trim code and corner, written to doc/results/code_sweep.csv |
 | `make crossings` | each block's shortest bench and the trimmed filter's response and THD at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
 | `make mismatch` | 30 trimmed mismatch samples at tt_27C_1v80 and ss_n40C_1v62 (f-3dB at both supply ends, Q, THD, node common modes, output offset) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
-| `make results` | runs the sign-off and copies its table to doc/results/signoff_table.md |
+| `make layout` | draws the gm cell and the bias generator with gdstk and Magic's device generators, into build/layout/ |
+| `make layout-png` | renders doc/gmcell_layout.png from the drawn gm cell with KLayout |
+| `make results` | runs the sign-off and copies its tables to doc/results/signoff_table.md |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit per block, and the estimated wire loads of each block in circuits/wires/ |
+| circuits/ | one hand-written subcircuit per block, and the estimated wire loads of each block in circuits/wires/, split into wiring inside the block and wiring between blocks |
+| layout/ | the gdstk scripts that draw the gm cell and the bias generator, and their shared drawing steps |
 | benches/ | the testbenches of the whole circuit, and block benches in benches/blocks/ |
 | booquad/ | product code: the trim procedure, the measurements, the bench commands and the gm/ID sweep |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
+| signoff/ | the sign-off configurations of the filter and of the drawn gm cell, the locked limits they include, and the pending list |
 | tables/ | gm/ID tables, generated by `make gmid` |
 | doc/ | datasheet, design review, failure log, results |
-| tests/ | unit tests of the product code |
+| tests/ | unit tests of the product code, and the planted faults in tests/faults/ |
