@@ -175,6 +175,14 @@ def recorder(figures, keep=None):
     return record
 
 
+def filter_figures(sim, result, figures, errors, names):
+    """Measure the trimmed filter's pole, levels and THD at the session's conditions."""
+    record = recorder(figures)
+    stage(figures, errors, names, lambda: benches.response_ac(sim, record))
+    stage(figures, errors, names, lambda: benches.response_levels(sim, record))
+    stage(figures, errors, names, lambda: benches.thd_figures(sim, result, record))
+
+
 def run_blocks(crossing):
     rows = []
     with labelled(crossing):
@@ -206,10 +214,7 @@ def run_filter(crossing):
             with FilterSession(ctx, "crossing", save=benches.LEVEL_NODES) as sim:
                 result = benches.trimmed(sim)
                 figures.update(cap_code=result.cap_code, q_code=result.q_code)
-                record = recorder(figures)
-                stage(figures, errors, names, lambda: benches.response_ac(sim, record))
-                stage(figures, errors, names, lambda: benches.response_levels(sim, record))
-                stage(figures, errors, names, lambda: benches.thd_figures(sim, result, record))
+                filter_figures(sim, result, figures, errors, names)
         except Exception as error:
             # Keep a trim or session that fails as rows that failed to run.
             print(f"failed: {describe(error)}", flush=True)

@@ -6,8 +6,8 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 
 from booquad import benches, kit, measure, netlist
-from booquad.crossings import (F3DB, FILTER_LIMITS, Limit, describe, judged, labelled,
-                               recorder, stage, write_rows)
+from booquad.crossings import (F3DB, FILTER_LIMITS, Limit, describe, filter_figures, judged,
+                               labelled, recorder, stage, write_rows)
 from booquad.filtersim import TRIM_TEMP, FilterSession
 
 CORNERS = ["tt_27C_1v80", "ss_n40C_1v62"]
@@ -53,10 +53,7 @@ def run_sample(corner, seed):
                 # Measure pole, levels and THD at the corner's own conditions
                 print(f"response at {ctx.label}", flush=True)
                 sim.set(result.cap_code, result.q_code)
-                record = recorder(figures)
-                stage(figures, errors, names, lambda: benches.response_ac(sim, record))
-                stage(figures, errors, names, lambda: benches.response_levels(sim, record))
-                stage(figures, errors, names, lambda: benches.thd_figures(sim, result, record))
+                filter_figures(sim, result, figures, errors, names)
         except Exception as error:
             # Keep a trim or session that fails as rows that failed to run.
             print(f"failed: {describe(error)}", flush=True)

@@ -2,7 +2,7 @@
 
 import sys
 
-from drawing import BUILD, ROOT, ROW_LEFT, Layout, check_schematic
+from drawing import ROW_LEFT, Layout, check_schematic
 
 # device sizes
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
@@ -123,15 +123,7 @@ def build():
                          *layout.fingered("pcas_unit", "pbiasd", "pbias", "pcas"))
     layout.finish_row(row)
 
-    print("trunks and tracks", flush=True)
-    width = max(row.right for row in layout.rows) + 1.0
-    trunks = layout.trunks(width)
-    layout.tracks(trunks, PORTS)
-    out = BUILD / "booquad_bias.gds"
-    layout.wells_and_write(out)
-    (x0, y0), (x1, y1) = layout.top.bounding_box()
-    print(f"cell {x1 - x0:.2f} x {y1 - y0:.2f} um", flush=True)
-    print(f"wrote {out.relative_to(ROOT)}", flush=True)
+    layout.finish("booquad_bias", PORTS)
 
 
 if __name__ == "__main__":

@@ -461,6 +461,17 @@ class Layout:
         if missing:
             sys.exit(f"ports with no metal: {sorted(missing)}")
 
+    def finish(self, name, ports):
+        """Run the trunks and the port tracks, close the wells and write name.gds."""
+        print("trunks and tracks", flush=True)
+        width = max(row.right for row in self.rows) + 1.0
+        self.tracks(self.trunks(width), ports)
+        out = BUILD / f"{name}.gds"
+        self.wells_and_write(out)
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        print(f"cell {x1 - x0:.2f} x {y1 - y0:.2f} um", flush=True)
+        print(f"wrote {out.relative_to(ROOT)}", flush=True)
+
     def wells_and_write(self, path):
         if self.wells:
             bottom = min(row.base for row in self.wells) - RAIL_GAP - RAIL_HEIGHT - 0.3
