@@ -36,8 +36,12 @@ class Context:
         return f"{self.corner} {self.temp:g} C {self.vdd:g} V"
 
 
-def context(corner="tt_27C_1v80", workdir=None, temp=None, vdd=None, seed=None):
-    """Read signoff's run settings, or make them for a run of our own."""
+def context(corner="tt_27C_1v80", workdir=None, temp=None, vdd=None, seed=None, drawn=()):
+    """Read signoff's run settings, or make them for a run of our own.
+
+    drawn lists extracted netlists (each one flat subcircuit) that stand in for their schematics
+    in a run of our own.
+    """
     if os.environ.get("SIGNOFF_HEADER"):
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
                      "SIGNOFF_TEMP"):
@@ -52,7 +56,13 @@ def context(corner="tt_27C_1v80", workdir=None, temp=None, vdd=None, seed=None):
     header = kit.write_header(workdir / "header.spice", corner, temp=temp, vdd=vdd,
                               seed=int(seed) if seed else None)
     leaves = workdir / "cells.spice"
-    leaves.write_text("".join((CIRCUITS / f"{name}.spice").read_text() + "\n" for name in LEAVES))
+    texts = [(CIRCUITS / f"{name}.spice").read_text() for name in LEAVES]
+    for path in drawn:
+        path = Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"no extracted netlist {path}: run signoff extract first")
+        texts.append(path.read_text())
+    leaves.write_text("".join(text + "\n" for text in texts))
     _, _, _, corner_vdd, corner_temp = kit.CORNERS[corner]
     return Context(workdir, header, leaves, corner, corner_vdd if vdd is None else vdd,
                    corner_temp if temp is None else temp, seed or "")
