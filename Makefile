@@ -38,6 +38,7 @@ results: signoff
 plots: layout
 	signoff extract signoff/booquad_gmcell.toml booquad_gmcell
 	$(PYTHON) -m booquad.plots --out doc/plots --jobs $(JOBS)
+	$(PYTHON) -m booquad.frame_plot --out doc/plots/trim_frame.png
 
 sweep-codes: layout
 	signoff extract signoff/booquad_gmcell.toml booquad_gmcell
