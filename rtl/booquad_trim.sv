@@ -21,9 +21,10 @@ module booquad_trim #(
 
     // Shift on sclk, or copy the word when sload is high at the edge
     // A load edge shifts nothing, so the strobe can overlap a ninth clock without moving the word.
+    // The shift register resets to the typical word too, so a strobe before any frame keeps those codes.
     always_ff @(posedge sclk or negedge rst_n) begin
         if (!rst_n) begin
-            shifted <= 8'd0;
+            shifted <= {RESET_CAP_CODE, RESET_Q_CODE};
             held <= {RESET_CAP_CODE, RESET_Q_CODE};
             bit_count <= 3'd0;
         end else if (sload) begin
