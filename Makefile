@@ -4,7 +4,7 @@ CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 JOBS ?= 2
 
-.PHONY: all typical test pytest signoff gmid blocks sweep-codes crossings mismatch results lock layout layout-png clean
+.PHONY: all typical test pytest signoff gmid blocks sweep-codes crossings mismatch results lock layout layout-png logic flow clean
 
 all: typical
 
@@ -52,6 +52,12 @@ layout:
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
+
+logic:
+	$(PYTHON) -m booquad.logic
+
+flow:
+	$(PYTHON) flow/flow.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -164,3 +164,18 @@ Common-mode margin of the extracted cell at 57.1 deg
 
 Replica cascode in other fingers than the cascodes
    With the PMOS cascodes in W = 5 um fingers and xrepcas (W = 28 um) in 3.5 um fingers, the extracted cell's static common-mode error was -2.3 mV at tt against -0.2 mV for the schematic. Both now use W = 4 um fingers, the widest finger that divides both, and the extracted cell gives -0.1 mV at tt and +1.1 mV at ss_125C_1v62 (schematic -0.2 and +1.0 mV).
+
+Trim register
+-------------
+
+Zero codes after a strobe before any frame
+   The shift register reset to zero while the held codes reset to cap_code 13 and q_code 4, so an sload strobe after reset with no frame shifted in set both codes to 0 and left the filter far off its corner. The shift register now resets to the typical word as well, and the testbench strobes once after power-up and checks that the codes stay at 13 and 4.
+
+Testbench blind to the bit counter and to a shifting strobe
+   Mutants of the register were run by hand against the first testbench. A bit counter that sload does not clear and a strobe edge that also shifts both passed, because every frame had exactly eight clocks and one strobe. The testbench now adds a frame with one extra clock, an aborted readback of three clocks and a repeated strobe, and both mutants fail.
+
+Frame with an extra clock read one bit on
+   The first version of the extra-clock case expected the held word on sdo while the next word was shifted in. After nine shifting clocks the bit counter sits at one, so sdo correctly shows the held word rotated by one bit. The case now expects the rotated word and checks that the readback after the strobe starts at the MSB.
+
+Hold slack of 0.098 ns at the fast corner
+   With HOLD_SLACK_MARGIN at 0.1 ns the routed register closed with 0.098 ns of hold slack at ff_n40C_1v95, on a q_code output, which leaves nothing for a change of the flow's version. The margin was raised to 0.2 ns, which placed four more delay buffers, and the fast corner closed with 0.350 ns. With the shift register's new reset the register closes with 0.351 ns.
