@@ -1,8 +1,6 @@
 * booquad testbench around the top level
 
-* codes, tones and ramp, changed by alterparam
-.param cap_b0=0 cap_b1=1 cap_b2=1 cap_b3=1 cap_b4=0
-.param q_b0=0 q_b1=0 q_b2=1
+* tones and ramp, changed by alterparam
 .param ac_in=1 tone1_amp=0 tone1_hz=100k tone2_amp=0 tone2_hz=5Meg
 .param ramp_from=1 ramp_us=10 step_cm=0 step_at_us=1
 
@@ -29,16 +27,6 @@ vin_n in_n1 0 dc 0.9 ac {-ac_in/2} sin(0.9 {-tone1_amp/2} {tone1_hz} 0 0 0)
 vin_n2 in_n2 in_n1 dc 0 sin(0 {-tone2_amp/2} {tone2_hz} 0 0 0)
 vstep_n in_n3 in_n2 dc 0 pulse(0 {step_cm} {step_at_us*1u} 10n 10n 1 2)
 rin_n in_n3 inn 1k
-
-* code bits held at the rails
-vcap0 cap_code0 0 {vdd*cap_b0}
-vcap1 cap_code1 0 {vdd*cap_b1}
-vcap2 cap_code2 0 {vdd*cap_b2}
-vcap3 cap_code3 0 {vdd*cap_b3}
-vcap4 cap_code4 0 {vdd*cap_b4}
-vq0 q_code0 0 {vdd*q_b0}
-vq1 q_code1 0 {vdd*q_b1}
-vq2 q_code2 0 {vdd*q_b2}
 
 xdut vdd vss inp inn outp outn bpp bpn iref vcm
 + cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 booquad

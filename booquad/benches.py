@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from booquad import measure, netlist, trim
+from booquad import kit, measure, netlist, register, trim
 from booquad.filtersim import FilterSession
 
 NOISE_BAND = (1e3, 10e6)
@@ -108,10 +108,6 @@ def _tones(sim, result, step, stop, **tones):
     return times, outp - outn
 
 
-def _difference(sim, step, stop, **tones):
-    return _tones(sim, trimmed(sim), step, stop, **tones)
-
-
 def thd_figures(sim, result, record=report):
     """THD of the full-scale 100 kHz tone at the session's own conditions."""
     times, output = _tones(sim, result, 20e-9, 60e-6, ac_in=0, tone1_amp=THD_PEAK,
@@ -126,14 +122,80 @@ def bench_thd(ctx):
         thd_figures(sim, trimmed(sim))
 
 
+CODE_PINS = ["v(cap_code4)", "v(cap_code3)", "v(cap_code2)", "v(cap_code1)", "v(cap_code0)",
+             "v(q_code2)", "v(q_code1)", "v(q_code0)"]
+WINDOW_START = 10e-6
+WINDOW = 20e-6
+LOAD_SETTLE = 4e-6
+
+
+def host_frames(landed):
+    """Reset, a first word, the landed word, the tone window, then a readback.
+
+    Returns the host, the code-pin checks as (time, word) and the sdo sample times.
+    """
+    host = register.HostScript()
+    host.reset()
+    first = register.first_word(landed)
+    host.load(first)
+    checks = [(host.time + host.period / 2, first)]
+    host.wait(host.time + host.period)
+    last_load = host.load(landed)
+    if last_load > WINDOW_START - LOAD_SETTLE:
+        raise RuntimeError(f"last load at {last_load:g} s is too close to the tone window")
+    checks.append((WINDOW_START, landed))
+    host.wait(WINDOW_START + WINDOW)
+    samples = host.read()
+    host.wait(host.time + host.period)
+    checks.append((host.time - host.period / 4, landed))
+    return host, checks, samples
+
+
 def bench_main(ctx):
     with FilterSession(ctx, "main", save=[]) as sim:
-        times, output = _difference(sim, 5e-9, 30e-6, ac_in=0, tone1_amp=TWO_TONE_PEAK,
-                                    tone1_hz=PASS_HZ, tone2_amp=TWO_TONE_PEAK,
-                                    tone2_hz=STOP_HZ)
-        rejection = measure.rejection_db(times, output, PASS_HZ, STOP_HZ, window=20e-6)
-        report("rejection_db", rejection)
-        report("rejection_margin_db", rejection - REJECTION_LIMIT_DB)
+        result = trimmed(sim)
+    landed = register.word(result.cap_code, result.q_code)
+    host, checks, samples = host_frames(landed)
+    print(f"host loads {checks[0][1]:08b}, then the landed word {landed:08b}", flush=True)
+
+    # Run the tones with the register driving the code pins
+    image = register.compile_rtl(ctx.workdir)
+    lines = [kit.standard_cells(), register.cosim_model(image)] + host.sources(ctx.vdd)
+    probes = CODE_PINS + ["v(sdo)", "i(vcells)"]
+    with FilterSession(ctx, "main_register", save=probes, testbench=netlist.REGISTER_TESTBENCH,
+                       lines=lines) as sim:
+        # Icarus runs once in an ngspice process, so this session holds one transient only.
+        sim.set(None, None, ac_in=0, tone1_amp=TWO_TONE_PEAK, tone1_hz=PASS_HZ,
+                tone2_amp=TWO_TONE_PEAK, tone2_hz=STOP_HZ)
+        times, (outp, outn, *pins, sdo, cells) = sim.transient(
+            5e-9, host.time, 0, ["v(outp)", "v(outn)"] + probes)
+
+    # Measure the tones before the readback starts
+    window_end = WINDOW_START + WINDOW
+    rejection = measure.rejection_db(*measure.until(times, outp - outn, window_end), PASS_HZ,
+                                     STOP_HZ, window=WINDOW)
+    report("rejection_db", rejection)
+    report("rejection_margin_db", rejection - REJECTION_LIMIT_DB)
+
+    # Read the code pins after each load and after the readback
+    threshold = ctx.vdd / 2
+    pin_errors = 0
+    for instant, expected in checks:
+        levels = [measure.levels_at(times, pin, instant)[0] for pin in pins]
+        print(f"code pins at {instant * 1e6:.2f} us read "
+              f"{register.read_word(levels, threshold):08b}, expected {expected:08b}", flush=True)
+        pin_errors += register.bit_errors(levels, expected, threshold)
+    report("code_pin_error_bits", pin_errors)
+
+    # Compare the readback with the landed word
+    levels = measure.levels_at(times, sdo, samples)
+    print(f"sdo reads back {register.read_word(levels, threshold):08b}", flush=True)
+    report("readback_error_bits", register.bit_errors(levels, landed, threshold))
+
+    # Average the standard cells' supply current over the quiet tone window
+    quiet = (times >= WINDOW_START) & (times <= window_end)
+    average = np.trapezoid(cells[quiet], times[quiet]) / (times[quiet][-1] - times[quiet][0])
+    report("cells_supply_na", average * 1e9)
 
 
 def bench_power(ctx):

@@ -24,9 +24,9 @@ def code_params(cap_code, q_code):
 class FilterSession(spice.Session):
     """The top level in its testbench, with the codes and conditions as state."""
 
-    def __init__(self, ctx, title="booquad", save=None, testbench=netlist.TESTBENCH):
+    def __init__(self, ctx, title="booquad", save=None, testbench=netlist.TESTBENCH, lines=()):
         self.ctx = ctx
-        extra = []
+        extra = list(lines)
         if save is not None:
             # Keep the trim's vectors, or a later search finds nothing to read.
             nodes = ["v(outp)", "v(outn)", "v(bpp)", "v(bpn)"] + list(save)
@@ -38,10 +38,16 @@ class FilterSession(spice.Session):
         self._files = 0
 
     def set(self, cap_code, q_code, vdd=None, temp=None, **params):
-        """Load codes, supply and temperature; later analyses run there."""
+        """Load codes, supply and temperature; later analyses run there.
+
+        With both codes None the testbench's own register drives the code pins.
+        """
         vdd = self.ctx.vdd if vdd is None else vdd
         temp = self.ctx.temp if temp is None else temp
-        values = code_params(cap_code, q_code)
+        if cap_code is None and q_code is None:
+            values = {}
+        else:
+            values = code_params(cap_code, q_code)
         values.update(params)
         values["vdd"] = vdd
         state = (cap_code, q_code, vdd, temp, tuple(sorted(params.items())))

@@ -5,6 +5,8 @@ from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+STANDARD_CELLS = (PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+                  / "sky130_fd_sc_hd.spice")
 
 SIGNOFF_CORNERS = {
     "tt_27C_1v80": ("tt", "nom", "nom", 1.80, 27),
@@ -64,6 +66,13 @@ def header(corner="tt_27C_1v80", temp=None, vdd=None, seed=None):
         f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def standard_cells():
+    """Include line for the kit's standard cells at transistor level."""
+    if not STANDARD_CELLS.is_file():
+        raise FileNotFoundError(f"standard cells not found at {STANDARD_CELLS}")
+    return f".include {STANDARD_CELLS}"
 
 
 def write_header(path, corner="tt_27C_1v80", **kwargs):

@@ -231,6 +231,26 @@ def settle_time(times, values, target, tolerance, start):
     return times[late[-1] + 1] - start
 
 
+def until(times, values, end):
+    """A waveform cut at a time, with a point interpolated there."""
+    times, values = _arrays(("time", times), ("waveform", values))
+    _rising("time", times)
+    if not times[0] < end <= times[-1]:
+        raise MeasureError(f"end {end:g} s is outside the waveform")
+    keep = times < end
+    return np.append(times[keep], end), np.append(values[keep], np.interp(end, times, values))
+
+
+def levels_at(times, values, instants):
+    """Waveform levels at given times, interpolated."""
+    times, values = _arrays(("time", times), ("waveform", values))
+    _rising("time", times)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if np.any(instants < times[0]) or np.any(instants > times[-1]):
+        raise MeasureError(f"a sample time lies outside {times[0]:g} to {times[-1]:g} s")
+    return np.interp(instants, times, values)
+
+
 def crossing_code(codes, metric, target=0.0):
     """Fractional code at which a monotonic metric crosses the target."""
     codes, metric = _arrays(("code", codes), ("metric", metric))

@@ -15,8 +15,10 @@ WIRES = ["booquad_gmcell_inside", "booquad_gmcell_between", "booquad_gm2_inside"
          "booquad_capbank_inside", "booquad_capbank_between", "booquad_bias_between",
          "booquad_buffer_inside", "booquad_buffer_between"]
 DRAWN_WIRES = CIRCUITS / "wires" / "drawn"
-TESTBENCH = ROOT / "benches" / "booquad_tb.spice"
-CMLOOP_TESTBENCH = ROOT / "benches" / "booquad_cmloop_tb.spice"
+BENCHES = ROOT / "benches"
+TESTBENCH = (BENCHES / "booquad_tb.spice", BENCHES / "booquad_codes_tb.spice")
+REGISTER_TESTBENCH = (BENCHES / "booquad_tb.spice", BENCHES / "booquad_register_tb.spice")
+CMLOOP_TESTBENCH = BENCHES / "booquad_cmloop_tb.spice"
 
 
 @dataclass
@@ -102,7 +104,9 @@ def includes(ctx, levels=PARENTS):
 
 def testbench_deck(ctx, title, extra=(), testbench=TESTBENCH):
     """The circuit in its testbench, ready for a session or a batch run."""
-    lines = [f"* {title}"] + includes(ctx) + [f".include {testbench}"] + list(extra) + [".end"]
+    files = [testbench] if isinstance(testbench, (str, Path)) else list(testbench)
+    lines = [f"* {title}"] + includes(ctx) + [f".include {path}" for path in files]
+    lines += list(extra) + [".end"]
     path = ctx.workdir / f"{title.split()[0]}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -26,11 +26,15 @@ def run_batch(deck_path, workdir, timeout=1800):
 
 ERROR_LINE = re.compile(r"^\s*error\b|\berror:|singular matrix|timestep too small|no convergence",
                         re.IGNORECASE)
+# d_cosim reports a missing or spent Icarus image as a note or a warning and runs on with
+# its outputs at zero, so these lines fail a run too.
+COSIM_LINE = re.compile(r"unable to open input file|can not be reused|"
+                        r"mismatched xspice/co-simulator", re.IGNORECASE)
 
 
 def _check(text, where):
     for line in text.splitlines():
-        if ERROR_LINE.search(line) and "warning" not in line.lower():
+        if COSIM_LINE.search(line) or (ERROR_LINE.search(line) and "warning" not in line.lower()):
             raise SpiceError(f"ngspice reported '{line.strip()}' in {where}")
 
 

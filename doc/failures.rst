@@ -164,3 +164,15 @@ Common-mode margin of the extracted cell at 57.1 deg
 
 Replica cascode in other fingers than the cascodes
    With the PMOS cascodes in W = 5 um fingers and xrepcas (W = 28 um) in 3.5 um fingers, the extracted cell's static common-mode error was -2.3 mV at tt against -0.2 mV for the schematic. Both now use W = 4 um fingers, the widest finger that divides both, and the extracted cell gives -0.1 mV at tt and +1.1 mV at ss_125C_1v62 (schematic -0.2 and +1.0 mV).
+
+Trim register in the function bench
+-----------------------------------
+
+Register never reset with rst_n low from the start
+   With rst_n held low from time zero, the register under d_cosim saw no falling edge, so its asynchronous reset never ran and every code pin sat at 0 V instead of the reset word. The host now starts rst_n high and pulses it low, as a host does after power-up.
+
+Icarus image not found through the run folder
+   With the absolute image path in sim_args, the first run at tt_27C_1v80 stopped on "tt_27c_1v80/booquad_trim.vvp: Unable to open input file". ngspice lowers the case of the whole .model line, quoted strings and string parameters included, so any upper-case letter in the path breaks it, and signoff's corner folders always hold one. The session runs in the run folder, so the model now names the image without a folder, and the bench fails on that message, on a spent image and on mismatched port counts, which d_cosim reports only as notes or warnings before it runs on with its outputs at zero.
+
+Missed load hidden at the typical corner
+   The trim lands the reset word (cap_code 13, q_code 4) at tt, so a register that ignores sload passes a check against the landed word alone. Planted in a copy of the RTL, it read 0 errors on sdo. The code pins are now also read after the first word, which differs from the reset word, and the same copy gives code_pin_error_bits = 8. A copy that loads the word bit-reversed gives 12 code-pin and 4 readback errors.

@@ -312,3 +312,21 @@ def test_spread_is_the_sample_deviation():
 def test_spread_refuses_short_or_garbled_input(values):
     with pytest.raises(measure.MeasureError):
         measure.spread(values)
+
+
+def test_until_cuts_with_an_interpolated_end():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 10.0, 20.0, 30.0])
+    cut_times, cut_values = measure.until(times, values, 2.5)
+    assert list(cut_times) == [0.0, 1.0, 2.0, 2.5]
+    assert list(cut_values) == pytest.approx([0.0, 10.0, 20.0, 25.0])
+    with pytest.raises(measure.MeasureError):
+        measure.until(times, values, 3.5)
+
+
+def test_levels_at_sample_times():
+    times = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 1.8, 1.8])
+    assert list(measure.levels_at(times, values, [0.5, 2.0])) == pytest.approx([0.9, 1.8])
+    with pytest.raises(measure.MeasureError):
+        measure.levels_at(times, values, [2.5])

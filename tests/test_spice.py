@@ -34,6 +34,16 @@ def test_error_lines_fail_a_run():
     spice._check("tail_error_pct = -0.2", "session")
 
 
+@pytest.mark.parametrize("line", [
+    "/run/tt_27c_1v80/booquad_trim.vvp: Unable to open input file.",
+    "This VVP simulation has already run and can not be reused",
+    "Instance: aregister   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
+])
+def test_cosim_failures_fail_a_run(line):
+    with pytest.raises(spice.SpiceError):
+        spice._check(line, "session")
+
+
 def test_code_params_bits_and_range():
     params = code_params(14, 3)
     assert [params[f"cap_b{bit}"] for bit in range(5)] == [0, 1, 1, 1, 0]
