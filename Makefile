@@ -4,7 +4,7 @@ CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 JOBS ?= 2
 
-.PHONY: all typical test pytest signoff gmid blocks sweep-codes crossings mismatch results lock layout layout-png clean
+.PHONY: all typical test pytest signoff gmid blocks sweep-codes crossings mismatch results lock layout layout-png model model-record clean
 
 all: typical
 
@@ -17,7 +17,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration, then fail if any of them failed.
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 gmid:
@@ -45,6 +45,17 @@ crossings:
 
 mismatch:
 	$(PYTHON) -m booquad.mismatch --out doc/results/mismatch.csv --jobs $(JOBS)
+
+model: build/model/booquad.osdi
+
+build/model/booquad.osdi: model/booquad.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not installed: it compiles model/booquad.va"; exit 1; }
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model-record: model
+	$(PYTHON) -m booquad.model --corner tt_27C_1v80 --parameters build/model/parameters_tt.json
+	$(PYTHON) -m booquad.record --parameters build/model/parameters_tt.json --out doc/results/model_record.csv
 
 layout:
 	$(PYTHON) layout/booquad_gmcell.py
