@@ -17,7 +17,7 @@ BLOCK_HZ = 1e6
 FULL_SCALE = 0.2
 DC_POINTS = 12
 NOISE_BAND = (10.0, 10e6)
-WHITE_FROM_HZ = 1e6
+OUTPUT_NOISE_BAND = (1e3, 10e6)
 AC_BAND = (1e3, 20e6)
 NODE_LOAD = "sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6"
 MODEL_PORTS = "inp inn bp_p bp_n lp_p lp_n vcm"
@@ -308,7 +308,7 @@ def model_ac_deck(parameters, path):
         "* booquad loop model, AC",
         model_card(parameters),
         "vcm vcm 0 0.9",
-    ] + _drive("in", "inp", "inn") + [
+    ] + _drive("in", "inp", "inn", noisy=False) + [
         f"nloop {MODEL_PORTS} booquad_loop_model",
         "",
         ".control",
@@ -317,6 +317,10 @@ def model_ac_deck(parameters, path):
         f"ac dec 50 {AC_BAND[0]:g} {AC_BAND[1]:g}",
         "let lowpass = v(lp_p) - v(lp_n)",
         "wrdata model_ac.txt lowpass",
+        "destroy all",
+        f"noise v(lp_p, lp_n) vin_p dec 20 {OUTPUT_NOISE_BAND[0]:g} {OUTPUT_NOISE_BAND[1]:g}",
+        "let noise_uvrms = onoise_total * 1e6",
+        "echo model_noise_uvrms = $&noise_uvrms",
         ".endc",
         ".end",
     ]
@@ -372,10 +376,10 @@ def node_figures(ctx, cap_code, q_code):
 
 def model_lowpass(ctx, parameters):
     deck = model_ac_deck(parameters, ctx.workdir / "model_ac.sp")
-    spice.run_batch(deck, ctx.workdir)
+    noise = _figures(deck, ctx.workdir, ["model_noise_uvrms"])["model_noise_uvrms"]
     freqs, real, imag = (np.array(column) for column in spice.read_table(
         ctx.workdir / "model_ac.txt", 3))
-    return freqs, real + 1j * imag
+    return freqs, real + 1j * imag, noise
 
 
 def run(ctx, parameters_out=None):
@@ -383,6 +387,7 @@ def run(ctx, parameters_out=None):
         result = trimmed(sim)
         freqs, (lowpass, node2) = sim.ac(*AC_BAND, 50, vectors=(LOWPASS, NODE2))
     transistor_f3db = measure.f3db(freqs, lowpass)
+    node2_f3db = measure.f3db(freqs, node2)
     _, transistor_q, _ = measure.fit_lowpass(freqs, lowpass, fmax=2.5e6)
 
     print(f"block benches at {ctx.label}, cap_code {result.cap_code}, q_code {result.q_code}",
@@ -409,14 +414,16 @@ def run(ctx, parameters_out=None):
     report("node2_g_us", nodes["node2_g"] * 1e6)
 
     print("model response", flush=True)
-    freqs, model = model_lowpass(ctx, parameters)
+    freqs, model, noise = model_lowpass(ctx, parameters)
     model_f3db = measure.f3db(freqs, model)
     _, model_q, _ = measure.fit_lowpass(freqs, model, fmax=2.5e6)
     report("model_f3db_mhz", model_f3db / 1e6, 5)
     report("model_pole_q", model_q)
     report("model_gain", abs(model[0]))
+    # gm1, gm3 and gm4 alone, at node 2
+    report("model_noise_uvrms", noise)
     report("f3db_mhz", transistor_f3db / 1e6, 5)
-    report("node2_f3db_mhz", measure.f3db(freqs, node2) / 1e6, 5)
+    report("node2_f3db_mhz", node2_f3db / 1e6, 5)
     report("pole_q", transistor_q)
     report("f3db_error_pct", error_pct(model_f3db, transistor_f3db), 3)
 

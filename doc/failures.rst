@@ -164,3 +164,15 @@ Common-mode margin of the extracted cell at 57.1 deg
 
 Replica cascode in other fingers than the cascodes
    With the PMOS cascodes in W = 5 um fingers and xrepcas (W = 28 um) in 3.5 um fingers, the extracted cell's static common-mode error was -2.3 mV at tt against -0.2 mV for the schematic. Both now use W = 4 um fingers, the widest finger that divides both, and the extracted cell gives -0.1 mV at tt and +1.1 mV at ss_125C_1v62 (schematic -0.2 and +1.0 mV).
+
+Model
+-----
+
+Long record one sample short of its window
+   The record saved its transient from 0.1 ms and took the last 1 ms, and by rounding the window started just before the first saved point, so the spectrum was refused. The transient is now saved from half the settling time.
+
+Long record refused as not rising in time
+   ngspice writes a time point twice at each corner of the interferer's pulse source, and the interpolation refused the repeated times. The record drops the repeated points before it takes the spectrum.
+
+Flat noise density refused by the fit
+   The least-squares fit of white noise plus 1/f gave a corner of -3e-14 Hz for a density with no flicker, and the check for a negative corner refused it. Corners below rounding now count as zero, and a corner that is truly negative is still refused.

@@ -146,7 +146,7 @@ def test_missing_osdi_fails(tmp_path, monkeypatch):
 
 
 def test_verilog_a_model_follows_the_formula(tmp_path, monkeypatch):
-    print("compile model/booquad.va and compare its AC and DC with the formula")
+    print("compile model/booquad.va and compare its response and noise with the formulas")
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not installed"
     osdi = tmp_path / "booquad.osdi"
@@ -155,12 +155,21 @@ def test_verilog_a_model_follows_the_formula(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "OSDI", osdi)
     parameters = dict(PARAMETERS, go=2e-6)
     deck = model.model_ac_deck(parameters, tmp_path / "model_ac.sp")
-    spice.run_batch(deck, tmp_path)
+    figures = spice.read_figures(spice.run_batch(deck, tmp_path))
     freqs, real, imag = (np.array(column) for column in spice.read_table(
         tmp_path / "model_ac.txt", 3))
-    expected = model.lowpass_response(freqs, parameters["gm"], parameters["go"],
-                                      parameters["gm2"], parameters["c1"], parameters["c2"])
+    gm, go, gm2, c1, c2 = (parameters[name] for name in ("gm", "go", "gm2", "c1", "c2"))
+    expected = model.lowpass_response(freqs, gm, go, gm2, c1, c2)
     assert np.max(np.abs(real + 1j * imag - expected) / np.abs(expected)) < 1e-6
+
+    print("output noise: gm1 and gm4 through the lowpass, gm3 through (s C1 + gm2 + 3 go) / gm more")
+    grid = np.geomspace(*model.OUTPUT_NOISE_BAND, 20000)
+    lowpass = model.lowpass_response(grid, gm, go, gm2, c1, c2)
+    node1 = (2j * math.pi * grid * c1 + gm2 + 3 * go) / gm
+    density = parameters["noise_white"] ** 2 * (1 + parameters["noise_corner"] / grid)
+    power = density * np.abs(lowpass) ** 2 * (2 + np.abs(node1) ** 2)
+    total = math.sqrt(np.trapezoid(power, grid))
+    assert figures["model_noise_uvrms"] == pytest.approx(total * 1e6, rel=0.005)
 
 
 def test_spectrum_figures_pick_tone_harmonics_and_spur():
