@@ -191,3 +191,15 @@ Icarus image not found through the run folder
 
 Missed load hidden at the typical corner
    The trim lands the reset word (cap_code 13, q_code 4) at tt, so a register that ignores sload passes a check against the landed word alone. Planted in a copy of the RTL, it read 0 errors on sdo. The code pins are now also read after the first word, which differs from the reset word, and the same copy gives code_pin_error_bits = 8. A copy that loads the word bit-reversed gives 12 code-pin and 4 readback errors.
+
+Model
+-----
+
+Long record one sample short of its window
+   The record saved its transient from 0.1 ms and took the last 1 ms, and by rounding the window started just before the first saved point, so the spectrum was refused. The transient is now saved from half the settling time.
+
+Long record refused as not rising in time
+   ngspice writes a time point twice at each corner of the interferer's pulse source, and the interpolation refused the repeated times. The record drops the repeated points before it takes the spectrum.
+
+Flat noise density refused by the fit
+   The least-squares fit of white noise plus 1/f gave a corner of -3e-14 Hz for a density with no flicker, and the check for a negative corner refused it. Corners below rounding now count as zero, and a corner that is truly negative is still refused.
