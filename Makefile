@@ -58,8 +58,11 @@ build/model/booquad.osdi: model/booquad.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-model-record: model
-	$(PYTHON) -m booquad.model --corner tt_27C_1v80 --parameters build/model/parameters_tt.json
+# Run the long record on the model, with parameters from the drawn gm cell's extraction
+model-record: model layout
+	signoff extract signoff/booquad_gmcell.toml booquad_gmcell
+	$(PYTHON) -m booquad.model --corner tt_27C_1v80 --parameters build/model/parameters_tt.json \
+		--drawn build/extracted/booquad_gmcell.spice
 	$(PYTHON) -m booquad.record --parameters build/model/parameters_tt.json --out doc/results/model_record.csv
 
 layout:

@@ -428,7 +428,10 @@ def run(ctx, parameters_out=None):
     report("f3db_error_pct", error_pct(model_f3db, transistor_f3db), 3)
 
     if parameters_out:
-        record = {"corner": ctx.corner, "temp": ctx.temp, "vdd": ctx.vdd,
+        drawn = netlist.drawn_blocks(ctx)
+        source = (f"{', '.join(drawn)} extracted from the layout, every other block schematic"
+                  if drawn else "the schematic")
+        record = {"corner": ctx.corner, "temp": ctx.temp, "vdd": ctx.vdd, "source": source,
                   "cap_code": result.cap_code, "q_code": result.q_code,
                   "netlist": str(ctx.leaves), "parameters": parameters}
         Path(parameters_out).write_text(json.dumps(record, indent=2) + "\n")
@@ -440,8 +443,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--parameters", help="write the model parameters to this JSON file")
+    parser.add_argument("--drawn", action="append", default=[],
+                        help="extracted netlist that stands in for its schematic")
     args = parser.parse_args(argv)
-    ctx = netlist.context(args.corner)
+    ctx = netlist.context(args.corner, drawn=args.drawn)
     print(f"bench model at {ctx.label}", flush=True)
     try:
         run(ctx, args.parameters)
