@@ -217,7 +217,7 @@ def cells_deck(ctx, q_code, path):
             f"alter vin_p dc = {0.9 + level / 2:.9f}",
             f"alter vin_n dc = {0.9 - level / 2:.9f}",
             "op",
-            f"let current = i(vholdp) - i(vholdn)",
+            "let current = i(vholdp) - i(vholdn)",
             f"echo dc_current_{index} = $&current",
             "destroy all",
         ]
