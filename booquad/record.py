@@ -90,7 +90,9 @@ def transient_deck(parameters, interferer_hz, path):
         lines.append(f"rin_{side} hit_{side} in{side} 1k")
     lines += [
         f"nloop {MODEL_PORTS} booquad_loop_model",
-        ".options reltol=1e-6 abstol=1e-14 vntol=1e-10",
+        # Keep abstol at 1 pA and vntol at 1 nV: tighter, the run stalled on a timestep too small
+        # at one of the interferer's edges, at a different frequency with each parameter set.
+        ".options reltol=1e-6 abstol=1e-12 vntol=1e-9",
         "",
         ".control",
     ] + osdi_lines() + [

@@ -80,66 +80,85 @@ The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass a
      - 24
      - 5
 
-Each corner's f-3dB spans its target with room at both ends of the capacitor code. With q_code 4, code 0 and code 31 give 1.385 and 0.726 MHz at tt, 1.019 and 0.533 MHz at ss and 125 C, and 1.876 and 0.986 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.5 to 2.9 %, and one Q code by 1.1 to 1.4 % (``make sweep-codes`` on the schematic of the first whole circuit, before the common-mode feedback was re-sized and the gm cell drawn, doc/results/code_sweep.csv).
+Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.379 and 0.724 MHz at tt, 1.036 and 0.542 MHz at ss and 125 C, 1.210 and 0.635 MHz at ss and -40 C, and 1.843 and 0.970 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.5 to 2.9 %, and one Q code by 1.1 to 1.3 %. These figures come from ``make sweep-codes`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic (doc/results/code_sweep.csv, 1024 points, none failed).
 
-The trim register resets to the codes of a typical part (cap_code 13, q_code 4). It has no non-volatile store, so the host must keep the tester's trim word in its own non-volatile memory and load it after every power-up and every reset, before the filter is used. A part left at the reset codes can be off by about 20 % in f-3dB. At 27 C and 1.80 V, an ff part at the reset codes has an f-3dB of 1.244 MHz and an ss part 0.814 MHz (schematic, ``python3 -m booquad.typical --corner ff_n40C_1v98 --temp 27 --vdd 1.8 --cap-code 13 --q-code 4``, and the same for ss_125C_1v62). Readback through sdo returns the codes that the register applies to the filter, never the last word shifted in, and a readback never changes them, so a tester that compares the readback with the word it sent also catches a missed load.
+.. image:: plots/code_sweep.png
+   :width: 500
+
+Trim register
+-------------
+
+The trim register (rtl/booquad_trim.sv) holds the codes that drive cap_code and q_code. It is loaded over a three-wire serial port clocked by the host, and it reads the held codes back on sdo.
+
+.. list-table:: Register pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rst_n
+     - input
+     - asynchronous reset, active low; sets cap_code 13 and q_code 4, a typical part's codes
+   * - sclk
+     - input
+     - serial clock, at most 10 MHz, idle low
+   * - sdi
+     - input
+     - serial data, sampled on the rising edge of sclk
+   * - sload
+     - input
+     - load strobe, sampled on the rising edge of sclk
+   * - sdo
+     - output
+     - readback of the held codes, changes after the rising edge of sclk
+   * - cap_code[4:0], q_code[2:0]
+     - output
+     - held codes, to the filter's code pins through the kit's standard-cell buffers
+
+A frame is eight rising edges of sclk with sload low, which shift the word {cap_code[4:0], q_code[2:0]} in on sdi, most significant bit first. A ninth rising edge with sload high copies the shifted word to the held codes and shifts nothing. The codes change only on such an edge or on reset.
+
+sdo always shows a bit of the held word, never of the word being shifted in. A load or a reset points sdo at the held word's most significant bit, and each shifting edge moves it one bit on, so the eight edges of a frame read back the codes that the filter has at that moment. A frame of eight edges without sload is a readback, and it never changes the codes. Drive the held word on sdi during a readback, so that a stray strobe afterwards loads the same word again. A tester that compares the readback with the word it sent also catches a load that never arrived.
+
+.. image:: plots/trim_frame.png
+   :width: 600
+
+The figure shows an Icarus run of the RTL (``make plots``): reset, a frame that loads cap_code 24 and q_code 5 while sdo reads back the reset codes 13 and 4, the load edge, then a readback of the new word.
+
+.. list-table:: Serial timing, from the constraints of the register's flow
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - sclk frequency
+     - at most 10 MHz
+   * - sdi, sload and rst_n release, change after the rising edge of sclk
+     - 2 ns to 60 ns
+   * - sdo valid before the next rising edge of sclk
+     - at least 20 ns
+   * - sdo held after the rising edge of sclk
+     - 0.6 ns (fast corner, routed)
+
+The register has no non-volatile store. Keep the tester's trim word in the host's own non-volatile memory and load it after every power-up and every reset, before the filter is used (S1 of the design review). A part left at the reset codes can be off by about 20 % in f-3dB. At 27 C and 1.80 V, an ff part at the reset codes has an f-3dB of 1.244 MHz and an ss part 0.814 MHz (schematic, ``python3 -m booquad.typical --corner ff_n40C_1v98 --temp 27 --vdd 1.8 --cap-code 13 --q-code 4``, and the same for ss_125C_1v62).
+
+The register goes through the kit's stock OpenROAD flow (sky130hd, ``make flow``) on a 60 x 60 um die with 107 standard cells. The kit has no Liberty at 125 C or at 1.62 and 1.98 V, so the flow times the slow corner at ss, 100 C, 1.60 V and the fast corner at ff, -40 C, 1.95 V, each with a 5 % derate.
 
 Performance
 -----------
 
-.. list-table:: Performance with the extracted gm cell, trimmed at 1.80 V and 27 C
-   :header-rows: 1
+Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at the corner's own supply and temperature with the landed codes held. The corners are tt at 1.80 V and 27 C, ss with high R and C at 1.62 V and 125 C and at 1.62 V and -40 C, and ff with low R and C at 1.98 V and -40 C. The tables are generated by ``make results`` from the sign-off's own tables. The sign-off's status reads "on the schematic" because the filter's configuration is of the models kind, but gm1, gm3 and gm4 are the drawn cell's extraction there, as the caption says. A row missed or not yet built is listed in signoff/pending, and the rows named as the project's own (output gain, levels, code room, the register rows) are held in CI like the specification's.
 
-   * - Parameter
-     - Condition
-     - Least
-     - Greatest
-     - Limit
-   * - f-3dB
-     - 27 C, 1.62 and 1.98 V, every process corner and four mismatch samples
-     - 0.992 MHz
-     - 1.010 MHz
-     - 0.98 to 1.02 MHz
-   * - pole Q
-     - each corner
-     - 0.718
-     - 0.720
-     - 0.657 to 0.757
-   * - f-3dB over temperature
-     - -40 and 125 C, 27 C code held
-     - 0.903 MHz
-     - 1.088 MHz
-     - 0.96 to 1.04 MHz (goal)
-   * - output noise, 1 kHz to 10 MHz
-     - ss, 1.62 V, 125 C
-     -
-     - 113.4 uVrms
-     - at most 110 uVrms (missed)
-   * - THD, 400 mVpp differential at 100 kHz
-     - each corner and four mismatch samples
-     - -60.2 dBc
-     - -54.4 dBc
-     - at most -45 dBc
-   * - 5 MHz rejection against 100 kHz
-     - two tones of 200 mVpp, each corner
-     - 26.6 dB
-     - 29.7 dB
-     - at least 25 dB
-   * - common-mode loop phase margin
-     - capacitor code 0, each corner
-     - 64.7 deg
-     - 68.0 deg
-     - at least 55 deg
-   * - supply power
-     - tt, 1.80 V, 27 C, no signal
-     -
-     - 2.196 mW
-     - at most 2.2 mW
-   * - node common mode after power-up
-     - 10 us supply ramp, each corner
-     - 0.893 V
-     - 0.909 V
-     - 0.9 V within 20 mV, at most 20 us after the ramp
+.. include:: results/performance.rst
+
+.. image:: plots/response_corners.png
+   :width: 500
+
+.. image:: plots/thd_spectrum.png
+   :width: 500
+
+.. image:: plots/noise_density.png
+   :width: 500
+
+The three plots come from ``make plots`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic, each part trimmed as on the tester.
 
 The pole frequency moves with temperature once the code is frozen at 27 C, because Gm is not compensated: from -10 % at 125 C to +10 % at -40 C. Keep this drift in mind where the filter's phase enters a current-control loop.
 
@@ -171,6 +190,18 @@ Each part is trimmed, so mismatch leaves f-3dB and Q within their limits, but it
      - -54.5 dBc
 
 Budget the offset as 3 sigma, about 30 mV at the buffered output against a 200 mV differential peak at full scale. At ss and -40 C, 5 of the 30 samples land q_code 1, one code from the end of its range.
+
+.. image:: plots/mismatch_f3db.png
+   :width: 500
+
+The histogram holds f-3dB at 27 C at both supply ends for each of the 30 samples at each corner, from the same run.
+
+Model
+-----
+
+model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within MODEL_AGREEMENT at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, extracted gm cell).
+
+A 1.1 ms record on the model (``make model-record``, doc/results/model_record.csv, parameters from the extracted gm cell at tt) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -57.6 dBc of THD, against -57.4 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -60.5 dBc with a 21 kHz interferer to -51.7 dBc at 499 kHz and -51.8 dBc at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
 
 Layout
 ------

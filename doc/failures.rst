@@ -203,3 +203,6 @@ Long record refused as not rising in time
 
 Flat noise density refused by the fit
    The least-squares fit of white noise plus 1/f gave a corner of -3e-14 Hz for a density with no flicker, and the check for a negative corner refused it. Corners below rounding now count as zero, and a corner that is truly negative is still refused.
+
+Long record stalled with the extracted cell's parameters
+   With parameters from the drawn cell, the model's long record stopped with a timestep too small on vcm at an edge of the square interferer, first at 997 kHz, then with Gear integration at 53 kHz. abstol was 10 fA and vntol 0.1 nV, far below the record's need. With abstol 1 pA and vntol 1 nV every interferer frequency runs with the trapezoidal rule, and the tone's THD is unchanged at -57.6 dBc.

@@ -69,4 +69,4 @@ The model noise is that of gm1, gm3 and gm4 alone at node 2 from 1 kHz to 10 MHz
 Long record
 -----------
 
-``make model-record`` runs the model bench at tt_27C_1v80 on the schematic, writes the parameters to build/model/parameters_tt.json, and runs the model through 1.1 ms transients with a full-scale 100 kHz tone (400 mVpp differential) beside a 100 mVpp square interferer with 50 ns edges at 21 kHz to 997 kHz. doc/results/model_record.csv holds the tone's THD and the largest intermodulation product of each run. The tone alone gives -57.6 dBc, against -57.4 dBc for the transistors at tt in the sign-off table (thd bench, extracted gm cell). The largest product grows from -60.4 dBc at 21 kHz to -51.7 dBc at 499 kHz, because an interferer near the pole swings node 1 and so the input of gm3.
+``make model-record`` runs the model bench at tt_27C_1v80 with gm1, gm3 and gm4 from the drawn cell's extraction, writes the parameters to build/model/parameters_tt.json, and runs the model through 1.1 ms transients with a full-scale 100 kHz tone (400 mVpp differential) beside a 100 mVpp square interferer with 50 ns edges at 21 kHz to 997 kHz. doc/results/model_record.csv holds the tone's THD and the largest intermodulation product of each run. The tone alone gives -57.6 dBc, against -57.4 dBc for the transistors at tt in the sign-off table (thd bench, extracted gm cell). The largest product grows from -60.5 dBc at 21 kHz to -51.7 dBc at 499 kHz, because an interferer near the pole swings node 1 and so the input of gm3.
