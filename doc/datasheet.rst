@@ -3,7 +3,7 @@ booquad datasheet
 
 booquad is a fully differential second-order lowpass filter with a Butterworth response (f-3dB 1.00 MHz, Q 0.707) for the anti-aliasing front of a phase-current ADC. It is built from degenerated gm-C integrators on SKY130 1.8 V devices and drives the ADC's 2 pF sampling capacitors through source followers. A production trim on the tester removes the spread of the poly resistors and MIM capacitors, and the host holds the trim word.
 
-The gm cell used for gm1, gm3 and gm4 is drawn and extracted. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the gm cell's extracted layout and every other block from its schematic, unless another run is named. The full table of that run is in doc/results/signoff_table.md.
+The gm cell used for gm1, gm3 and gm4 is drawn and extracted. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the gm cell's extracted layout and every other block from its schematic, unless another run is named. The full table of that run is in doc/results/signoff_table.md, and the section Performance includes it.
 
 Pins
 ----
@@ -199,7 +199,7 @@ The histogram holds f-3dB at 27 C at both supply ends for each of the 30 samples
 Model
 -----
 
-model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within MODEL_AGREEMENT at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, extracted gm cell).
+model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.04 to 0.16 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, extracted gm cell).
 
 A 1.1 ms record on the model (``make model-record``, doc/results/model_record.csv, parameters from the extracted gm cell at tt) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -57.6 dBc of THD, against -57.4 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -60.5 dBc with a 21 kHz interferer to -51.7 dBc at 499 kHz and -51.8 dBc at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
 

@@ -59,14 +59,14 @@ The plan of booquad was reviewed twice from the specification and the plan alone
      - The trim word is lost at every power-off, because the register resets to the typical codes. An ff part reset in the drive runs near 1.26 MHz.
      - major for the user
      - The datasheet states that the host keeps the tester's trim word in its own non-volatile memory and loads it after every power-up and reset, before the filter is used.
-     - logic bench of the trim register (not built yet)
-     - documented; listed in signoff/pending as trim_register_reload
+     - logic bench of the trim register (a reload after reset, and after a reset in the middle of a frame)
+     - passes: logic.failures 0 of 223 checks; the datasheet's section Trim register states the host's duty
    * - S2
      - Readback can confirm a word that never reached the filter, if sdo reads the shift register and sload was missed.
      - major for the tester
      - The register's frame is defined so that sdo returns the held output codes and a readback never changes them. The logic bench must check a missed sload.
-     - logic bench of the trim register (not built yet)
-     - rule written into the register's description; listed in signoff/pending as trim_register_frame
+     - logic bench of the trim register (a missed sload, a readback in service, an extra clock, an aborted readback); the planted fault trim_sdo_shifted
+     - passes: logic.failures 0; the fault, sdo reading the shift register, gives 43 failures
    * - S3
      - Unity DC gain holds at node 2 only. A follower with its body at vss has a gain near 0.8, and no row measures gain or output level.
      - major for the user
@@ -122,9 +122,9 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
    * - R13
      - The function bench cannot show that the trim register delivered the codes.
      - a check that cannot fail
-     - The bench will read the code pins and sdo after the register loads the landed word.
-     - function bench with the register (not built yet)
-     - open: the trim register is not built; listed in signoff/pending
+     - The main bench runs the register under d_cosim, loads a first word that differs from the reset and landed words and then the landed word, reads the code pins three times and clocks sdo out.
+     - own rows register_code_pins and register_readback, main bench at every corner
+     - passes: 0 and 0 at the four corners; a copy of the RTL that never loads gives 8 code-pin errors, one that loads bit-reversed 12 and 4 (by hand, outside CI)
    * - R14
      - Dropping the gm cell's wire loads also dropped the routing between blocks.
      - figures called extracted with less wiring than the schematic

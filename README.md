@@ -17,7 +17,7 @@ Four degenerated folded-cascode transconductors, each with its own continuous-ti
 
 ## Results
 
-The gm cell (gm1, gm3 and gm4) is drawn and extracted. The column "drawn gm cell" comes from `signoff run signoff/booquad.toml` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the cell's C-only extraction and every other block from its schematic with estimated wire loads. Its table is [doc/results/signoff_table.md](doc/results/signoff_table.md). The column "schematic" comes from `signoff sim signoff/booquad.toml response trim noise thd main power startup cmloop --schematic` of the same day. Each run trims its own circuit at 1.80 V and 27 C and then holds the codes.
+The gm cell (gm1, gm3 and gm4) is drawn and extracted. The column "drawn gm cell" comes from `signoff run signoff/booquad.toml` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the cell's C-only extraction and every other block from its schematic with estimated wire loads. Its table is [doc/results/signoff_table.md](doc/results/signoff_table.md). The column "schematic" comes from `signoff sim signoff/booquad.toml response trim noise thd main power startup cmloop --schematic` of the same day, run before the register drove the code pins in the main bench and before the model existed, so the rows that came with them were not run on the schematic. Each run trims its own circuit at 1.80 V and 27 C and then holds the codes.
 
 | Row | Limit | Schematic, worst | Drawn gm cell, worst (where) | Status |
 |---|---|---|---|---|
@@ -41,8 +41,10 @@ The gm cell (gm1, gm3 and gm4) is drawn and extracted. The column "drawn gm cell
 | node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | 0.873 to 0.928 V | 0.876 to 0.917 V | met |
 | start-up with mismatch, each node to its own level (own row) | at most 20 us | 0 us | 0 us in all 16 samples | met |
 | room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 5 and 2 | 5 capacitor codes and 2 Q codes (ss) | met |
-| model f-3dB against transistors | at most 3 % | no model yet | no model yet | pending |
-| trim register bench, reset and flow | zero failures and violations, slack at least 0 | no register yet | no register yet | pending |
+| model f-3dB against transistors | at most 3 % | not run | 0.16 % (ss_n40C_1v62); 0.04 to 0.16 % | met |
+| register testbench failures, unknown bits after reset (Icarus, RTL) | 0 and 0 | not run | 0 of 223 checks, 0 bits | met |
+| register flow, sky130hd, slow and fast corners with 5 % derate | slack at least 0 ns, no violations | not run | setup 37.445 ns, hold 0.351 ns, 0 violations | met |
+| register delivers the landed word: code-pin and sdo bits wrong (own rows) | 0 and 0 | not run | 0 and 0 at every corner | met |
 
 The drawn cell has its own sign-off, `signoff run signoff/booquad_gmcell.toml`, which ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match for the gm cell and for the bias generator that its benches use, and these rows on the extracted cells.
 
@@ -64,9 +66,9 @@ This runs the tests, the unit tests of the product code and then the whole sign-
 
     make test
 
-CI (`.ci/run`) installs what it needs and runs `make test` on a clean clone.
+CI (`.ci/run`) installs what it needs and runs `make test` on a clean clone. Besides ngspice, Magic, netgen and KLayout, the project needs OpenVAF, Icarus Verilog 13 and OpenROAD-flow-scripts under `FLOW_HOME`, which come with this machine and cannot be installed from the system's packages, so CI stops with a plain message when one is missing.
 
-The sign-off is the machine's `signoff` command, a tool that this project needs and does not contain. `make test` draws the gm cell and the bias generator (`make layout`) and runs `signoff run` on signoff/booquad.toml and signoff/booquad_gmcell.toml. The first simulates every bench of the whole filter at the typical, slow and fast corners with a fixed-seed mismatch run and holds each figure to the specification. The second checks the drawn cells with DRC and LVS and simulates their extraction. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sign-off is the machine's `signoff` command, a tool that this project needs and does not contain. `make test` draws the gm cell and the bias generator (`make layout`) and runs `signoff run` on signoff/booquad.toml and signoff/booquad_gmcell.toml. The first compiles the loop model (`make model`), simulates every bench of the whole filter at the typical, slow and fast corners with a fixed-seed mismatch run, runs the trim register's testbench and its OpenROAD flow, and holds each figure to the specification. The second checks the drawn cells with DRC and LVS and simulates their extraction. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other targets:
 
@@ -74,22 +76,30 @@ Other targets:
 |---|---|
 | `make gmid` | sweeps the devices in ngspice and writes the gm/ID tables in tables/ |
 | `make blocks` | runs the block benches of benches/blocks at the corners of the design review |
-| `make sweep-codes` | f-3dB and Q at every trim code and corner, written to doc/results/code_sweep.csv |
+| `make sweep-codes` | f-3dB and Q at every trim code and corner with gm1, gm3 and gm4 from the drawn cell's extraction, written to doc/results/code_sweep.csv |
 | `make crossings` | each block's shortest bench and the trimmed filter's response and THD at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
 | `make mismatch` | 30 trimmed mismatch samples at tt_27C_1v80 and ss_n40C_1v62 (f-3dB at both supply ends, Q, THD, node common modes, output offset) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
 | `make layout` | draws the gm cell and the bias generator with gdstk and Magic's device generators, into build/layout/ |
 | `make layout-png` | renders doc/gmcell_layout.png from the drawn gm cell with KLayout |
-| `make results` | runs the sign-off and copies its tables to doc/results/signoff_table.md |
+| `make results` | runs the sign-off and turns its tables into doc/results/signoff_table.md and doc/results/performance.rst, which the datasheet includes |
+| `make plots` | the datasheet's plots in doc/plots/: trimmed response at three corners, THD spectrum and noise density with the drawn gm cell, the code sweep, the mismatch histogram and the register's frame |
+| `make model` | compiles model/booquad.va with OpenVAF into build/model/booquad.osdi |
+| `make model-record` | runs the model bench at tt with the drawn gm cell, then a 1.1 ms tone-and-interferer record on the model, written to doc/results/model_record.csv |
+| `make logic` | the trim register's self-checking Icarus testbench and reset test |
+| `make flow` | the trim register through the kit's stock OpenROAD flow (sky130hd), with slack at the slow and fast corners and the routed violations |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
+| rtl/ | the trim register in SystemVerilog |
+| model/ | the Verilog-A model of the loop, for OpenVAF |
+| flow/ | the register's OpenROAD flow script, its configuration and constraints |
 | circuits/ | one hand-written subcircuit per block, and the estimated wire loads of each block in circuits/wires/, split into wiring inside the block and wiring between blocks |
 | layout/ | the gdstk scripts that draw the gm cell and the bias generator, and their shared drawing steps |
 | benches/ | the testbenches of the whole circuit, and block benches in benches/blocks/ |
-| booquad/ | product code: the trim procedure, the measurements, the bench commands and the gm/ID sweep |
+| booquad/ | product code: the trim procedure, the measurements, the bench commands, the model's block benches, the sweeps and the gm/ID sweep |
 | signoff/ | the sign-off configurations of the filter and of the drawn gm cell, the locked limits they include, and the pending list |
 | tables/ | gm/ID tables, generated by `make gmid` |
 | doc/ | datasheet, design review, failure log, results |
-| tests/ | unit tests of the product code, and the planted faults in tests/faults/ |
+| tests/ | unit tests of the product code, the register's testbenches in tests/logic/, test inputs in tests/cases/ and the planted faults in tests/faults/ |
