@@ -138,7 +138,7 @@ The figure shows an Icarus run of the RTL (``make plots``): reset, a frame that 
    * - sdo held after the rising edge of sclk
      - 0.6 ns (fast corner, routed)
 
-The register has no non-volatile store. Keep the tester's trim word in the host's own non-volatile memory and load it after every power-up and every reset, before the filter is used (S1 of the design review). A part left at the reset codes can be off by about 20 % in f-3dB. At 27 C and 1.80 V, an ff part at the reset codes has an f-3dB of 1.244 MHz and an ss part 0.814 MHz (schematic, ``python3 -m booquad.typical --corner ff_n40C_1v98 --temp 27 --vdd 1.8 --cap-code 13 --q-code 4``, and the same for ss_125C_1v62).
+The register has no non-volatile store. Keep the tester's trim word in the host's own non-volatile memory and load it after every power-up and every reset, before the filter is used (risk S1 of the booquad design review). A part left at the reset codes can be off by about 20 % in f-3dB. At 27 C and 1.80 V, an ff part at the reset codes has an f-3dB of 1.244 MHz and an ss part 0.814 MHz (schematic, ``python3 -m booquad.typical --corner ff_n40C_1v98 --temp 27 --vdd 1.8 --cap-code 13 --q-code 4``, and the same for ss_125C_1v62).
 
 The register goes through the kit's stock OpenROAD flow (sky130hd, ``make flow``) on a 60 x 60 um die with 107 standard cells. The kit has no Liberty at 125 C or at 1.62 and 1.98 V, so the flow times the slow corner at ss, 100 C, 1.60 V and the fast corner at ff, -40 C, 1.95 V, each with a 5 % derate.
 
@@ -158,7 +158,7 @@ Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at 
 .. image:: plots/noise_density.png
    :width: 500
 
-The three plots come from ``make plots`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic, each part trimmed as on the tester.
+The three plots come from ``make plots`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic, each part trimmed as on the tester. The noise plot integrates to 113.6 uVrms, 0.2 % above the sign-off's 113.4 uVrms at the same corner and codes. The cause of this difference between the two runs was not traced.
 
 The pole frequency moves with temperature once the code is frozen at 27 C, because Gm is not compensated: from -10 % at 125 C to +10 % at -40 C. Keep this drift in mind where the filter's phase enters a current-control loop.
 
