@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_changes_in_nanoseconds():
-    changes, end = frame_plot.read_vcd(CASES / "frame.vcd")
+    changes, end = frame_plot.read_vcd(CASES / "frame_dump.txt")
     assert end == 150.0
     assert changes["rst_n"] == [(0.0, "1"), (25.0, "0")]
     assert changes["cap_code"][-1] == (25.0, "1101")
@@ -18,9 +18,9 @@ def test_changes_in_nanoseconds():
 
 
 def test_signal_without_changes_is_refused(tmp_path):
-    text = (CASES / "frame.vcd").read_text().replace("1'\n", "")
+    text = (CASES / "frame_dump.txt").read_text().replace("1'\n", "")
     text = text.replace("0'\n", "")
-    path = tmp_path / "frame.vcd"
+    path = tmp_path / "frame_dump.txt"
     path.write_text(text)
     with pytest.raises(ValueError, match="sclk"):
         frame_plot.read_vcd(path)
