@@ -85,12 +85,18 @@ def bench_trim(ctx):
         report("q_code_error_lsb", measure.code_error(codes, metric, result.q_code), 3)
 
 
+def noise_density(sim):
+    """Differential output noise density over the noise band."""
+    freqs, (density,) = sim.table(
+        f"noise v(outp,outn) vin_p dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\n"
+        "setplot previous", ["onoise_spectrum"], complex_values=False)
+    return freqs, density
+
+
 def bench_noise(ctx):
     with FilterSession(ctx, "noise") as sim:
         trimmed(sim)
-        freqs, (density,) = sim.table(
-            f"noise v(outp,outn) vin_p dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\n"
-            "setplot previous", ["onoise_spectrum"], complex_values=False)
+        freqs, density = noise_density(sim)
         total = measure.integrated_noise(freqs, density, *NOISE_BAND)
         report("output_uvrms", total * 1e6)
         report("density_1mhz_nv", float(np.interp(1e6, freqs, density)) * 1e9)
@@ -108,10 +114,14 @@ def _tones(sim, result, step, stop, **tones):
     return times, outp - outn
 
 
+def thd_waveform(sim, result):
+    """The full-scale 100 kHz tone at the buffered output."""
+    return _tones(sim, result, 20e-9, 60e-6, ac_in=0, tone1_amp=THD_PEAK, tone1_hz=THD_HZ)
+
+
 def thd_figures(sim, result, record=report):
     """THD of the full-scale 100 kHz tone at the session's own conditions."""
-    times, output = _tones(sim, result, 20e-9, 60e-6, ac_in=0, tone1_amp=THD_PEAK,
-                           tone1_hz=THD_HZ)
+    times, output = thd_waveform(sim, result)
     record("thd_dbc", measure.thd_dbc(times, output, THD_HZ, periods=4))
     record("hd3_dbc", measure.harmonic_dbc(times, output, THD_HZ, 3, periods=4))
     record("output_vpp", float(np.ptp(output[times > 20e-6])))

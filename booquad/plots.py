@@ -37,8 +37,7 @@ def thd_spectrum(corner):
     ctx = session_context(corner, "thd")
     with FilterSession(ctx, "plot_thd", save=[]) as sim:
         result = benches.trimmed(sim)
-        times, output = benches._tones(sim, result, 20e-9, 60e-6, ac_in=0,
-                                       tone1_amp=benches.THD_PEAK, tone1_hz=benches.THD_HZ)
+        times, output = benches.thd_waveform(sim, result)
     periods = 4
     amplitude = measure.coherent_spectrum(times, output, 1 / benches.THD_HZ, periods)
     freqs = np.arange(amplitude.size) * benches.THD_HZ / periods
@@ -50,10 +49,7 @@ def noise_density(corner):
     ctx = session_context(corner, "noise")
     with FilterSession(ctx, "plot_noise") as sim:
         result = benches.trimmed(sim)
-        freqs, (density,) = sim.table(
-            f"noise v(outp,outn) vin_p dec 20 {benches.NOISE_BAND[0]:g} "
-            f"{benches.NOISE_BAND[1]:g}\nsetplot previous", ["onoise_spectrum"],
-            complex_values=False)
+        freqs, density = benches.noise_density(sim)
     total = measure.integrated_noise(freqs, density, *benches.NOISE_BAND)
     return corner, result.cap_code, result.q_code, freqs, density, total
 
