@@ -25,14 +25,14 @@ vq0 q_code0 0 {vdd*q_b0}
 vq1 q_code1 0 {vdd*q_b1}
 vq2 q_code2 0 {vdd*q_b2}
 
-xbias vdd vss iref pbias pcas ncas nbias booquad_bias
-xbias_between vss iref pbias pcas ncas nbias booquad_bias_between
+xbias vdd vss iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between
 
 * every sense tie of a node runs through that node's probe pair
 xloop vdd vss inp inn bp_p bp_n lp_p lp_n
 + sense1p sense1n sense1p sense1n sense1p sense1n sense2p sense2n
 + vcm cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2
-+ pbias pcas ncas nbias booquad_loop
++ pbias pcas ncas nbias ntail booquad_loop
 
 * common-mode Tian probes: equal voltage or current on both sides of a node
 * A step in a probe pair moves what the CMFBs of that node see, 10 ns edges.

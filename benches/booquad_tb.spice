@@ -29,7 +29,7 @@ vstep_n in_n3 in_n2 dc 0 pulse(0 {step_cm} {step_at_us*1u} 10n 10n 1 2)
 rin_n in_n3 inn 1k
 
 xdut vdd vss inp inn outp outn bpp bpn iref vcm
-+ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 booquad
++ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe booquad
 
 * ADC sampling capacitors, 2 pF each
 xload_outp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

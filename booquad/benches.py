@@ -27,7 +27,7 @@ def report(name, value, digits=4):
 def trimmed(sim):
     """Trim at 1.80 V and 27 C, then move to the run's own conditions."""
     print(f"trimming at {sim.ctx.label}", flush=True)
-    result = trim.trim(sim.trim_point)
+    result = sim.trim()
     report("cap_code", result.cap_code)
     report("q_code", result.q_code)
     sim.set(result.cap_code, result.q_code)
@@ -76,6 +76,8 @@ def bench_trim(ctx):
         result = trimmed(sim)
         report("cap_code_room", min(result.cap_code, (1 << trim.CAP_BITS) - 1 - result.cap_code))
         report("q_code_room", min(result.q_code, (1 << trim.Q_BITS) - 1 - result.q_code))
+        # Read the codes beside the landed ones in trim mode, as the search saw them.
+        sim.mode.set(True)
         codes = [result.cap_code - 1, result.cap_code, result.cap_code + 1]
         metric = [trim.cap_metric_db(sim.trim_point, code, trim.Q_DURING_CAP_SEARCH)
                   for code in codes]

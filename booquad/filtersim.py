@@ -1,11 +1,12 @@
 """The whole filter in one ngspice session: codes, conditions and analyses."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
 from booquad import netlist, spice
-from booquad.trim import CAP_BITS, Q_BITS, TONE_HZ, REFERENCE_HZ
+from booquad.trim import CAP_BITS, Q_BITS, TONE_HZ, REFERENCE_HZ, trim
 
 TRIM_VDD = 1.80
 TRIM_TEMP = 27.0
@@ -27,15 +28,22 @@ class FilterSession(spice.Session):
     def __init__(self, ctx, title="booquad", save=None, testbench=netlist.TESTBENCH, lines=()):
         self.ctx = ctx
         extra = list(lines)
+        files = [testbench] if isinstance(testbench, (str, Path)) else list(testbench)
+        has_observe = netlist.CODES_TESTBENCH in map(Path, files)
         if save is not None:
             # Keep the trim's vectors, or a later search finds nothing to read.
             nodes = ["v(outp)", "v(outn)", "v(bpp)", "v(bpn)"] + list(save)
+            if has_observe:
+                nodes.append("v(observe)")
             extra.append(".save " + " ".join(dict.fromkeys(nodes)))
         deck = netlist.testbench_deck(ctx, title, extra, testbench)
         super().__init__(deck, ctx.workdir, log_name=f"{deck.stem}.session.log")
         self.state = None
         self._points = {}
         self._files = 0
+        # Only the top level's code-pin bench drives observe; the loop bench has no followers.
+        self.mode = ObservePin(self) if has_observe else None
+        self.observe = False
 
     def set(self, cap_code, q_code, vdd=None, temp=None, **params):
         """Load codes, supply and temperature; later analyses run there.
@@ -48,9 +56,11 @@ class FilterSession(spice.Session):
             values = {}
         else:
             values = code_params(cap_code, q_code)
+            if self.mode is not None:
+                values["observe_b"] = int(self.observe)
         values.update(params)
         values["vdd"] = vdd
-        state = (cap_code, q_code, vdd, temp, tuple(sorted(params.items())))
+        state = (cap_code, q_code, vdd, temp, self.observe, tuple(sorted(params.items())))
         if state == self.state:
             return
         lines = [f"alterparam {name}={value}" for name, value in values.items()]
@@ -80,9 +90,13 @@ class FilterSession(spice.Session):
     def ac(self, start, stop, points_per_decade, vectors=(LOWPASS, BANDPASS)):
         return self.table(f"ac dec {points_per_decade} {start:g} {stop:g}", vectors)
 
+    def trim(self):
+        """Trim at 1.80 V and 27 C in trim mode; the part is left in service mode."""
+        return trim(self.trim_point, observe=self.mode)
+
     def trim_point(self, cap_code, q_code, frequency):
         """Lowpass and bandpass at 10 kHz or 1 MHz, at the trim conditions."""
-        key = (cap_code, q_code)
+        key = (cap_code, q_code, self.observe)
         if key not in self._points:
             self.set(cap_code, q_code, vdd=TRIM_VDD, temp=TRIM_TEMP)
             # One point a decade lands exactly on both trim frequencies.
@@ -111,3 +125,21 @@ class FilterSession(spice.Session):
     def operating_point(self, vectors):
         _, values = self.table("op", vectors, complex_values=False)
         return [value[0] for value in values]
+
+
+class ObservePin:
+    """The observe pin of the code-pin bench, as the trim sets and reads it."""
+
+    def __init__(self, session):
+        self.session = session
+
+    def set(self, level):
+        self.session.observe = bool(level)
+
+    def read(self):
+        # Load the state first, or the pin shows the level of the last analysis.
+        if self.session.state is not None:
+            cap_code, q_code, vdd, temp, _, params = self.session.state
+            self.session.set(cap_code, q_code, vdd=vdd, temp=temp, **dict(params))
+        (level,) = self.session.operating_point(["v(observe)"])
+        return level > self.session.ctx.vdd / 2

@@ -16,7 +16,8 @@ WIRES = ["booquad_gmcell_inside", "booquad_gmcell_between", "booquad_gm2_inside"
          "booquad_buffer_inside", "booquad_buffer_between"]
 DRAWN_WIRES = CIRCUITS / "wires" / "drawn"
 BENCHES = ROOT / "benches"
-TESTBENCH = (BENCHES / "booquad_tb.spice", BENCHES / "booquad_codes_tb.spice")
+CODES_TESTBENCH = BENCHES / "booquad_codes_tb.spice"
+TESTBENCH = (BENCHES / "booquad_tb.spice", CODES_TESTBENCH)
 REGISTER_TESTBENCH = (BENCHES / "booquad_tb.spice", BENCHES / "booquad_register_tb.spice")
 CMLOOP_TESTBENCH = BENCHES / "booquad_cmloop_tb.spice"
 

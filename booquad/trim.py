@@ -94,12 +94,26 @@ def q_metric_db(response, cap_code, q_code, tone_hz=TONE_HZ, reference_hz=REFERE
 
 
 def trim(response, tone_hz=TONE_HZ, reference_hz=REFERENCE_HZ, drop_db=DROP_DB,
-         q_start=Q_DURING_CAP_SEARCH):
+         q_start=Q_DURING_CAP_SEARCH, observe=None):
     """Land cap_code, then q_code.
 
     response(cap_code, q_code, frequency) returns the complex lowpass and
-    bandpass responses (lp, bp) at one frequency.
+    bandpass responses (lp, bp) at one frequency. observe, where the part has the
+    observation followers' switch, has set(level) and read(); the searches run with
+    it set, and the trim ends by clearing it and reading it back.
     """
+    if observe is not None:
+        observe.set(True)
+    result = _search(response, tone_hz, reference_hz, drop_db, q_start)
+    if observe is not None:
+        observe.set(False)
+        if observe.read():
+            raise TrimError("observe reads back high after the trim: the part would stay "
+                             "in trim mode")
+    return result
+
+
+def _search(response, tone_hz, reference_hz, drop_db, q_start):
     def cap_metric(code):
         return cap_metric_db(response, code, q_start, tone_hz)
 

@@ -25,7 +25,7 @@ def main(argv=None):
     with FilterSession(ctx, "typical") as sim:
         if args.cap_code is None or args.q_code is None:
             print(f"trimming the schematic at {ctx.corner} 27 C 1.8 V", flush=True)
-            result = trim.trim(sim.trim_point)
+            result = sim.trim()
         else:
             result = trim.TrimResult(args.cap_code, args.q_code)
         print(f"measuring at {ctx.label}", flush=True)

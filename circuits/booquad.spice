@@ -1,31 +1,33 @@
 * booquad top level
 
 .subckt booquad vdd vss inp inn outp outn bpp bpn iref vcm
-+ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2
++ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe
 
-xbias vdd vss iref pbias pcas ncas nbias booquad_bias
+xbias vdd vss iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * every common-mode sense tied to its own node
 xloop vdd vss inp inn bp_p bp_n lp_p lp_n
 + bp_p bp_n bp_p bp_n bp_p bp_n lp_p lp_n
 + vcm cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2
-+ pbias pcas ncas nbias booquad_loop
++ pbias pcas ncas nbias ntail booquad_loop
 
-* output and trim-observation followers, alike so that the trim sees equal loads
-xbuffer_outp vdd vss lp_p outp nbias booquad_buffer
-xbuffer_outn vdd vss lp_n outn nbias booquad_buffer
-xbuffer_bpp vdd vss bp_p bpp nbias booquad_buffer
-xbuffer_bpn vdd vss bp_n bpn nbias booquad_buffer
+* output and trim-observation followers
+* The four are alike, so the trim sees equal gains and node loads. observe turns the
+* observation pair on for the trim only; in service it is off and draws nothing.
+xbuffer_outp vdd vss lp_p outp ntail vdd booquad_buffer
+xbuffer_outn vdd vss lp_n outn ntail vdd booquad_buffer
+xbuffer_bpp vdd vss bp_p bpp ntail observe booquad_buffer
+xbuffer_bpn vdd vss bp_n bpn ntail observe booquad_buffer
 
 * estimated wiring
-xbias_between vss iref pbias pcas ncas nbias booquad_bias_between
+xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between
 xbuffer_outp_inside vss outp booquad_buffer_inside
-xbuffer_outp_between vss lp_p outp nbias booquad_buffer_between
+xbuffer_outp_between vss lp_p outp ntail booquad_buffer_between
 xbuffer_outn_inside vss outn booquad_buffer_inside
-xbuffer_outn_between vss lp_n outn nbias booquad_buffer_between
+xbuffer_outn_between vss lp_n outn ntail booquad_buffer_between
 xbuffer_bpp_inside vss bpp booquad_buffer_inside
-xbuffer_bpp_between vss bp_p bpp nbias booquad_buffer_between
+xbuffer_bpp_between vss bp_p bpp ntail booquad_buffer_between
 xbuffer_bpn_inside vss bpn booquad_buffer_inside
-xbuffer_bpn_between vss bp_n bpn nbias booquad_buffer_between
+xbuffer_bpn_between vss bp_n bpn ntail booquad_buffer_between
 
 .ends booquad

@@ -1,6 +1,6 @@
 * booquad bias generator
 
-.subckt booquad_bias vdd vss iref pbias pcas ncas nbias
+.subckt booquad_bias vdd vss iref vcm pbias pcas ncas nbias ntail
 
 * set nbias from the reference
 * Every resistor is listed strip by strip as drawn, each strip's l cut so that the
@@ -22,15 +22,15 @@ xmref1 nref nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.92
 xmref2 nref nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
 
 * make pcas
-xrpcasa vdd rpcas1 vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ first of eight strips, 40 kohm with their heads, 0.40 V from vdd to the cascode source
-xrpcasb rpcas1 rpcas2 vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ strip 2 of 8
-xrpcasc rpcas2 rpcas3 vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ strip 3 of 8
-xrpcasd rpcas3 rpcas4 vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ strip 4 of 8
-xrpcase rpcas4 rpcas5 vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ strip 5 of 8
-xrpcasf rpcas5 rpcas6 vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ strip 6 of 8
-xrpcasg rpcas6 rpcas7 vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ strip 7 of 8
-xrpcash rpcas7 pcastop vss sky130_fd_pr__res_high_po w=1.41 l=20.51 $ strip 8 of 8
-xmpcasd pcas pcas pcastop vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 12, pcas unit replica at the same body bias
+* A pbias unit's replica in triode under a pcas unit, both gates at pcas, sets the fold:
+* the replica's drop is a fixed multiple of the cascode's overdrive, which follows the
+* sources' vdsat over process and temperature where a resistor drop follows only the resistor.
+xrpcasa vdd rpcas1 vss sky130_fd_pr__res_high_po w=1.41 l=15.07 $ first of four strips, 15 kohm with their heads, the pbias unit's 0.15 V at 10 uA
+xrpcasb rpcas1 rpcas2 vss sky130_fd_pr__res_high_po w=1.41 l=15.07 $ strip 2 of 4
+xrpcasc rpcas2 rpcas3 vss sky130_fd_pr__res_high_po w=1.41 l=15.07 $ strip 3 of 4
+xrpcasd rpcas3 pcastop vss sky130_fd_pr__res_high_po w=1.41 l=15.07 $ strip 4 of 4
+xmpcasr pcasfold pcas pcastop vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pbias unit narrowed to 3, in triode: its drop sets the sources 53 to 72 mV above vdsat over the corners and crossings and leaves the cascode 90 mV at ss and 125 C
+xmpcasd pcas pcas pcasfold vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 12, pcas unit replica at the cascodes' density
 xmpcasnc pcas iref pcasn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16, copies the reference cascode
 xmpcasn1 pcasn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
 xmpcasn2 pcasn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
@@ -63,5 +63,22 @@ xrncase rncas4 rncas5 vss sky130_fd_pr__res_high_po w=1.41 l=23.31 $ strip 5 of 
 xrncasf rncas5 rncas6 vss sky130_fd_pr__res_high_po w=1.41 l=23.31 $ strip 6 of 8
 xrncasg rncas6 rncas7 vss sky130_fd_pr__res_high_po w=1.41 l=23.31 $ strip 7 of 8
 xrncash rncas7 vss vss sky130_fd_pr__res_high_po w=1.41 l=23.31 $ strip 8 of 8
+
+* make ntail
+* The tails' own line: a degenerated half unit, diode through a cascode whose gate shares the
+* reference's, so its drain sits at the tails' 0.35 V. A half pbias unit feeds it 5 uA.
+xrntsrca vdd rntsrc1 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ first of eight strips, 30 kohm with their heads, 0.15 V at 5 uA like the pbias unit
+xrntsrcb rntsrc1 rntsrc2 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 2 of 8
+xrntsrcc rntsrc2 rntsrc3 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 3 of 8
+xrntsrcd rntsrc3 rntsrc4 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 4 of 8
+xrntsrce rntsrc4 rntsrc5 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 5 of 8
+xrntsrcf rntsrc5 rntsrc6 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 6 of 8
+xrntsrcg rntsrc6 rntsrc7 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 7 of 8
+xrntsrch rntsrc7 ntsrctop vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 8 of 8
+xmntsrc ntsrcd pbias ntsrctop vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half pbias unit, gm/ID 9 at 1 uA/um
+xmntsrcc ntail pcas ntsrcd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half pcas unit
+xmntc ntail vcm ntref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair replica at the pair's 1.25 uA/um, gate at vcm: holds the unit's drain where the pair's source holds the tails'
+xmnt ntref ntail ntbot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ntail half unit, gm/ID 11.5 at 1.5 uA/um
+xrnt ntbot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm, as under each tail
 
 .ends booquad_bias

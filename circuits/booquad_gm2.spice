@@ -1,40 +1,67 @@
 * booquad gm2 damping transconductor
 
 * Pair drains cross to the fold nodes, so outp rises when inp rises.
-.subckt booquad_gm2 vdd vss inp inn outp outn senp senn vcm q_code0 q_code1 q_code2 pbias pcas ncas nbias
+.subckt booquad_gm2 vdd vss inp inn outp outn senp senn vcm q_code0 q_code1 q_code2 pbias pcas ncas nbias ntail
 
 * fixed pair, 77 units of transconductance
 xfixinp xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=52.4 l=1 ad=15.2 as=15.2 pd=105.38 ps=105.38 $ gm/ID 16 (1.25 uA/um), 74/56.5 x the gm cell pair at its L of 1
 xfixinn xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=52.4 l=1 ad=15.2 as=15.2 pd=105.38 ps=105.38 $ gm/ID 16, copy of xfixinp
 
-* fixed tails, 6.5 nbias units per side
-* Repeat the half unit rather than draw one wide device, which sits in another model bin and runs off the replica.
-xfixtailp1 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp2 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp3 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp4 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp5 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp6 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp7 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp8 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp9 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp10 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp11 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp12 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailp13 fsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn1 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn2 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn3 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn4 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn5 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn6 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn7 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn8 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn9 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn10 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn11 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn12 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xfixtailn13 fsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+* fixed tails, 6.5 ntail units per side
+* Repeat the half unit rather than draw one wide device, which sits in another model bin.
+* Each half unit has its 14 kohm strip, as in the gm cell, so Gm/gm2 holds with the tails' line.
+xfixtailp1 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ntail half unit, gm/ID 11.5 at 1.5 uA/um
+xfixtailp2 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp3 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp4 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp5 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp6 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp7 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp8 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp9 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp10 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp11 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp12 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailp13 fsp ntail fixtailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrfixtailp1 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm, 0.067 V at 5 uA
+xrfixtailp2 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp3 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp4 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp5 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp6 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp7 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp8 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp9 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp10 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp11 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp12 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailp13 fixtailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xfixtailn1 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ copy of the fsp side
+xfixtailn2 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn3 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn4 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn5 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn6 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn7 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn8 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn9 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn10 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn11 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn12 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfixtailn13 fsn ntail fixtailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrfixtailn1 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm
+xrfixtailn2 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn3 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn4 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn5 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn6 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn7 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn8 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn9 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn10 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn11 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn12 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrfixtailn13 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 
 * fixed degeneration, eight parallel strips per half
 * Strips share the slice width so both track in sheet, edge and head resistance.
@@ -122,11 +149,16 @@ xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=
 xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.48 l=1 ad=3.04 as=3.04 pd=21.54 ps=21.54 $ fifth of xfixinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
 xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.48 l=1 ad=3.04 as=3.04 pd=21.54 ps=21.54 $ fifth of xfixinn; with xrepinp the input swing cancels in the sum
 * Copy two fifths of 13 half units and seven slice tails as five half units and four slice tails.
-xreptail1 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail2 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail3 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail4 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail5 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+xreptail1 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ntail half unit, degenerated as the fixed tails
+xreptail2 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xreptail3 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xreptail4 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xreptail5 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrreptail1 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm
+xrreptail2 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrreptail3 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrreptail4 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrreptail5 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 xrepslice1a reptail nbias repslice1a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
 xrepslice1b repslice1a nbias repslice1b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
 xrepslice1c repslice1b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom

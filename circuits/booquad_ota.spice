@@ -1,6 +1,6 @@
 * booquad folded-cascode transconductor
 
-.subckt booquad_ota vdd vss inp inn outp outn cmfb pbias pcas ncas nbias
+.subckt booquad_ota vdd vss inp inn outp outn cmfb pbias pcas ncas nbias ntail
 
 * input pair and degeneration
 * Every resistor is listed strip by strip as drawn. Each strip brings its own res_high_po head,
@@ -13,28 +13,49 @@ xdegenc degenmid halfn vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 3 of 
 xdegend halfn srcn vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 4 of 4
 
 * split tails
-* Each tail is ten half units. The lvt device at L 2 has a sixth of the flicker of the old
-* nfet_01v8 unit at the same vdsat, and the pair's source leaves no room for degeneration.
-xtailp1 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp2 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp3 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp4 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp5 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp6 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp7 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp8 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp9 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailp10 srcp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn1 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn2 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn3 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn4 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn5 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn6 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn7 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn8 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn9 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xtailn10 srcn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+* Each tail is ten ntail half units over ten parallel 14 kohm strips, 0.067 V at 5 uA, which
+* takes 60 % of the tails' noise power. Each side keeps its own foot: a foot shared by both
+* sides would leave the tails' differential noise undegenerated.
+xtailp1 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+xtailp2 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp3 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp4 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp5 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp6 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp7 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp8 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp9 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailp10 srcp ntail tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrtailp1 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm; w 0.69 for matching
+xrtailp2 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp3 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp4 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp5 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp6 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp7 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp8 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp9 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailp10 tailpfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xtailn1 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ copy of the srcp side
+xtailn2 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn3 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn4 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn5 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn6 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn7 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn8 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn9 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xtailn10 srcn ntail tailnfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrtailn1 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm
+xrtailn2 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn3 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn4 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn5 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn6 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn7 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn8 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn9 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrtailn10 tailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 
 * PMOS sources
 xrsrcpa vdd rsrcpmid vss sky130_fd_pr__res_high_po w=2.85 l=6.05 $ first of two strips, 1.67 kohm with their heads, 0.15 V at 90 uA
@@ -90,10 +111,15 @@ xrepsrc repfold pbias reptop vdd sky130_fd_pr__pfet_01v8_lvt w=43.9 l=1 ad=12.73
 xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 2.8 pcas units, gm/ID 11 at 0.7 uA/um; wider than half of xpcasp so it still holds repfold at ss, where cmfb rises near the fold
 xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of xinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
 xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of xinn; with xrepinp the input swing cancels in the sum
-xreptail1 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail2 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail3 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail4 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
-xreptail5 reptail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ nbias half unit, gm/ID 11.5 at 1.5 uA/um; lvt at L 2 for low flicker
+xreptail1 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of one side's tail, degenerated alike
+xreptail2 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xreptail3 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xreptail4 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xreptail5 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xrreptail1 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm
+xrreptail2 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrreptail3 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrreptail4 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
+xrreptail5 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 
 .ends booquad_ota

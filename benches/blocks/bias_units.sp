@@ -10,9 +10,12 @@ vbiasmeter vdd vddbias dc 0
 ireference vdd iref dc 10u
 rreference vdd iref 10meg
 
+* common-mode reference for the ntail replica
+vcm vcm 0 dc 0.9
+
 * place the bias block with its wire loads
-xbias vddbias vss iref pbias pcas ncas nbias booquad_bias
-xbias_between vss iref pbias pcas ncas nbias booquad_bias_between
+xbias vddbias vss iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between
 
 * place a tail sink at the pair source
 vtail tail vss dc 0.32

@@ -6,12 +6,15 @@ booquad buffer small signal
 .include circuits/wires/booquad_buffer_inside.spice
 .include circuits/wires/booquad_buffer_between.spice
 
+* common-mode reference for the ntail replica
+vcm vcm 0 dc 0.9
+
 * feed the supplies and reference
 vsupply vdd 0 dc {vdd}
 ireference vdd iref dc 10u
 rreference vdd iref 10meg
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
-xbias_between 0 iref pbias pcas ncas nbias booquad_bias_between
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias_between 0 iref pbias pcas ncas nbias ntail booquad_bias_between
 
 * drive a filter node stand-in at 0.9 V through 1 kohm
 vsource source 0 dc 0.9 ac 1
@@ -19,9 +22,9 @@ rsource source in 1k
 
 * load the buffer with the ADC sampling capacitor
 vbuffersupply vdd vddbuffer dc 0
-xbuffer vddbuffer 0 in out nbias booquad_buffer
+xbuffer vddbuffer 0 in out ntail vdd booquad_buffer
 xbuffer_inside 0 out booquad_buffer_inside
-xbuffer_between 0 in out nbias booquad_buffer_between
+xbuffer_between 0 in out ntail booquad_buffer_between
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

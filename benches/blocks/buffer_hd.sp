@@ -6,21 +6,24 @@ booquad buffer distortion
 .include circuits/wires/booquad_buffer_inside.spice
 .include circuits/wires/booquad_buffer_between.spice
 
+* common-mode reference for the ntail replica
+vcm vcm 0 dc 0.9
+
 * feed the supplies and reference
 vsupply vdd 0 dc {vdd}
 ireference vdd iref dc 10u
 rreference vdd iref 10meg
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
-xbias_between 0 iref pbias pcas ncas nbias booquad_bias_between
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias_between 0 iref pbias pcas ncas nbias ntail booquad_bias_between
 
 * drive 100 mV peak at 100 kHz around 0.9 V through 1 kohm
 vsource source 0 dc 0.9 sin(0.9 0.1 100k)
 rsource source in 1k
 
 * load the buffer with the ADC sampling capacitor
-xbuffer vdd 0 in out nbias booquad_buffer
+xbuffer vdd 0 in out ntail vdd booquad_buffer
 xbuffer_inside 0 out booquad_buffer_inside
-xbuffer_between 0 in out nbias booquad_buffer_between
+xbuffer_between 0 in out ntail booquad_buffer_between
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

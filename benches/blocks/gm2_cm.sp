@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vin vin 0 0.9
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * reference steps by 50 mV with a 1 ns edge
 vcm vcm 0 pwl(0 0.9 100n 0.9 101n 0.95)
@@ -26,7 +26,7 @@ vq1 q1 0 0
 vq2 q2 0 {vdd}
 
 * gm2 with 1 pF grounded per output
-xgm2 vdd 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
+xgm2 vdd 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail booquad_gm2
 x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 xcapp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcapn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

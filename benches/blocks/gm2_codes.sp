@@ -15,7 +15,7 @@ vcm vcm 0 0.9
 * bias from the 10 uA reference
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * input through 1 kohm per side
 vsigp sigp 0 dc 0.9 ac 0.5
@@ -29,7 +29,7 @@ vq1 q1 0 0
 vq2 q2 0 0
 
 * block with sense ports tied to its outputs
-xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
+xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail booquad_gm2
 x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 
 * 32 pF MIM per output, ammeter in each

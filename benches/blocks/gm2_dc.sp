@@ -15,7 +15,7 @@ vcm vcm 0 0.9
 * bias from the 10 uA reference
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * differential drive through 1 kohm per side
 vdiff vd 0 0
@@ -32,7 +32,7 @@ vq2 q2 0 {vdd}
 
 * outputs held near 0.9 V
 * The 2 kohm loads stand in for the loop that holds node 1; 33 uA moves an output by under 70 mV.
-xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
+xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail booquad_gm2
 x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 rholdp outp vcm 2k
 rholdn outn vcm 2k

@@ -15,7 +15,7 @@ vcm vcm 0 0.9
 * bias from the 10 uA reference
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * input at common mode through 1 kohm per side
 vsigp sigp 0 0.9
@@ -28,7 +28,7 @@ vq0 q0 0 0
 vq1 q1 0 0
 vq2 q2 0 pwl(0 0 5u 0 5.001u {vdd})
 
-xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias booquad_gm2
+xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail booquad_gm2
 x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=126 l=126

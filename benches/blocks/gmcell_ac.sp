@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vcm vcm 0 0.9
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * differential drive through 1 kohm per side
 vinp drivep vcm dc 0 ac 0.5
@@ -21,7 +21,7 @@ vinn driven vcm dc 0 ac -0.5
 * cell loaded by 32 pF per output
 rloadp drivep inp 1k
 rloadn driven inn 1k
-xload vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias booquad_gmcell
+xload vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
 xload_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
 xload_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 vcapp outp capp 0
@@ -34,7 +34,7 @@ rshortp drivep shinp 1k
 rshortn driven shinn 1k
 * Its reference has a separate source so that the CM path can be driven alone.
 vcmshort cmshort 0 dc 0.9 ac 0
-xshort vdd 0 shinp shinn shoutp shoutn shoutp shoutn cmshort pbias pcas ncas nbias booquad_gmcell
+xshort vdd 0 shinp shinn shoutp shoutn shoutp shoutn cmshort pbias pcas ncas nbias ntail booquad_gmcell
 xshort_inside shinp shinn shoutp shoutn shoutp shoutn cmshort 0 booquad_gmcell_inside
 xshort_between shinp shinn shoutp shoutn shoutp shoutn cmshort 0 booquad_gmcell_between
 vshortp shoutp vcm 0
@@ -43,7 +43,7 @@ vshortn shoutn vcm 0
 * cell with a differential test voltage on its outputs for go
 rgop vcm goinp 1k
 rgon vcm goinn 1k
-xgo vdd 0 goinp goinn gooutp gooutn gooutp gooutn vcm pbias pcas ncas nbias booquad_gmcell
+xgo vdd 0 goinp goinn gooutp gooutn gooutp gooutn vcm pbias pcas ncas nbias ntail booquad_gmcell
 xgo_inside goinp goinn gooutp gooutn gooutp gooutn vcm 0 booquad_gmcell_inside
 xgo_between goinp goinn gooutp gooutn gooutp gooutn vcm 0 booquad_gmcell_between
 vgop gooutp vcm dc 0 ac 0.5

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vin vin 0 0.9
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * reference steps by 50 mV with a 1 ns edge
 vcm vcm 0 pwl(0 0.9 100n 0.9 101n 0.95)
@@ -22,7 +22,7 @@ rsrcp vin inp 1k
 rsrcn vin inn 1k
 
 * cell with 1 pF grounded per output
-xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias booquad_gmcell
+xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
 x_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
 x_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 xcapp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

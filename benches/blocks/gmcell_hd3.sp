@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vcm vcm 0 0.9
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * 200 mV peak differential at 100 kHz through 1 kohm per side
 vinp drivep vcm sin(0 0.1 100k)
@@ -21,7 +21,7 @@ rsrcp drivep inp 1k
 rsrcn driven inn 1k
 
 * outputs held at 0.9 V as a low-impedance load
-xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias booquad_gmcell
+xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
 x_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
 x_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 voutp outp vcm 0

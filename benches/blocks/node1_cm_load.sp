@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vcm vcm 0 0.9
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * drive both sides of node 1 together
 vnode drive 0 dc 0.9 ac 1
@@ -29,17 +29,17 @@ xarray nodep noden 0 0 0 0 0 0 booquad_capbank
 xarray_inside nodep noden 0 booquad_capbank_inside
 
 * gm3 input on node 1, its outputs held
-xgm3 vdd 0 nodep noden outp outn outp outn vcm pbias pcas ncas nbias booquad_gmcell
+xgm3 vdd 0 nodep noden outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
 vholdp outp vcm 0
 vholdn outn vcm 0
 
 * trim-observation followers with the ADC load
-xbufferp vdd 0 nodep bpp nbias booquad_buffer
-xbuffern vdd 0 noden bpn nbias booquad_buffer
+xbufferp vdd 0 nodep bpp ntail vdd booquad_buffer
+xbuffern vdd 0 noden bpn ntail vdd booquad_buffer
 xbufferp_inside 0 bpp booquad_buffer_inside
 xbuffern_inside 0 bpn booquad_buffer_inside
-xbufferp_between 0 nodep bpp nbias booquad_buffer_between
-xbuffern_between 0 noden bpn nbias booquad_buffer_between
+xbufferp_between 0 nodep bpp ntail booquad_buffer_between
+xbuffern_between 0 noden bpn ntail booquad_buffer_between
 xloadp bpp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xloadn bpn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

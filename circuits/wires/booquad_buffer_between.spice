@@ -1,6 +1,6 @@
 * booquad output buffer wiring between blocks
 
-.subckt booquad_buffer_between vss in out nbias
+.subckt booquad_buffer_between vss in out ntail
 
 * load the input tap
 cin in vss 20f
@@ -9,6 +9,6 @@ cin in vss 20f
 cout out vss 150f
 
 * load the bias stub
-cnbias nbias vss 10f
+cntail ntail vss 10f
 
 .ends booquad_buffer_between
