@@ -140,24 +140,26 @@ LOAD_SETTLE = 4e-6
 
 
 def host_frames(landed):
-    """Reset, a first word, the landed word, the tone window, then a readback.
+    """Reset, a tester frame, the host's reload of the landed word, the tone window, a readback.
 
-    Returns the host, the code-pin checks as (time, word) and the sdo sample times.
+    The tester frame sets observe with a first word, as the trim leaves the part, and the
+    host's ordinary 8-bit reload must clear it. Returns the host, the checks of the code
+    pins and observe as (time, word, observe) and the sdo sample times.
     """
     host = register.HostScript()
     host.reset()
     first = register.first_word(landed)
-    host.load(first)
-    checks = [(host.time + host.period / 2, first)]
+    host.load_tester(first, 1)
+    checks = [(host.time + host.period / 2, first, 1)]
     host.wait(host.time + host.period)
     last_load = host.load(landed)
     if last_load > WINDOW_START - LOAD_SETTLE:
         raise RuntimeError(f"last load at {last_load:g} s is too close to the tone window")
-    checks.append((WINDOW_START, landed))
+    checks.append((WINDOW_START, landed, 0))
     host.wait(WINDOW_START + WINDOW)
     samples = host.read()
     host.wait(host.time + host.period)
-    checks.append((host.time - host.period / 4, landed))
+    checks.append((host.time - host.period / 4, landed, 0))
     return host, checks, samples
 
 
@@ -166,18 +168,19 @@ def bench_main(ctx):
         result = trimmed(sim)
     landed = register.word(result.cap_code, result.q_code)
     host, checks, samples = host_frames(landed)
-    print(f"host loads {checks[0][1]:08b}, then the landed word {landed:08b}", flush=True)
+    print(f"tester frame loads {checks[0][1]:08b} with observe set, then the host loads "
+          f"the landed word {landed:08b}", flush=True)
 
     # Run the tones with the register driving the code pins
     image = register.compile_rtl(ctx.workdir)
     lines = [kit.standard_cells(), register.cosim_model(image)] + host.sources(ctx.vdd)
-    probes = CODE_PINS + ["v(sdo)", "i(vcells)"]
+    probes = CODE_PINS + ["v(sdo)", "v(observe)", "i(vcells)"]
     with FilterSession(ctx, "main_register", save=probes, testbench=netlist.REGISTER_TESTBENCH,
                        lines=lines) as sim:
         # Icarus runs once in an ngspice process, so this session holds one transient only.
         sim.set(None, None, ac_in=0, tone1_amp=TWO_TONE_PEAK, tone1_hz=PASS_HZ,
                 tone2_amp=TWO_TONE_PEAK, tone2_hz=STOP_HZ)
-        times, (outp, outn, *pins, sdo, cells) = sim.transient(
+        times, (outp, outn, *pins, sdo, observe, cells) = sim.transient(
             5e-9, host.time, 0, ["v(outp)", "v(outn)"] + probes)
 
     # Measure the tones before the readback starts
@@ -187,15 +190,25 @@ def bench_main(ctx):
     report("rejection_db", rejection)
     report("rejection_margin_db", rejection - REJECTION_LIMIT_DB)
 
-    # Read the code pins after each load and after the readback
+    # Read the code pins and observe after each load and after the readback
     threshold = ctx.vdd / 2
     pin_errors = 0
-    for instant, expected in checks:
+    for instant, expected, _ in checks:
         levels = [measure.levels_at(times, pin, instant)[0] for pin in pins]
         print(f"code pins at {instant * 1e6:.2f} us read "
               f"{register.read_word(levels, threshold):08b}, expected {expected:08b}", flush=True)
         pin_errors += register.bit_errors(levels, expected, threshold)
     report("code_pin_error_bits", pin_errors)
+    levels = [measure.levels_at(times, observe, instant)[0] for instant, _, _ in checks]
+    for (instant, _, expected), level in zip(checks, levels):
+        print(f"observe at {instant * 1e6:.2f} us reads {level:.3f} V, expected "
+              f"{'high' if expected else 'low'}", flush=True)
+    # Count observe after the tester frame too, because a low observe in service proves nothing
+    # unless that frame set it.
+    trim_levels = [level for (_, _, expected), level in zip(checks, levels) if expected]
+    service_levels = [level for (_, _, expected), level in zip(checks, levels) if not expected]
+    report("observe_trim_low_bits", len(trim_levels) - register.high_bits(trim_levels, threshold))
+    report("observe_service_high_bits", register.high_bits(service_levels, threshold))
 
     # Compare the readback with the landed word
     levels = measure.levels_at(times, sdo, samples)

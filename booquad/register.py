@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "booquad_trim.sv"
 TOP = "booquad_trim"
 WORD_BITS = CAP_BITS + Q_BITS
+# a tester frame shifts observe ahead of the word
+TESTER_BITS = WORD_BITS + 1
 # reset codes, as the RTL parameters give them
 RESET_CAP_CODE = 13
 RESET_Q_CODE = 4
@@ -36,6 +38,13 @@ def bits(value):
     if not 0 <= value < (1 << WORD_BITS):
         raise ValueError(f"word {value} does not fit in {WORD_BITS} bits")
     return [(value >> bit) & 1 for bit in reversed(range(WORD_BITS))]
+
+
+def tester_bits(value, observe):
+    """Bits of a tester frame as sent on sdi: observe, then the word, most significant bit first."""
+    if observe not in (0, 1):
+        raise ValueError(f"observe must be 0 or 1, not {observe!r}")
+    return [observe] + bits(value)
 
 
 def first_word(landed, reset=RESET_WORD):
@@ -90,7 +99,8 @@ class HostScript:
     """rst_n, sclk, sdi and sload as the host drives them, frame by frame.
 
     Data changes with the falling sclk and is taken on the rising one, half a
-    period later. A frame is eight data clocks and one load clock.
+    period later. The host's frame is eight data clocks and one load clock; the
+    tester's frame has a ninth data clock ahead of them for observe.
     """
 
     def __init__(self, sclk_hz=SCLK_HZ):
@@ -115,12 +125,26 @@ class HostScript:
         self.time += low + self.period
 
     def load(self, value):
-        """Shift a word in and strobe sload; return the time of the load edge."""
+        """Shift a word in and strobe sload; return the time of the load edge.
+
+        The register clears observe at this load, whatever it held.
+        """
+        return self._frame(bits(value))
+
+    def load_tester(self, value, observe):
+        """Shift observe and then a word in and strobe sload; return the time of the load edge.
+
+        The register takes observe from this frame only if it starts right after a load
+        or a reset, so that the load edge follows exactly nine shifted bits.
+        """
+        return self._frame(tester_bits(value, observe))
+
+    def _frame(self, frame_bits):
         start = self.time
-        for index, bit in enumerate(bits(value)):
+        for index, bit in enumerate(frame_bits):
             self.lines["sdi"].set(start + index * self.period, bit)
             self._clock(start + index * self.period)
-        strobe = start + WORD_BITS * self.period
+        strobe = start + len(frame_bits) * self.period
         self.lines["sdi"].set(strobe, 0)
         self.lines["sload"].set(strobe, 1)
         self._clock(strobe)
@@ -128,15 +152,31 @@ class HostScript:
         self.time = strobe + self.period
         return strobe + self.period / 2
 
-    def read(self):
-        """Clock the held word out on sdo; return the sample times, one before each rising edge."""
+    def read(self, observe=False):
+        """Clock the held word out on sdo; return the sample times, one before each rising edge.
+
+        With observe, a ninth sample reads observe after the eighth edge (see read_observe).
+        """
         start = self.time
         samples = []
         for index in range(WORD_BITS):
             samples.append(start + (index + 0.25) * self.period)
             self._clock(start + index * self.period)
         self.time = start + WORD_BITS * self.period
+        if observe:
+            samples.append(self.read_observe())
         return samples
+
+    def read_observe(self):
+        """Hold sload high for one period with sclk idle; return the time to sample observe on sdo.
+
+        Without an sclk edge nothing is loaded or shifted, so the codes and observe stay.
+        """
+        start = self.time
+        self.lines["sload"].set(start, 1)
+        self.lines["sload"].set(start + self.period, 0)
+        self.time = start + self.period
+        return start + 0.75 * self.period
 
     def sources(self, high, edge=EDGE):
         """Voltage sources of the four lines, on the testbench's host nodes."""
@@ -158,6 +198,33 @@ def bit_errors(levels, expected, threshold):
 def read_word(levels, threshold):
     return sum(int(level > threshold) << bit
                for bit, level in zip(reversed(range(WORD_BITS)), levels))
+
+
+def _checked(levels, count):
+    levels = list(levels)
+    if len(levels) != count:
+        raise RegisterError(f"{len(levels)} levels read, expected {count}")
+    try:
+        levels = [float(level) for level in levels]
+    except (TypeError, ValueError) as error:
+        raise RegisterError(f"a level read is not a number: {levels}") from error
+    if not all(math.isfinite(level) for level in levels):
+        raise RegisterError(f"a level read is not finite: {levels}")
+    return levels
+
+
+def read_tester(levels, threshold):
+    """Word and observe from a readback with observe: eight sdo levels, then observe's."""
+    levels = _checked(levels, TESTER_BITS)
+    return read_word(levels[:WORD_BITS], threshold), int(levels[WORD_BITS] > threshold)
+
+
+def high_bits(levels, threshold):
+    """Number of levels above the threshold, such as observe read at several instants."""
+    levels = list(levels)
+    if not levels:
+        raise RegisterError("no level read")
+    return sum(int(level > threshold) for level in _checked(levels, len(levels)))
 
 
 def compile_rtl(workdir, source=RTL):

@@ -88,7 +88,7 @@ Each corner's f-3dB spans its target with room at both ends of the capacitor cod
 Trim register
 -------------
 
-The trim register (rtl/booquad_trim.sv) holds the codes that drive cap_code and q_code. It is loaded over a three-wire serial port clocked by the host, and it reads the held codes back on sdo.
+The trim register (rtl/booquad_trim.sv) holds the codes that drive cap_code and q_code, and the service-mode bit observe. It is loaded over a three-wire serial port clocked by the host, and it reads the held codes and observe back on sdo.
 
 .. list-table:: Register pins
    :header-rows: 1
@@ -98,7 +98,7 @@ The trim register (rtl/booquad_trim.sv) holds the codes that drive cap_code and 
      - Description
    * - rst_n
      - input
-     - asynchronous reset, active low; sets cap_code 13 and q_code 4, a typical part's codes
+     - asynchronous reset, active low; sets cap_code 13 and q_code 4, a typical part's codes, and clears observe
    * - sclk
      - input
      - serial clock, at most 10 MHz, idle low
@@ -110,19 +110,26 @@ The trim register (rtl/booquad_trim.sv) holds the codes that drive cap_code and 
      - load strobe, sampled on the rising edge of sclk
    * - sdo
      - output
-     - readback of the held codes, changes after the rising edge of sclk
+     - readback of the held codes, changes after the rising edge of sclk, and of observe while sload is high
    * - cap_code[4:0], q_code[2:0]
      - output
      - held codes, to the filter's code pins through the kit's standard-cell buffers
+   * - observe
+     - output
+     - service-mode bit, to the filter's observe pin through a standard-cell buffer. High switches the observation followers bpp and bpn on, for the trim only.
 
 A frame is eight rising edges of sclk with sload low, which shift the word {cap_code[4:0], q_code[2:0]} in on sdi, most significant bit first. A ninth rising edge with sload high copies the shifted word to the held codes and shifts nothing. The codes change only on such an edge or on reset.
 
-sdo always shows a bit of the held word, never of the word being shifted in. A load or a reset points sdo at the held word's most significant bit, and each shifting edge moves it one bit on, so the eight edges of a frame read back the codes that the filter has at that moment. A frame of eight edges without sload is a readback, and it never changes the codes. Drive the held word on sdi during a readback, so that a stray strobe afterwards loads the same word again. A tester that compares the readback with the word it sent also catches a load that never arrived.
+observe is held in a flop of its own, outside the code word, and only a tester frame sets it. A tester frame follows a load or a reset and is nine rising edges with sload low, observe first and then the word, followed by the load edge. A load edge after exactly nine shifted bits takes observe from the first of them and the codes from the last eight. After any other count, the load edge takes the codes from the last eight bits and clears observe. Your 8-bit reload of the tester's word after power-up therefore leaves observe low and the observation followers off. A readback ahead of a tester frame makes it longer than nine bits, and the frame then clears observe. One stray clock ahead of an 8-bit frame that follows a load can set observe until your next 8-bit frame.
+
+While sload is low, sdo always shows a bit of the held word, never of the word being shifted in. A load or a reset points sdo at the held word's most significant bit, and each shifting edge moves it one bit on, so the eight edges of a frame read back the codes that the filter has at that moment. A frame of eight edges without sload is a readback, and it never changes the codes or observe. Drive the held word on sdi during a readback, so that a stray strobe afterwards loads the same word again. A tester that compares the readback with the word it sent also catches a load that never arrived.
+
+While sload is high, sdo shows observe. To read it, raise sload with sclk idle, which loads nothing, sample sdo, and drop sload before the next rising edge. The trim runs with observe set and ends by clearing it. Send the landed word in an 8-bit frame, read observe back low on sdo, and then read the word back.
 
 .. image:: plots/trim_frame.png
    :width: 600
 
-The figure shows an Icarus run of the RTL (``make plots``): reset, a frame that loads cap_code 24 and q_code 5 while sdo reads back the reset codes 13 and 4, the load edge, then a readback of the new word.
+The figure shows an Icarus run of the RTL (``make plots``): reset, a tester frame that sets observe and loads cap_code 24 and q_code 5 while sdo reads back the reset codes 13 and 4, the host's 8-bit reload of the same word, which clears observe, a read of observe with sload high and sclk idle, then a readback of the word.
 
 .. list-table:: Serial timing, from the constraints of the register's flow
    :header-rows: 1
@@ -135,12 +142,14 @@ The figure shows an Icarus run of the RTL (``make plots``): reset, a frame that 
      - 2 ns to 60 ns
    * - sdo valid before the next rising edge of sclk
      - at least 20 ns
+   * - sdo showing observe, after sload rises
+     - at most 20 ns
    * - sdo held after the rising edge of sclk
-     - 0.6 ns (fast corner, routed)
+     - 0.7 ns (fast corner, routed)
 
 The register has no non-volatile store. Keep the tester's trim word in the host's own non-volatile memory and load it after every power-up and every reset, before the filter is used (risk S1 of the booquad design review). A part left at the reset codes can be off by about 20 % in f-3dB. At 27 C and 1.80 V, an ff part at the reset codes has an f-3dB of 1.244 MHz and an ss part 0.814 MHz (schematic, ``python3 -m booquad.typical --corner ff_n40C_1v98 --temp 27 --vdd 1.8 --cap-code 13 --q-code 4``, and the same for ss_125C_1v62).
 
-The register goes through the kit's stock OpenROAD flow (sky130hd, ``make flow``) on a 60 x 60 um die with 107 standard cells. The kit has no Liberty at 125 C or at 1.62 and 1.98 V, so the flow times the slow corner at ss, 100 C, 1.60 V and the fast corner at ff, -40 C, 1.95 V, each with a 5 % derate.
+The register goes through the kit's stock OpenROAD flow (sky130hd, ``make flow``) on a 60 x 60 um die with 143 standard cells. The kit has no Liberty at 125 C or at 1.62 and 1.98 V, so the flow times the slow corner at ss, 100 C, 1.60 V and the fast corner at ff, -40 C, 1.95 V, each with a 5 % derate.
 
 Performance
 -----------

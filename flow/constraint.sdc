@@ -25,8 +25,8 @@ set_input_delay -clock sclk -min 2.0 $host_inputs
 set_output_delay -clock sclk -max 20.0 [get_ports sdo]
 set_output_delay -clock sclk -min 0.0 [get_ports sdo]
 
-# Settle the codes within one period
+# Settle the codes and observe within one period
 # The filter's switches take them without a clock, so they only need to settle before the next edge.
-set code_ports [get_ports {cap_code[*] q_code[*]}]
+set code_ports [get_ports {cap_code[*] q_code[*] observe}]
 set_output_delay -clock sclk -max 0.0 $code_ports
 set_output_delay -clock sclk -min 0.0 $code_ports

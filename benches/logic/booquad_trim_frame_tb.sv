@@ -1,4 +1,4 @@
-// Trim register frame for the datasheet's timing figure
+// Trim register frames for the datasheet's timing figure
 
 `timescale 1ns / 1ps
 
@@ -14,6 +14,7 @@ module booquad_trim_frame_tb;
     logic sdo;
     logic [4:0] cap_code;
     logic [2:0] q_code;
+    logic observe;
 
     booquad_trim dut (.*);
 
@@ -34,12 +35,24 @@ module booquad_trim_frame_tb;
         #(PERIOD) rst_n = 1'b1;
         #(PERIOD);
 
-        // Shift the word, load it, then read it back
+        // Set observe with a tester frame
+        clock(1'b1, 1'b0);
         for (int bit_index = 7; bit_index >= 0; bit_index--) clock(WORD[bit_index], 1'b0);
         clock(1'b0, 1'b1);
         sload = 1'b0;
         #(PERIOD);
-        for (int bit_index = 7; bit_index >= 0; bit_index--) clock(1'b0, 1'b0);
+
+        // Reload the word in an 8-bit frame
+        for (int bit_index = 7; bit_index >= 0; bit_index--) clock(WORD[bit_index], 1'b0);
+        clock(1'b0, 1'b1);
+        sload = 1'b0;
+        #(PERIOD);
+
+        // Read observe with sload high and sclk idle, then read the word back
+        sload = 1'b1;
+        #(PERIOD) sload = 1'b0;
+        #(PERIOD);
+        for (int bit_index = 7; bit_index >= 0; bit_index--) clock(WORD[bit_index], 1'b0);
         #(PERIOD);
         $finish;
     end

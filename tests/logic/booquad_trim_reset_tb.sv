@@ -15,6 +15,7 @@ module booquad_trim_reset_tb;
     logic sdo;
     logic [4:0] cap_code;
     logic [2:0] q_code;
+    logic observe;
 
     booquad_trim dut (
         .rst_n(rst_n),
@@ -23,7 +24,8 @@ module booquad_trim_reset_tb;
         .sload(sload),
         .sdo(sdo),
         .cap_code(cap_code),
-        .q_code(q_code)
+        .q_code(q_code),
+        .observe(observe)
     );
 
     int unknown_bits = 0;
@@ -31,9 +33,9 @@ module booquad_trim_reset_tb;
 
     // Count x and z bits on every output
     task automatic sample_outputs(input string what);
-        logic [8:0] outputs;
+        logic [9:0] outputs;
         int unknown;
-        outputs = {sdo, cap_code, q_code};
+        outputs = {sdo, cap_code, q_code, observe};
         unknown = 0;
         foreach (outputs[index]) if ($isunknown(outputs[index])) unknown++;
         samples++;
@@ -81,14 +83,23 @@ module booquad_trim_reset_tb;
         rst_n = 1'b1;
         #(HALF_PERIOD);
         sample_outputs("after release");
-        $display("codes after reset: cap %0d, q %0d", cap_code, q_code);
+        $display("codes after reset: cap %0d, q %0d, observe %b", cap_code, q_code, observe);
+
+        // Read observe on sdo with sload high and sclk idle
+        $display("observe read after reset");
+        #(DRIVE_DELAY);
+        sload = 1'b1;
+        #(HALF_PERIOD);
+        sample_outputs("observe read after reset");
+        sload = 1'b0;
+        #(HALF_PERIOD);
 
         // Read the reset word back with sdi still unknown
         $display("readback after reset, sdi unknown");
         for (int index = 0; index < 16; index++) clock_with(1'bx, 1'b0, "readback after reset");
         sample_outputs("after readback");
 
-        $display("%0d samples of 9 output bits", samples);
+        $display("%0d samples of 10 output bits", samples);
         $display("reset_unknown_bits = %0d", unknown_bits);
         $finish;
     end
