@@ -3,7 +3,7 @@
 * injection settings, changed by alterparam
 .param inject_v1=0 inject_i1=0 inject_v2=0 inject_i2=0 step_v1=0 step_v2=0
 .param cap_b0=0 cap_b1=0 cap_b2=0 cap_b3=0 cap_b4=0
-.param q_b0=0 q_b1=0 q_b2=1
+.param q_b0=0 q_b1=0 q_b2=1 observe_b=0
 
 vsupply vdd_source 0 dc {vdd}
 rsupply vdd_source vdd 0.5
@@ -25,6 +25,9 @@ vq0 q_code0 0 {vdd*q_b0}
 vq1 q_code1 0 {vdd*q_b1}
 vq2 q_code2 0 {vdd*q_b2}
 
+* service mode: the observation followers are off
+vobserve observe 0 {vdd*observe_b}
+
 xbias vdd vss iref vcm pbias pcas ncas nbias ntail booquad_bias
 xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between
 
@@ -45,18 +48,18 @@ vprobe2n sense2n lp_n dc 0 ac {inject_v2} pulse(0 {step_v2} 1u 10n 10n 1 2)
 iprobe2p 0 lp_p dc 0 ac {inject_i2}
 iprobe2n 0 lp_n dc 0 ac {inject_i2}
 
-xbuffer_outp vdd vss lp_p outp nbias booquad_buffer
-xbuffer_outn vdd vss lp_n outn nbias booquad_buffer
-xbuffer_bpp vdd vss bp_p bpp nbias booquad_buffer
-xbuffer_bpn vdd vss bp_n bpn nbias booquad_buffer
+xbuffer_outp vdd vss lp_p outp ntail vdd booquad_buffer
+xbuffer_outn vdd vss lp_n outn ntail vdd booquad_buffer
+xbuffer_bpp vdd vss bp_p bpp ntail observe booquad_buffer
+xbuffer_bpn vdd vss bp_n bpn ntail observe booquad_buffer
 xbuffer_outp_inside vss outp booquad_buffer_inside
-xbuffer_outp_between vss lp_p outp nbias booquad_buffer_between
+xbuffer_outp_between vss lp_p outp ntail booquad_buffer_between
 xbuffer_outn_inside vss outn booquad_buffer_inside
-xbuffer_outn_between vss lp_n outn nbias booquad_buffer_between
+xbuffer_outn_between vss lp_n outn ntail booquad_buffer_between
 xbuffer_bpp_inside vss bpp booquad_buffer_inside
-xbuffer_bpp_between vss bp_p bpp nbias booquad_buffer_between
+xbuffer_bpp_between vss bp_p bpp ntail booquad_buffer_between
 xbuffer_bpn_inside vss bpn booquad_buffer_inside
-xbuffer_bpn_between vss bp_n bpn nbias booquad_buffer_between
+xbuffer_bpn_between vss bp_n bpn ntail booquad_buffer_between
 xload_outp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xload_outn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xload_bpp bpp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
