@@ -7,7 +7,7 @@ iref_source vdd iref dc 10u
 rref_source vdd iref 100Meg
 vcm_source vcm_ideal 0 dc 0.9
 rcm vcm_ideal vcm 1k
-xbias vdd 0 iref pbias pcas ncas nbias booquad_bias
+xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
 
 * inputs at 0.9 V through 1 kohm per side
 vin in 0 dc 0.9
@@ -15,7 +15,7 @@ rin_p in inp 1k
 rin_n in inn 1k
 
 * cell with its sense ties through the probe pair
-xcell vdd 0 inp inn outp outn sensep sensen vcm pbias pcas ncas nbias booquad_gmcell
+xcell vdd 0 inp inn outp outn sensep sensen vcm pbias pcas ncas nbias ntail booquad_gmcell
 
 * common-mode Tian probe, equal on both sides
 vprobep sensep outp dc 0 ac 1

@@ -125,8 +125,9 @@ def _bias(tag):
     return [
         f"iref_{tag} vdd iref_{tag} 10u",
         f"rref_{tag} vdd iref_{tag} 100Meg",
-        f"xbias_{tag} vdd 0 iref_{tag} pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} booquad_bias",
-        f"xbias_{tag}_between 0 iref_{tag} pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} "
+        f"xbias_{tag} vdd 0 iref_{tag} vcm pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
+        "booquad_bias",
+        f"xbias_{tag}_between 0 iref_{tag} pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
         "booquad_bias_between",
     ]
 
@@ -145,7 +146,8 @@ def _code_sources(cap_code, q_code, tag="", parts=("cap", "q")):
 def _gm_cell(tag, inp, inn, outp, outn, bias):
     pins = f"{inp} {inn} {outp} {outn} {outp} {outn} vcm"
     return [
-        f"x{tag} vdd 0 {pins} pbias_{bias} pcas_{bias} ncas_{bias} nbias_{bias} booquad_gmcell",
+        f"x{tag} vdd 0 {pins} pbias_{bias} pcas_{bias} ncas_{bias} nbias_{bias} ntail_{bias} "
+        "booquad_gmcell",
         f"x{tag}_inside {pins} 0 booquad_gmcell_inside",
         f"x{tag}_between {pins} 0 booquad_gmcell_between",
     ]
@@ -188,7 +190,7 @@ def cells_deck(ctx, q_code, path):
     ] + _bias("gm2") + _code_sources(0, q_code, parts=("q",)) + _drive("gm2in", "gm2inp", "gm2inn")
     lines += [
         "xgm2 vdd 0 gm2inp gm2inn gm2outp gm2outn gm2outp gm2outn vcm q_code0 q_code1 q_code2 "
-        "pbias_gm2 pcas_gm2 ncas_gm2 nbias_gm2 booquad_gm2",
+        "pbias_gm2 pcas_gm2 ncas_gm2 nbias_gm2 ntail_gm2 booquad_gm2",
         "xgm2_inside gm2inp gm2inn gm2outp gm2outn gm2outp gm2outn 0 booquad_gm2_inside",
         "vgm2p gm2outp gm2hold 0",
         "vgm2n gm2outn gm2hold 0",
@@ -236,18 +238,20 @@ def _loop(tag, driven, held, cap_code, q_code):
     lp_p, lp_n = nodes[2]
     codes = " ".join([f"cap_code{bit}_{tag}" for bit in range(5)]
                      + [f"q_code{bit}_{tag}" for bit in range(3)])
-    bias = f"pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag}"
+    bias = f"pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag}"
     lines += [
         f"xloop_{tag} vdd 0 inp_{tag} inn_{tag} {bp_p} {bp_n} {lp_p} {lp_n}",
         f"+ {bp_p} {bp_n} {bp_p} {bp_n} {bp_p} {bp_n} {lp_p} {lp_n}",
         f"+ vcm {codes} {bias} booquad_loop",
     ]
-    for name, node in (("outp", lp_p), ("outn", lp_n), ("bpp", bp_p), ("bpn", bp_n)):
+    # The observation followers are off, as in service.
+    for name, node, enable in (("outp", lp_p, "vdd"), ("outn", lp_n, "vdd"), ("bpp", bp_p, "0"),
+                               ("bpn", bp_n, "0")):
         out = f"{name}_{tag}"
         lines += [
-            f"xbuffer_{out} vdd 0 {node} {out} nbias_{tag} booquad_buffer",
+            f"xbuffer_{out} vdd 0 {node} {out} ntail_{tag} {enable} booquad_buffer",
             f"xbuffer_{out}_inside 0 {out} booquad_buffer_inside",
-            f"xbuffer_{out}_between 0 {node} {out} nbias_{tag} booquad_buffer_between",
+            f"xbuffer_{out}_between 0 {node} {out} ntail_{tag} booquad_buffer_between",
             f"xload_{out} {out} 0 {NODE_LOAD}",
         ]
     drive_p, drive_n = nodes[driven]

@@ -85,3 +85,41 @@ def test_trim_refuses_response_moving_the_wrong_way():
 
     with pytest.raises(trim.TrimError):
         trim.trim(reversed_bits)
+
+
+class ObserveLine:
+    """observe as the register holds it, with a log of what the trim did."""
+
+    def __init__(self, stuck=None):
+        self.level = False
+        self.stuck = stuck
+        self.log = []
+
+    def set(self, level):
+        self.log.append(("set", level))
+        self.level = level if self.stuck is None else self.stuck
+
+    def read(self):
+        self.log.append(("read", self.level))
+        return self.level
+
+
+def test_trim_searches_in_trim_mode_and_ends_in_service():
+    model = Biquad()
+    line = ObserveLine()
+    seen = []
+
+    def response(cap_code, q_code, frequency):
+        seen.append(line.level)
+        return model(cap_code, q_code, frequency)
+
+    result = trim.trim(response, observe=line)
+    print(f"trim landed {result.cap_code}/{result.q_code}, observe log {line.log}")
+    assert seen and all(seen)
+    assert line.log == [("set", True), ("set", False), ("read", False)]
+    assert result.cap_code == expected_cap_code(model)
+
+
+def test_trim_fails_when_observe_reads_back_high():
+    with pytest.raises(trim.TrimError, match="observe reads back high"):
+        trim.trim(Biquad(), observe=ObserveLine(stuck=True))
