@@ -109,6 +109,14 @@ def bench_noise(ctx):
         for block, share in measure.noise_shares(totals).items():
             report(f"share_{block}_pct", round(share, 2), 3)
 
+        # Split each block by device group; a drawn gm cell's groups come from its nets
+        drawn = None
+        if "booquad_gmcell" in netlist.drawn_blocks(ctx):
+            drawn = netlist.device_groups(ctx.leaves.read_text())
+        for (block, group), share in measure.noise_groups(totals, drawn=drawn).items():
+            if group != "all":
+                report(f"share_{block}_{group}_pct", round(share, 2), 3)
+
 
 def _tones(sim, result, step, stop, **tones):
     sim.set(result.cap_code, result.q_code, **tones)
@@ -223,14 +231,26 @@ def bench_main(ctx):
     report("cells_supply_na", average * 1e9)
 
 
+def _supply_ua(sim, result):
+    """Supply current averaged after the first 2 us of a transient at the landed codes."""
+    sim.set(result.cap_code, result.q_code)
+    times, (current,) = sim.transient(10e-9, 6e-6, 0, ["i(vsupply)"])
+    late = times > 2e-6
+    return -np.trapezoid(current[late], times[late]) / (times[late][-1] - times[late][0]) * 1e6
+
+
 def bench_power(ctx):
     with FilterSession(ctx, "power", save=["i(vsupply)"]) as sim:
-        trimmed(sim)
-        times, (current,) = sim.transient(10e-9, 6e-6, 0, ["i(vsupply)"])
-        late = times > 2e-6
-        average = -np.trapezoid(current[late], times[late]) / (times[late][-1] - times[late][0])
-        report("supply_ua", average * 1e6)
-        report("total_mw", average * ctx.vdd * 1e3)
+        result = trimmed(sim)
+
+        # Measure service mode, as the trim leaves the part, then trim mode
+        service = _supply_ua(sim, result)
+        report("supply_ua", service)
+        report("total_mw", service * ctx.vdd * 1e-3)
+        sim.mode.set(True)
+        trim_mode = _supply_ua(sim, result)
+        report("trim_mode_ua", trim_mode)
+        report("trim_mode_mw", trim_mode * ctx.vdd * 1e-3)
 
 
 def bench_startup(ctx):

@@ -1,6 +1,7 @@
 """Figures taken from simulated responses and waveforms."""
 
 import math
+import re
 
 import numpy as np
 
@@ -318,13 +319,8 @@ def _noise_block(name, prefix):
     return "bench"
 
 
-def noise_shares(totals, prefix="onoise_total"):
-    """Share of the output noise power of each block, in percent.
-
-    totals maps ngspice's integrated noise vectors (rms, the whole band) to
-    their values: the total under prefix, and each device and its sources.
-    A device's total is the vector whose name heads the names of its sources.
-    """
+def _device_powers(totals, prefix):
+    """Noise power of each device over the total's, checked against the total."""
     if prefix not in totals:
         raise MeasureError(f"no {prefix} among the noise totals")
     total = totals[prefix]
@@ -334,15 +330,77 @@ def noise_shares(totals, prefix="onoise_total"):
     devices = [name for index, name in enumerate(names) if _heads(names, index)]
     if not devices:
         raise MeasureError("no device noise totals found")
-    power = {}
-    for name in devices:
-        block = _noise_block(name, prefix)
-        power[block] = power.get(block, 0.0) + totals[name] ** 2
-    summed = sum(power.values())
+    powers = {name: totals[name] ** 2 for name in devices}
+    summed = sum(powers.values())
     if not math.isclose(summed, total ** 2, rel_tol=0.02):
         raise MeasureError(f"device noise sums to {math.sqrt(summed):.4g} V, "
                            f"not the total {total:.4g} V")
-    return {block: 100 * value / total ** 2 for block, value in sorted(power.items())}
+    return {name: 100 * power / total ** 2 for name, power in powers.items()}
+
+
+def noise_shares(totals, prefix="onoise_total"):
+    """Share of the output noise power of each block, in percent.
+
+    totals maps ngspice's integrated noise vectors (rms, the whole band) to
+    their values: the total under prefix, and each device and its sources.
+    A device's total is the vector whose name heads the names of its sources.
+    """
+    shares = {}
+    for name, share in _device_powers(totals, prefix).items():
+        block = _noise_block(name, prefix)
+        shares[block] = shares.get(block, 0.0) + share
+    return dict(sorted(shares.items()))
+
+
+# Device groups by instance name inside a block, first match wins
+NOISE_GROUPS = [
+    ("replica", r"^xr?rep"),
+    ("tails", r"^xr?(fix)?tail[pn]\d+$"),
+    ("sources", r"^xr?src|^xpsrc[pn]$|^xpdeg[pn]$"),
+    ("degeneration", r"^xdegen|^xfixdeg|^xdeg[pn]$|^x(fix)?switch$"),
+    ("sinks", r"^xr?sink|^xndeg|^xncas"),
+    ("pair", r"^x(fix)?in[pn]$"),
+    ("cascodes", r"^xpcas"),
+]
+
+
+GM_CELLS = ("gm1", "gm3", "gm4")
+
+
+def _noise_group(name, prefix, drawn=None):
+    """Device group of a noise source inside its block, or "all" for a block taken whole.
+
+    drawn maps the instances of a drawn gm cell, which carry no names of their own, to groups.
+    """
+    block = _noise_block(name, prefix)
+    instances = [word for word in name[len(prefix) + 1:].split(".")[1:] if word.startswith("x")]
+    # Drop the path down to the block, then the gm cell's transconductor and gm2's slices.
+    while instances and instances[0] in ("xdut", "xloop"):
+        instances = instances[1:]
+    inside = [word for word in instances[1:] if word != "xota" and not re.match(r"^xslice", word)]
+    if not block.startswith("gm") and not block.startswith("buffer") or not inside:
+        return block, "all"
+    if block.startswith("buffer"):
+        return block, "follower" if inside[-1] == "xfollower" else "follower_sink"
+    if drawn is not None and block in GM_CELLS:
+        if inside[-1] not in drawn:
+            raise MeasureError(f"{inside[-1]} of the drawn {block} has no device group")
+        return block, drawn[inside[-1]]
+    if "xcmfb" in inside:
+        return block, "cmfb"
+    for group, pattern in NOISE_GROUPS:
+        if re.search(pattern, inside[-1]):
+            return block, group
+    return block, "other"
+
+
+def noise_groups(totals, prefix="onoise_total", drawn=None):
+    """Share of the output noise power of each device group in each block, in percent."""
+    shares = {}
+    for name, share in _device_powers(totals, prefix).items():
+        key = _noise_group(name, prefix, drawn)
+        shares[key] = shares.get(key, 0.0) + share
+    return dict(sorted(shares.items()))
 
 
 def _heads(names, index):

@@ -1,6 +1,7 @@
 """Decks around the booquad circuits, inside signoff or on their own."""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -121,3 +122,106 @@ def testbench_deck(ctx, title, extra=(), testbench=TESTBENCH):
     path = ctx.workdir / f"{title.split()[0]}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# Net names that mark a device group inside the gm cell, tried in this order
+NET_GROUPS = [
+    ("cmfb", r"^xcmfb_"),
+    ("replica", r"rep"),
+    ("tails", r"tail"),
+    ("sources", r"top|rsrc"),
+    ("degeneration", r"src[pn]$|half|degenmid"),
+    ("sinks", r"bot|rsink"),
+]
+GATE_GROUPS = {"ntail": "tails", "nbias": "tails", "pbias": "sources", "pcas": "cascodes",
+               "ncas": "sinks", "cmfb": "sinks", "inp": "pair", "inn": "pair"}
+RAILS = {"vdd", "vss", "0"}
+
+
+def _subckt_devices(text, name):
+    """Instance lines of one subcircuit as (instance, nets, model), continuations joined."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines and inside:
+            lines[-1] += " " + raw[1:]
+            continue
+        words = raw.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            lines.append(raw)
+    if not lines:
+        raise ValueError(f"no subcircuit {name} with devices in the netlist")
+    devices = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        devices.append((words[0].lower(), words[1:-1], words[-1]))
+    return devices
+
+
+def device_groups(text, name="booquad_gmcell"):
+    """Device group of each instance of a drawn gm cell's flat netlist, read from its nets.
+
+    An extracted cell names its devices X0, X1 and so on, so the groups come from the nets:
+    resistor strings are followed through their unnamed middle nets to a named end.
+    """
+    devices = _subckt_devices(text, name)
+    resistor = [device for device in devices if "res_" in device[2]]
+
+    # Join the nets that resistors connect, rails apart
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for _, nets, _ in resistor:
+        ends = [net for net in nets[:2] if net.lower() not in RAILS]
+        for net in ends:
+            find(net)
+        if len(ends) == 2:
+            parent[find(ends[0])] = find(ends[1])
+    clusters = {}
+    for net in list(parent):
+        clusters.setdefault(find(net), set()).add(net)
+
+    def by_name(nets):
+        for group, pattern in NET_GROUPS:
+            if any(re.search(pattern, net) for net in nets):
+                return group
+        return None
+
+    # Place each transistor by its CMFB or replica nets, else by its gate
+    groups = {}
+    for instance, nets, model in devices:
+        if "res_" in model:
+            continue
+        drain, gate, source = nets[:3]
+        special = [group for group, pattern in NET_GROUPS[:2]
+                   if any(re.search(pattern, net) for net in (drain, gate, source))]
+        groups[instance] = special[0] if special else GATE_GROUPS.get(gate, "other")
+
+    # Place each resistor by a named net of its string, else by a transistor on the string
+    touching = {}
+    for instance, nets, model in devices:
+        if "res_" not in model:
+            for net in (nets[0], nets[2]):
+                if net in parent:
+                    touching.setdefault(find(net), []).append(groups[instance])
+    for instance, nets, model in resistor:
+        ends = [net for net in nets[:2] if net.lower() not in RAILS]
+        if not ends:
+            groups[instance] = "other"
+            continue
+        root = find(ends[0])
+        neighbours = [group for group in touching.get(root, []) if group != "other"]
+        groups[instance] = by_name(sorted(clusters[root])) or (neighbours[0] if neighbours
+                                                               else "other")
+    return groups

@@ -330,3 +330,45 @@ def test_levels_at_sample_times():
     assert list(measure.levels_at(times, values, [0.5, 2.0])) == pytest.approx([0.9, 1.8])
     with pytest.raises(measure.MeasureError):
         measure.levels_at(times, values, [2.5])
+
+
+GROUP_TOTALS = {
+    "onoise_total": 30 ** 0.5 * 1e-6,
+    "onoise_total.m.xdut.xloop.xgm3.xota.xtailp1.msky130_fd_pr__nfet_01v8_lvt": 3e-6,
+    "onoise_total.m.xdut.xloop.xgm3.xota.xtailp1.msky130_fd_pr__nfet_01v8_lvt.id": 3e-6,
+    "onoise_total_r.xdut.xloop.xgm3.xota.xrtailp1.rbody": 1e-6,
+    "onoise_total_r.xdut.xloop.xgm3.xota.xrtailp1.rbody_thermal": 1e-6,
+    "onoise_total.m.xdut.xloop.xgm2.xslice1.xswitch.msky130_fd_pr__nfet_01v8": 2e-6,
+    "onoise_total.m.xdut.xloop.xgm2.xslice1.xswitch.msky130_fd_pr__nfet_01v8.id": 2e-6,
+    "onoise_total.m.xdut.xbuffer_outp.xsink3.msky130_fd_pr__nfet_01v8_lvt": 4e-6,
+    "onoise_total.m.xdut.xbuffer_outp.xsink3.msky130_fd_pr__nfet_01v8_lvt.id": 4e-6,
+    "onoise_total_rin_p": 0.0,
+    "onoise_total_rin_p_thermal": 0.0,
+}
+
+
+def test_noise_groups_split_blocks_by_device_group():
+    groups = measure.noise_groups(GROUP_TOTALS)
+    print(f"groups: {groups}")
+    assert groups == pytest.approx({("gm3", "tails"): 1000 / 30, ("gm2", "degeneration"): 400 / 30,
+                                    ("buffer_outp", "follower_sink"): 1600 / 30,
+                                    ("bench", "all"): 0.0})
+
+
+def test_noise_groups_of_a_drawn_gm_cell_come_from_its_map():
+    totals = {
+        "onoise_total": 5e-6,
+        "onoise_total.m.xdut.xloop.xgm1.x12.msky130_fd_pr__pfet_01v8_lvt": 4e-6,
+        "onoise_total.m.xdut.xloop.xgm1.x12.msky130_fd_pr__pfet_01v8_lvt.id": 4e-6,
+        "onoise_total.m.xdut.xloop.xgm1.x3.msky130_fd_pr__nfet_01v8_lvt": 3e-6,
+        "onoise_total.m.xdut.xloop.xgm1.x3.msky130_fd_pr__nfet_01v8_lvt.id": 3e-6,
+    }
+    groups = measure.noise_groups(totals, drawn={"x12": "sources", "x3": "pair"})
+    assert groups == pytest.approx({("gm1", "sources"): 64.0, ("gm1", "pair"): 36.0})
+    with pytest.raises(measure.MeasureError, match="x3 of the drawn gm1"):
+        measure.noise_groups(totals, drawn={"x12": "sources"})
+
+
+def test_noise_groups_refuse_a_total_that_the_devices_do_not_make():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups(dict(GROUP_TOTALS, onoise_total=1e-6))

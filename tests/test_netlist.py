@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from booquad import netlist
 
 SCHEMATIC = """\
@@ -54,3 +56,37 @@ def test_every_wire_file_exists():
         assert (netlist.CIRCUITS / "wires" / f"{name}.spice").is_file(), name
     for path in netlist.DRAWN_WIRES.glob("*.spice"):
         assert Path(netlist.CIRCUITS / "wires" / path.name).is_file(), path.name
+
+
+# A drawn gm cell as the extractor writes it: devices X0, X1 ..., strings through unnamed nets
+DRAWN = """\
+.subckt booquad_gmcell vdd vss inp inn outp outn senp senn vcm pbias pcas ncas nbias ntail
+X0 xota_foldn inp xota_srcp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+X1 xota_srcp ntail xota_tailpfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2
+X2 xota_tailpfoot vss vss sky130_fd_pr__res_high_po_0p69 l=28.61
+X3 vdd net_1_2 vss sky130_fd_pr__res_high_po_2p85 l=6.05
+X4 net_1_2 xota_topp vss sky130_fd_pr__res_high_po_2p85 l=6.05
+X5 xota_foldp pbias xota_topp vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1
+X6 outp cmfb net_5_6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+X7 net_5_6 net_7_8 vss sky130_fd_pr__res_high_po_0p69 l=25.42
+X8 net_7_8 vss vss sky130_fd_pr__res_high_po_0p69 l=25.42
+X9 cmfb vcm xcmfb_srcpb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X10 xota_srcp xota_halfp vss sky130_fd_pr__res_high_po_1p41 l=5.52
+X11 outp pcas xota_foldp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+X12 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X13 xota_repfold pbias xota_reptop vdd sky130_fd_pr__pfet_01v8_lvt w=7.32 l=1
+.ends
+"""
+
+
+def test_device_groups_read_a_drawn_cell_from_its_nets():
+    groups = netlist.device_groups(DRAWN)
+    print(f"groups: {groups}")
+    assert groups == {"x0": "pair", "x1": "tails", "x2": "tails", "x3": "sources", "x4": "sources",
+                      "x5": "sources", "x6": "sinks", "x7": "sinks", "x8": "sinks", "x9": "cmfb",
+                      "x10": "degeneration", "x11": "cascodes", "x12": "other", "x13": "replica"}
+
+
+def test_device_groups_refuse_a_netlist_without_the_cell():
+    with pytest.raises(ValueError, match="no subcircuit booquad_gmcell"):
+        netlist.device_groups(SCHEMATIC.replace("booquad_gmcell", "booquad_other"))
