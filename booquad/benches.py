@@ -64,6 +64,29 @@ def response_levels(sim, record=report):
     record("node_cm_worst_v", nodes[name])
 
 
+GM3 = "@m.xdut.xloop.xgm3.xota.{device}.msky130_fd_pr__{model}[{value}]"
+HEADROOM = {
+    "source": ("xsrcp", "pfet_01v8_lvt"),
+    "cascode": ("xpcasp", "pfet_01v8_lvt"),
+    "tail": ("xtailp1", "nfet_01v8_lvt"),
+}
+
+
+def headroom(sim, record=report):
+    """Quiescent room above vdsat of gm3's PMOS source, PMOS cascode and tail, and the tail current.
+
+    The devices are read by their schematic names, so gm3 must be the schematic.
+    """
+    vectors = [GM3.format(device=device, model=model, value=value)
+               for device, model in HEADROOM.values() for value in ("vds", "vdsat", "id")]
+    values = iter(sim.operating_point(vectors))
+    for name in HEADROOM:
+        vds, vdsat, current = next(values), next(values), next(values)
+        record(f"{name}_margin_mv", (abs(vds) - abs(vdsat)) * 1e3)
+        if name == "tail":
+            record("tail_ua", abs(current) * 1e6)
+
+
 def bench_response(ctx):
     with FilterSession(ctx, "response") as sim:
         trimmed(sim)

@@ -39,6 +39,12 @@ FILTER_LIMITS = {
     "thd": {
         "thd_dbc": Limit(None, -45, "the specification's, 400 mVpp differential at 100 kHz"),
     },
+    "headroom": {
+        "source_margin_mv": Limit(20, None, "the PMOS fold source 20 mV above vdsat"),
+        "cascode_margin_mv": Limit(0, None, "drain-source voltage above vdsat"),
+        "tail_margin_mv": Limit(0, None, "drain-source voltage above vdsat"),
+        "tail_ua": RECORDED,
+    },
 }
 
 BRANCH = "every fold branch above a third of its quiescent current (Design review, R1)"
@@ -180,6 +186,7 @@ def filter_figures(sim, result, figures, errors, names):
     record = recorder(figures)
     stage(figures, errors, names, lambda: benches.response_ac(sim, record))
     stage(figures, errors, names, lambda: benches.response_levels(sim, record))
+    stage(figures, errors, names, lambda: benches.headroom(sim, record))
     stage(figures, errors, names, lambda: benches.thd_figures(sim, result, record))
 
 

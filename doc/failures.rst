@@ -206,3 +206,18 @@ Flat noise density refused by the fit
 
 Long record stalled with the extracted cell's parameters
    With parameters from the drawn cell, the model's long record stopped with a timestep too small on vcm at an edge of the square interferer, first at 997 kHz, then with Gear integration at 53 kHz. abstol was 10 fA and vntol 0.1 nV, far below the record's need. With abstol 1 pA and vntol 1 nV every interferer frequency runs with the trapezoidal rule, and the tone's THD is unchanged at -57.6 dBc.
+
+Noise and service mode
+----------------------
+
+Follower sinks switched in their gate line
+   The first service-mode switch was a transmission gate between ntail and the eleven sink gates of each follower, with a pull-down to vss. In .noise at ss_125C_1v62 the pass devices of the two output followers held 4.0 % and 1.1 % of the output noise power each, because their channel noise lands on all eleven gates through the gate capacitance. The switch now opens the sink's foot under the degeneration strips (W 10, about 60 ohm), where its noise is small against 14 kohm, and the output noise fell from 99.0 to 94.0 uVrms on the schematic at the same codes.
+
+Tails 2.8 % high on their own line
+   The ntail reference leg was first fed by a half pbias unit (W 5) over the pbias unit's own strips. The half-width device sits in another model bin and gave 5.12 uA per tail half unit at tt instead of 4.98, so gm1 rose against gm2's slices, which stay on nbias, and the ss trim landed q_code 1. The half unit's strips were lengthened to l 15.83, which gives 4.98 uA at tt.
+
+Tail current 2.7 % low at ss and -40 C
+   With the ntail reference's cascode gate on the iref node, the reference unit's drain sat 0.10 V above the tails' drains at ss_n40C_1v62 (0.286 against 0.182 V), and the tails ran 1.3 % below the reference leg and 2.7 % below typical. The cascode is now a pair replica at the pair's density with its gate on vcm, so the reference drain sits where the pair's source holds the tails' drains, and the tails follow the reference leg within 0.3 % at every corner and crossing.
+
+PMOS sources 40 mV above vdsat at the trim conditions
+   The first pcas replica (triode source replica W 3.6) held the PMOS fold sources 26 to 53 mV above vdsat and gave the cascode 120 mV at ss_125C_1v62. At the trim conditions the sources sat about 40 mV above vdsat at every process corner, where their output resistance is low enough to take part of the signal current, and the gm cell's Gm fell 2.1 % at ss_125C_1v62 against the resistor-set pcas. The Q landings then spread over four codes (q_code 1 at ss, 5 at ff), one more than the code room allows. With W 3 the sources keep 53 to 72 mV above vdsat at every corner and crossing, the cascode 90 mV at ss_125C_1v62 (80 mV before), and the landings are 2, 3 and 4 or 5.
