@@ -215,7 +215,7 @@ A 1.1 ms record on the model (``make model-record``, doc/results/model_record.cs
 Layout
 ------
 
-The gm cell is drawn by layout/booquad_gmcell.py from Magic's device generators, with a common-centroid input pair, interdigitated degeneration strips and interleaved tail units. It measures 61.9 x 191.6 um and passes DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/booquad_gmcell.toml``).
+The gm cell is drawn by layout/booquad_gmcell.py from Magic's device generators, with a common-centroid input pair, interdigitated degeneration strips, and tail units and their foot strips interleaved about one centroid. It measures 74.6 x 218.1 um and passes DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/booquad_gmcell.toml``).
 
 .. image:: gmcell_layout.png
    :width: 200

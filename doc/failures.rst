@@ -157,7 +157,7 @@ pcas diode of the bias generator drawn in W = 5 um fingers
    Drawn as two 5 um fingers, the W = 10 um pcas diode of the extracted bias generator sat in another model bin than its schematic device, and pcas rose by 8 mV at tt (0.8017 against 0.7933 V). The cascoded PMOS sources of ``bias_units`` then ran 0.2 % low, and so did the sink that one of them sets. The pcas diode and the pbias cascode are now single W = 10 um fingers like the pbias unit, and the extracted generator gives the schematic's currents within 0.01 %.
 
 Dummy shorted to reptail kept by LVS
-   With five replica tail half units the tail row has an odd count, so one replica unit ends the row. A dummy finger with both strips on reptail and its gate on vss was counted as a 35th nfet_01v8_lvt, because LVS drops only dummies whose terminals are all on one net. The row now ends at the reptail strip with no dummy on that side.
+   With five replica tail half units the tail row has an odd count, so one replica unit ends the row. A dummy finger with both strips on reptail and its gate on vss was counted as a 35th nfet_01v8_lvt, because LVS drops only dummies whose terminals are all on one net. The row then ended at the reptail strip with no dummy on that side. Since the tails have feet of their own, the units of each tail sit on their own diffusions, and the row ends in a grounded dummy device on both sides.
 
 Common-mode margin of the extracted cell at 57.1 deg
    After the common-mode feedback was re-sized, the extracted cell gave 57.1 deg at ff_n40C_1v98 in ``gmcell_cmloop`` against 64.9 deg for its schematic, and the common-mode path pole of ``gmcell_ac`` at tt fell from 41.7 to 32.1 MHz. The cascode-bias stack in the CMFB tail row ran a 125 um cascode trunk beside the cmfb trunk (11 fF between them), and the CMFB pair at the right of the pair rows stretched the cmfb and sense tracks across the cell. With the stack back in the sink row, the CMFB loads next to the PMOS cascodes and the CMFB pair at the left end of the pair rows, cmfb carries 49.9 fF and sense 32.3 fF (60.8 and 41.5 before), and the margin is 62.0 deg.

@@ -2,7 +2,7 @@
 
 import sys
 
-from drawing import ROW_LEFT, Layout, check_schematic
+from drawing import ROW_LEFT, Layout, alternate, check_schematic
 
 # device sizes
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
@@ -33,14 +33,18 @@ RESISTORS = {
     "sense": (0.69, 20.09, 2),
     "cmfb_degen": (0.35, 25.77, 2),
     "gate": (0.69, 22.33, 16),
+    "tail_foot": (0.69, 28.61, 1),
 }
+
+# half units of each tail, each on a foot strip of its own
+TAIL_UNITS = {"p": 10, "n": 10, "r": 5}
 
 # schematic instances of each group
 INSTANCES = {
     "pair": ["xinp", "xinn"],
     "pair_replica": ["xrepinp", "xrepinn"],
-    "tail": [f"xtail{side}{unit}" for side in "pn" for unit in range(1, 11)]
-    + [f"xreptail{unit}" for unit in range(1, 6)]
+    "tail": [f"xtail{side}{unit}" for side in "pn" for unit in range(1, TAIL_UNITS[side] + 1)]
+    + [f"xreptail{unit}" for unit in range(1, TAIL_UNITS["r"] + 1)]
     + [f"xtail{pair}{end}{level}" for pair in "pn" for end in "ab" for level in (1, 2)]
     + ["xcascodetail1", "xcascodetail2"],
     "sink": [f"xsink{side}{unit}" for side in "pn" for unit in range(1, 5)]
@@ -62,27 +66,44 @@ INSTANCES = {
     "sense_resistor": ["xrsense", "xrmirror"],
     "cmfb_degen": ["xdegenp", "xdegenn"],
     "gate_resistor": ["xrgate"],
+    "tail_foot": [f"xrtail{side}{unit}" for side in "pn" for unit in range(1, TAIL_UNITS[side] + 1)]
+    + [f"xrreptail{unit}" for unit in range(1, TAIL_UNITS["r"] + 1)],
 }
 RESISTOR_GROUP = {"source_resistor": "source", "sink_resistor": "sink", "sense_resistor": "sense",
                   "gate_resistor": "gate"}
+# Single strips are schematic devices of their own, so they are checked by name like a MOS.
+SINGLE_STRIPS = ["tail_foot"]
 SCHEMATICS = ["circuits/booquad_ota.spice", "circuits/booquad_cmfb.spice"]
 
 # arrangement
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm",
-         "pbias", "pcas", "ncas", "nbias"]
+         "pbias", "pcas", "ncas", "nbias", "ntail"]
+
+# drain and foot of each tail
+TAIL_NETS = {"p": ("srcp", "tailpfoot"), "n": ("srcn", "tailnfoot"), "r": ("reptail", "reptailfoot")}
+TAIL_ORDER = "pnrnp"
 
 
-def tail_row_strips():
-    # Each drain strip serves two half units; the order puts both sides' centroids on the same finger.
-    # The replica's odd fifth unit ends the row with no dummy, because LVS keeps a dummy shorted to reptail.
-    order = "pnnrprpnpnnp"
-    nets = {"p": "srcp", "n": "srcn", "r": "reptail"}
-    strips = ["vss", "vss"]
-    for side in order:
-        strips += [nets[side], "vss"]
-    strips.append("reptail")
-    gates = ["vss"] + ["nbias"] * (2 * len(order) + 1)
-    return strips, gates
+def tail_row_units():
+    # Each side's half units sit on a diffusion of their own, because no strip can be shared
+    # between two feet. The right half mirrors the left, so all three centroids fall on the
+    # replica's middle finger.
+    units = []
+    for index, side in enumerate(TAIL_ORDER):
+        drain, foot = TAIL_NETS[side]
+        count = TAIL_UNITS[side] // TAIL_ORDER.count(side)
+        strips = alternate(foot, drain, count)
+        if index > len(TAIL_ORDER) // 2:
+            strips.reverse()
+        units.append((side, strips, ["ntail"] * count))
+    return units
+
+
+def foot_strips():
+    # Interleave the two feet as pnnp about the replica's strips, with a dummy at both ends.
+    half = "pnnppnnppn"
+    order = half + "r" * TAIL_UNITS["r"] + half[::-1]
+    return ["vss"] + [TAIL_NETS[side][1] for side in order] + ["vss"]
 
 
 PAIR_UNITS = {
@@ -100,8 +121,18 @@ CMFB_UNITS = {
 
 
 def build():
-    check_schematic(SCHEMATICS, INSTANCES, MOS, RESISTORS, RESISTOR_GROUP)
+    singles = {group: ("res_high_po", *RESISTORS[group][:2], None) for group in SINGLE_STRIPS}
+    check_schematic(SCHEMATICS, INSTANCES, MOS | singles, RESISTORS, RESISTOR_GROUP)
     layout = Layout("booquad_gmcell", MOS, RESISTORS)
+
+    # check the tail rows against the unit counts
+    units = tail_row_units()
+    feet = foot_strips()
+    for side, count in TAIL_UNITS.items():
+        drawn = sum(len(gates) for unit, _, gates in units if unit == side)
+        strips = feet.count(TAIL_NETS[side][1])
+        if drawn != count or strips != count:
+            sys.exit(f"tail {side}: {drawn} half units and {strips} foot strips drawn for {count}")
 
     # place the long resistors
     # The two diode units' strips take the middle of the sink strips.
@@ -118,7 +149,7 @@ def build():
     x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
     layout.finish_row(row)
 
-    # place the short resistors
+    # place the short resistors and the tail feet
     row = layout.start_row("short resistors")
     x = layout.place_res(row, ROW_LEFT, "degen", 6,
                          [("srcp", "degenmid", [1, 4]), ("degenmid", "srcn", [2, 3])],
@@ -126,12 +157,15 @@ def build():
     x = layout.place_res(row, x, "source", 8,
                          [("vdd", "topp", [0, 3]), ("vdd", "topn", [1, 2]),
                           ("vdd", "reptop", list(range(4, 8)))])
+    layout.place_res_strips(row, x, "tail_foot", feet, "vss")
     layout.finish_row(row)
 
-    # interleave the tail half units of both sides and the replica
+    # place the tail half units between grounded dummies
     row = layout.start_row("tails", rail="vss")
-    strips, gates = tail_row_strips()
-    layout.place_mos(row, ROW_LEFT, "tail", strips, gates)
+    x = layout.place_mos(row, ROW_LEFT, "tail", ["vss", "vss"], ["vss"])
+    for _, strips, gates in units:
+        x = layout.place_mos(row, x, "tail", strips, gates)
+    layout.place_mos(row, x, "tail", ["vss", "vss"], ["vss"])
     layout.finish_row(row)
 
     # place the CMFB tail stacks, each pair mirrored about its ground strip

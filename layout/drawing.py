@@ -365,6 +365,34 @@ class Layout:
         row.right = max(row.right, right)
         return right + CELL_GAP
 
+    def place_res_strips(self, row, x, group, nets, bottom):
+        """Place one strip per net, from its top head on that net to a bar on the bottom net."""
+        res = res_cell(self.kit, self.resistors[group], len(nets))
+        dx = x - res.bbox[0]
+        dy = row.base - res.bbox[1]
+        self.top.add(gdstk.Reference(res.cell, (dx, dy)))
+        row.top = max(row.top, res.bbox[3] + dy)
+        for net, (x0, y0, x1, y1) in zip(nets, res.tops):
+            cx = (x0 + x1) / 2 + dx
+            cy = y1 + dy - 0.3
+            self.via1(cx, cy)
+            row.pins.append(Pin(net, cx, cy))
+
+        # join the bottom heads under the strips and take the bar up at both ends
+        heads = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.bottoms]
+        low = min(head[1] for head in heads)
+        for head in heads:
+            box(self.top, MET1, head[0], head[1] + 0.1, head[2], low - 0.3)
+        ends = (heads[0][0] - 0.5, heads[-1][2] + 0.5)
+        box(self.top, MET1, ends[0], low - 0.6, ends[1], low - 0.2)
+        for cx in ends:
+            self.via1(cx, low - 0.4)
+            row.pins.append(Pin(bottom, cx, low - 0.4))
+
+        right = max(x + res.bbox[2] - res.bbox[0], ends[1] + 0.16)
+        row.right = max(row.right, right)
+        return right + CELL_GAP
+
     def rail(self, row):
         x0, x1 = 0.2, row.right
         y1 = row.base - RAIL_GAP
