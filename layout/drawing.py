@@ -365,6 +365,41 @@ class Layout:
         row.right = max(row.right, right)
         return right + CELL_GAP
 
+    def place_grounded_res(self, row, x, group, nets, ground):
+        """Place one strip per net between two dummies, with every bottom head on ground."""
+        count = len(nets) + 2
+        res = res_cell(self.kit, self.resistors[group], count)
+        dx = x - res.bbox[0]
+        dy = row.base - res.bbox[1]
+        self.top.add(gdstk.Reference(res.cell, (dx, dy)))
+        tops = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.tops]
+        bottoms = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.bottoms]
+        row.top = max(row.top, res.bbox[3] + dy)
+
+        # top terminals, the dummies on ground
+        for head, net in zip(tops, [ground, *nets, ground]):
+            cx = (head[0] + head[2]) / 2
+            cy = head[3] - 0.3
+            self.via1(cx, cy)
+            row.pins.append(Pin(net, cx, cy))
+
+        # join the bottom heads
+        first, last = bottoms[0], bottoms[-1]
+        box(self.top, MET1, (first[0] + first[2]) / 2, first[1], (last[0] + last[2]) / 2, first[1] + 0.4)
+
+        # tie the left dummy's heads, which takes the bottom bar to ground
+        top, bottom = tops[0], bottoms[0]
+        edge = top[0] - 0.6
+        for head in (top, bottom):
+            cy = (head[1] + head[3]) / 2
+            box(self.top, MET1, edge, cy - 0.15, (head[0] + head[2]) / 2, cy + 0.15)
+        box(self.top, MET1, edge, (bottom[1] + bottom[3]) / 2 - 0.15, edge + 0.3,
+            (top[1] + top[3]) / 2 + 0.15)
+
+        right = x + res.bbox[2] - res.bbox[0]
+        row.right = max(row.right, right)
+        return right + CELL_GAP
+
     def rail(self, row):
         x0, x1 = 0.2, row.right
         y1 = row.base - RAIL_GAP

@@ -23,7 +23,6 @@ SINGLE = {
     },
     "bias": {
         "reference": (1.41, 216),
-        "pcas_drop": (1.41, 172.5),
         "pbias_degen": (1.41, 63.9),
         "ncas_degen": (1.41, 194.9),
     },
