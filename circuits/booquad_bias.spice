@@ -67,7 +67,7 @@ xrncash rncas7 vss vss sky130_fd_pr__res_high_po w=1.41 l=23.31 $ strip 8 of 8
 * make ntail
 * The tails' own line: a degenerated half unit, diode through a cascode whose gate shares the
 * reference's, so its drain sits at the tails' 0.35 V. A half pbias unit feeds it 5 uA.
-xrntsrca vdd rntsrc1 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ first of eight strips, 30 kohm with their heads, 0.15 V at 5 uA like the pbias unit
+xrntsrca vdd rntsrc1 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ first of eight strips, 31.4 kohm with their heads: l trimmed from the pbias unit's 15.07 so that the tails carry 4.98 uA at tt
 xrntsrcb rntsrc1 rntsrc2 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 2 of 8
 xrntsrcc rntsrc2 rntsrc3 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 3 of 8
 xrntsrcd rntsrc3 rntsrc4 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ strip 4 of 8
