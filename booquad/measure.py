@@ -383,9 +383,10 @@ def _noise_group(name, prefix, drawn=None):
     if block.startswith("buffer"):
         return block, "follower" if inside[-1] == "xfollower" else "follower_sink"
     if drawn is not None and block in GM_CELLS:
-        if inside[-1] not in drawn:
-            raise MeasureError(f"{inside[-1]} of the drawn {block} has no device group")
-        return block, drawn[inside[-1]]
+        # The cell's own instance comes first; a kit resistor adds one of its own below it.
+        if inside[0] not in drawn:
+            raise MeasureError(f"{inside[0]} of the drawn {block} has no device group")
+        return block, drawn[inside[0]]
     if "xcmfb" in inside:
         return block, "cmfb"
     for group, pattern in NOISE_GROUPS:

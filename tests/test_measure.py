@@ -362,11 +362,15 @@ def test_noise_groups_of_a_drawn_gm_cell_come_from_its_map():
         "onoise_total.m.xdut.xloop.xgm1.x12.msky130_fd_pr__pfet_01v8_lvt.id": 4e-6,
         "onoise_total.m.xdut.xloop.xgm1.x3.msky130_fd_pr__nfet_01v8_lvt": 3e-6,
         "onoise_total.m.xdut.xloop.xgm1.x3.msky130_fd_pr__nfet_01v8_lvt.id": 3e-6,
+        "onoise_total_r.xdut.xloop.xgm1.x58.x0.rbody": 0.0,
+        "onoise_total_r.xdut.xloop.xgm1.x58.x0.rbody_thermal": 0.0,
     }
-    groups = measure.noise_groups(totals, drawn={"x12": "sources", "x3": "pair"})
-    assert groups == pytest.approx({("gm1", "sources"): 64.0, ("gm1", "pair"): 36.0})
+    drawn = {"x12": "sources", "x3": "pair", "x58": "degeneration"}
+    groups = measure.noise_groups(totals, drawn=drawn)
+    assert groups == pytest.approx({("gm1", "sources"): 64.0, ("gm1", "pair"): 36.0,
+                                    ("gm1", "degeneration"): 0.0})
     with pytest.raises(measure.MeasureError, match="x3 of the drawn gm1"):
-        measure.noise_groups(totals, drawn={"x12": "sources"})
+        measure.noise_groups(totals, drawn={"x12": "sources", "x58": "degeneration"})
 
 
 def test_noise_groups_refuse_a_total_that_the_devices_do_not_make():
