@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of booquad was reviewed twice from the specification and the plan alone, before any circuit existed. The table keeps each finding, its fix and the run that covers it. The status column gives the result of that run on the schematic of the first whole circuit (``signoff run signoff/booquad.toml`` and the block benches named, 2026-12-24).
+The plan of booquad was reviewed twice from the specification and the plan alone, before any circuit existed. The table keeps each finding, its fix and the run that covers it. The status column gives the result of that run on the schematic of the first whole circuit (``signoff run signoff/booquad.toml`` and the block benches named, 2026-12-24), except where a row names a later run. R16 to R20 come from the review of plan v4 and are judged on the filter with the redrawn gm cell.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,33 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - gmcell_cmloop loads each output with a third of node 1's common-mode load at code 0, 0.544 pF per side at tt as the block bench node1_cm_load measures it (the array at code 0, gm3's input, the trim followers and the routes).
      - gmcell_cm_phase_margin in signoff/booquad_gmcell.toml
      - passes on the extracted cell: 62.0 deg worst (ff_n40C_1v98)
+   * - R16
+     - Moving the observation followers' 70 uA to the output followers saves nothing, so the service power stays at 2.196 mW, and a new 10 uA reference leg takes it over 2.2 mW.
+     - blocks the power margin
+     - The four followers run at 55 uA each (eleven degenerated half units), and the observation pair is off in service, its sink's foot opened by a switch. The new ntail reference leg takes 5 uA.
+     - power bench at tt_27C_1v80, service and trim mode
+     - passes: STATUS_R16
+   * - R17
+     - One pcas shift cannot serve both the fast-and-hot crossing and ss_125C_1v62, and degenerated tails on nbias would run at 58 % of their current.
+     - blocks the tail lever and the source's headroom
+     - pcas comes from a pbias unit's replica in triode (W 3) under a pcas unit, so the fold follows the sources' vdsat. The tails of the gm cell and of gm2's fixed part, the replica legs and the follower sinks sit on ntail, made by a degenerated half unit whose drain a pair replica at vcm holds at the tails' level.
+     - ``make crossings`` (source and cascode margins, tail current); thd bench at every corner
+     - passes: the PMOS source 53 to 72 mV above vdsat at every corner and crossing (-20 mV before at ff_125C_1v62), the cascode 90 mV at ss_125C_1v62 (80 before); tail current 4.92 to 5.10 uA over the corners and crossings (schematic); STATUS_R17
+   * - R18
+     - An isolated p-well under the pair lowers Gm about 2.4 % against gm2, two Q codes.
+     - moves the ss landing off its room
+     - Not taken: the degenerated tails met the noise target without the well, so the pair keeps its body at vss.
+     - trim bench, q_code_room rows
+     - not needed; the landings are STATUS_R18
+   * - R19
+     - observe stored with the code word comes back on with the host's reload, so every part would run in trim mode.
+     - every part at about 2.35 mW in service
+     - observe sits in its own flop, cleared by reset and set only by a tester frame of nine bits. Any other frame clears it. The trim ends by clearing it and reading the pin.
+     - own row observe_service (main bench, every corner); logic bench
+     - passes: STATUS_R19
+   * - R20
+     - The disabled current of a power-down input would depend on the bench's reference source.
+     - judges the bench
+     - Belongs to the power-down input, which is not built yet.
+     - not built
+     - open

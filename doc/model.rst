@@ -22,22 +22,22 @@ vcm        reference of both nodes; node currents return here
 Parameters
 ----------
 
-The model bench takes every parameter from block benches at the run's corner and code, and the values below are from ``signoff sim signoff/booquad.toml model`` with the extracted gm cell.
+The model bench takes every parameter from block benches at the run's corner and code, and the values below are from ``signoff sim signoff/booquad.toml model`` with the extracted gm cell, in service mode (the observation followers off), at tt from ``make model-record`` and at ss_125C_1v62 from ``signoff sim signoff/booquad.toml model --corner ss_125C_1v62``, both of 2026-12-24.
 
 ============= ====== ================================================== =========== ===========
 Parameter     Unit   Block bench                                        tt_27C_1v80 ss_125C_1v62
 ============= ====== ================================================== =========== ===========
-gm            S      gm cell with bias, outputs held, at 1 MHz          202.0 u     170.3 u
-a3            1/V^2  gm cell, twelve DC points of a 200 mV peak tone    0.310       0.205
-go            S      gm cell, outputs driven antiphase, real part       0.99 u      2.11 u
-gm2           S      gm2 at the landed q code, outputs held, at 1 MHz   285.4 u     238.2 u
-c1            F      node 1 in the loop with its followers, at 1 MHz    32.22 p     30.17 p
-c2            F      node 2 in the loop with its followers, at 1 MHz    31.90 p     29.81 p
-noise_white   V/rtHz gm cell output noise over gm, white part           29.98 n     38.83 n
-noise_corner  Hz     1/f corner of the same density                     38.5 k      30.3 k
+gm            S      gm cell with bias, outputs held, at 1 MHz          202.9 u     173.0 u
+a3            1/V^2  gm cell, twelve DC points of a 200 mV peak tone    0.267       0.116
+go            S      gm cell, outputs driven antiphase, real part       0.92 u      2.10 u
+gm2           S      gm2 at the landed q code, outputs held, at 1 MHz   283.3 u     241.4 u
+c1            F      node 1 in the loop with its followers, at 1 MHz    32.97 p     30.25 p
+c2            F      node 2 in the loop with its followers, at 1 MHz    32.57 p     29.81 p
+noise_white   V/rtHz gm cell output noise over gm, white part           26.31 n     33.03 n
+noise_corner  Hz     1/f corner of the same density                     26.6 k      22.3 k
 ============= ====== ================================================== =========== ===========
 
-Node capacitance is the imaginary part of the node's admittance in a copy of the loop with the other node held. It includes the array at the landed code, the cells' own capacitance, the followers with their 2 pF loads, and the wiring. The noise density is the differential input-referred density of one gm cell with its bias generator, and the model gives it to gm1, gm3 and gm4 as three independent sources. gm2, the followers and the source resistors add no noise in the model.
+Node capacitance is the imaginary part of the node's admittance in a copy of the loop with the other node held. It includes the array at the landed code, the cells' own capacitance, the followers with their 2 pF loads (the observation pair off, as in service), and the wiring. The noise density is the differential input-referred density of one gm cell with its bias generator, and the model gives it to gm1, gm3 and gm4 as three independent sources. gm2, the followers and the source resistors add no noise in the model.
 
 Loading the model
 -----------------
@@ -46,7 +46,7 @@ Loading the model
 
 ::
 
-   .model loop booquad gm=202u a3=0.31 go=0.99u gm2=285.4u c1=32.22p c2=31.90p
+   .model loop booquad gm=202.9u a3=0.267 go=0.92u gm2=283.3u c1=32.97p c2=32.57p
    nloop inp inn bp_p bp_n lp_p lp_n vcm loop
 
 Agreement with the transistors
