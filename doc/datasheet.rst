@@ -38,11 +38,40 @@ Pins
    * - q_code0 to q_code2
      - input
      - gm2 code for Q, CMOS levels, held by the trim register
+   * - observe
+     - input
+     - high turns the observation followers (bpp, bpn) on for the trim, low for service; CMOS level, held by the trim register
 
 Operation
 ---------
 
 The input transconductor gm1 drives node 1, which carries the bandpass response. gm3 integrates node 1 onto node 2, which carries the lowpass response, and gm4 closes the loop from node 2 back to node 1. gm2 damps node 1 and sets Q = Gm/gm2. With gm3 = gm4 = Gm and equal arrays, the pole frequency is Gm/(2 pi C). Each transconductor has its own common-mode feedback, which holds its outputs at vcm.
+
+Modes
+-----
+
+The filter has two modes, set by the observe pin. In service (observe low) only the lowpass followers run, and bpp and bpn float. The trim (observe high) also runs the two observation followers on node 1, alike to the lowpass followers, so that the trim's comparison of \|BP\| and \|LP\| sees equal gains and equal node loads. Each follower sinks 55 uA through a switch at the foot of its degenerated sink, so an observation follower that is off draws nothing.
+
+.. list-table:: Power in each mode at tt, 1.80 V, 27 C (power bench, ``signoff run signoff/booquad.toml``)
+   :header-rows: 1
+
+   * - Mode
+     - observe
+     - Supply current
+     - Power
+   * - service
+     - low
+     - SERVICE_UA
+     - SERVICE_MW
+   * - trim
+     - high
+     - TRIM_UA
+     - TRIM_MW
+
+An off follower changes node 1's load very little. At tt with codes 14 and 3, f-3dB is 0.9951 MHz in both modes and Q moves from 0.7218 in trim mode to 0.7223 in service (two AC runs of one ngspice session, one in each mode, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic; not part of CI).
+
+Output
+------
 
 The lowpass gain from the input to node 2 is one at DC. The buffered outputs follow node 2 through source followers whose bodies are tied to their sources in an isolated p-well, so their gain is close to but below one, and their level is one VGS below 0.9 V.
 
