@@ -223,4 +223,4 @@ PMOS sources 40 mV above vdsat at the trim conditions
    The first pcas replica (triode source replica W 3.6) held the PMOS fold sources 26 to 53 mV above vdsat and gave the cascode 120 mV at ss_125C_1v62. At the trim conditions the sources sat about 40 mV above vdsat at every process corner, where their output resistance is low enough to take part of the signal current, and the gm cell's Gm fell 2.1 % at ss_125C_1v62 against the resistor-set pcas. The Q landings then spread over four codes (q_code 1 at ss, 5 at ff), one more than the code room allows. With W 3 the sources keep 53 to 72 mV above vdsat at every corner and crossing, the cascode 90 mV at ss_125C_1v62 (80 mV before), and the landings are 2, 3 and 4 or 5.
 
 Planted pbias fault no longer failing THD
-   The planted slip that stops the pbias unit's string after two of its four strips failed THD at -21.1 dBc before the tails moved to their own line. The ntail reference is fed from a pbias copy, so with the slip the tails lose current along with the PMOS sources and the fold branch keeps most of its room: THD reads -46.4 dBc at ff_n40C_1v98 and the sign-off found no THD row that went from pass to fail. A slip to a single strip fails THD at ff_n40C_1v98 (-41.6 dBc) but leaves the ss trim without capacitor codes, which the sign-off counts as a run with no value, not as a catch. The fault now names the THD row with mismatch, which fails at ff_n40C_1v98 (-44.8 dBc in the first sample), and its header gives the new figures.
+   The planted slip that stops the pbias unit's string after two of its four strips failed THD at -21.1 dBc before the tails moved to their own line. The ntail reference is fed from a pbias copy, so with the slip the tails lose current along with the PMOS sources and the fold branch keeps most of its room: THD read -46.4 dBc at ff_n40C_1v98 and -50.0 dBc at tt_27C_1v80, and the sign-off found no THD row that went from pass to fail. A slip to a single strip fails THD at ff_n40C_1v98 (-41.6 dBc) but leaves the ss trim without capacitor codes, which the sign-off counts as a run with no value, not as a catch. The fault was replaced by a slip in the ntail reference's own source string, joined after its fourth strip, which moves the model's gm and a3 and fails THD with mismatch at tt_27C_1v80 (-23.7 to -27.7 dBc).
