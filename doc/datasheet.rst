@@ -3,7 +3,7 @@ booquad datasheet
 
 booquad is a fully differential second-order lowpass filter with a Butterworth response (f-3dB 1.00 MHz, Q 0.707) for the anti-aliasing front of a phase-current ADC. It is built from degenerated gm-C integrators on SKY130 1.8 V devices and drives the ADC's 2 pF sampling capacitors through source followers. A production trim on the tester removes the spread of the poly resistors and MIM capacitors, and the host holds the trim word.
 
-The gm cell used for gm1, gm3 and gm4 is drawn and extracted. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the gm cell's extracted layout and every other block from its schematic, unless another run is named. The full table of that run is in doc/results/signoff_table.md, and the section Performance includes it.
+The gm cell used for gm1, gm3 and gm4 and the bias generator are drawn and checked, and the gm cell is extracted into the filter. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the gm cell's extracted layout and every other block from its schematic, unless another run is named. The full table of that run is in doc/results/signoff_table.md, and the section Performance includes it.
 
 Pins
 ----
@@ -61,12 +61,12 @@ The filter has two modes, set by the observe pin. In service (observe low) only 
      - Power
    * - service
      - low
-     - SERVICE_UA
-     - SERVICE_MW
+     - 1192 uA
+     - 2.145 mW
    * - trim
      - high
-     - TRIM_UA
-     - TRIM_MW
+     - 1300 uA
+     - 2.339 mW
 
 An off follower changes node 1's load very little. At tt with codes 14 and 3, f-3dB is 0.9951 MHz in both modes and Q moves from 0.7218 in trim mode to 0.7223 in service (two AC runs of one ngspice session, one in each mode, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic; not part of CI).
 
@@ -82,16 +82,16 @@ The lowpass gain from the input to node 2 is one at DC. The buffered outputs fol
      - Least
      - Greatest
    * - DC gain, input to outp - outn
-     - 0.965
-     - 0.978
+     - 0.966
+     - 0.981
    * - outp and outn DC level
-     - 0.333 V
-     - 0.424 V
+     - 0.313 V
+     - 0.397 V
 
 Trim
 ----
 
-The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass and lowpass outputs. Because gm3 = gm4 and the arrays are equal, the bandpass and lowpass magnitudes are equal at the pole frequency. The trim first searches the capacitor code, by successive approximation, for \|BP\| = \|LP\| at a 1 MHz tone. It then searches the Q code until \|LP\| at 1 MHz is 3.0 dB below \|LP\| at 10 kHz. Each search returns the nearer of the two codes around the crossing, and a search that ends on its first or last code means the range was not enough, so the part is rejected. booquad/trim.py implements the procedure for the tester and for simulation.
+The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass and lowpass outputs. Because gm3 = gm4 and the arrays are equal, the bandpass and lowpass magnitudes are equal at the pole frequency. The trim first searches the capacitor code, by successive approximation, for \|BP\| = \|LP\| at a 1 MHz tone. It then searches the Q code until \|LP\| at 1 MHz is 3.0 dB below \|LP\| at 10 kHz. Each search returns the nearer of the two codes around the crossing, and a search that ends on its first or last code means the range was not enough, so the part is rejected. The searches run in trim mode, with observe set, and the trim ends by clearing observe and reading the pin back low, so that the part leaves the tester in service mode. booquad/trim.py implements the procedure for the tester and for simulation.
 
 .. list-table:: Codes landed in simulation (extracted gm cell)
    :header-rows: 1
@@ -100,16 +100,16 @@ The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass a
      - cap_code
      - q_code
    * - tt
-     - 13
-     - 4
+     - 14
+     - 3
    * - ss (high R and C)
      - 5
      - 2
    * - ff (low R and C)
-     - 24
+     - 26
      - 5
 
-Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.379 and 0.724 MHz at tt, 1.036 and 0.542 MHz at ss and 125 C, 1.210 and 0.635 MHz at ss and -40 C, and 1.843 and 0.970 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.5 to 2.9 %, and one Q code by 1.1 to 1.3 %. These figures come from ``make sweep-codes`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic (doc/results/code_sweep.csv, 1024 points, none failed).
+Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.402 and 0.736 MHz at tt, 1.055 and 0.552 MHz at ss and 125 C, 1.199 and 0.629 MHz at ss and -40 C, and 1.848 and 0.973 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.5 to 3.0 %, and one Q code by 1.1 to 1.4 %. These figures come from ``make sweep-codes`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic (doc/results/code_sweep.csv, 1024 points, none failed).
 
 .. image:: plots/code_sweep.png
    :width: 500
@@ -176,7 +176,7 @@ The figure shows an Icarus run of the RTL (``make plots``): reset, a tester fram
    * - sdo held after the rising edge of sclk
      - 0.7 ns (fast corner, routed)
 
-The register has no non-volatile store. Keep the tester's trim word in the host's own non-volatile memory and load it after every power-up and every reset, before the filter is used (risk S1 of the booquad design review). A part left at the reset codes can be off by about 20 % in f-3dB. At 27 C and 1.80 V, an ff part at the reset codes has an f-3dB of 1.244 MHz and an ss part 0.814 MHz (schematic, ``python3 -m booquad.typical --corner ff_n40C_1v98 --temp 27 --vdd 1.8 --cap-code 13 --q-code 4``, and the same for ss_125C_1v62).
+The register has no non-volatile store. Keep the tester's trim word in the host's own non-volatile memory and load it after every power-up and every reset, before the filter is used (risk S1 of the booquad design review). A part left at the reset codes can be off by about 20 % in f-3dB. At 27 C and 1.80 V, an ff part at the reset codes has an f-3dB of 1.283 MHz and an ss part 0.813 MHz (schematic, ``python3 -m booquad.typical --corner ff_n40C_1v98 --temp 27 --vdd 1.8 --cap-code 13 --q-code 4``, and the same for ss_125C_1v62).
 
 The register goes through the kit's stock OpenROAD flow (sky130hd, ``make flow``) on a 60 x 60 um die with 143 standard cells. The kit has no Liberty at 125 C or at 1.62 and 1.98 V, so the flow times the slow corner at ss, 100 C, 1.60 V and the fast corner at ff, -40 C, 1.95 V, each with a 5 % derate.
 
@@ -196,9 +196,65 @@ Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at 
 .. image:: plots/noise_density.png
    :width: 500
 
-The three plots come from ``make plots`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic, each part trimmed as on the tester. The noise plot integrates to 113.6 uVrms, 0.2 % above the sign-off's 113.4 uVrms at the same corner and codes. The cause of this difference between the two runs was not traced.
+The three plots come from ``make plots`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic, each part trimmed as on the tester. The noise plot integrates to 93.9 uVrms, against the sign-off's 93.83 uVrms at the same corner and codes.
 
-The pole frequency moves with temperature once the code is frozen at 27 C, because Gm is not compensated: from -10 % at 125 C to +10 % at -40 C. Keep this drift in mind where the filter's phase enters a current-control loop.
+The noise at ss, 1.62 V and 125 C divides among the blocks and their device groups as the table shows, in percent of the output noise power (noise bench of the sign-off run, with the drawn gm cells' devices grouped by their nets). The bias generator, the CMFBs and the arrays add under 0.1 %, and the bench's 1 kohm source resistors 0.5 %.
+
+.. list-table:: Noise power at ss_125C_1v62, percent
+   :header-rows: 1
+
+   * - Device group
+     - gm3
+     - gm1
+     - gm4
+     - gm2
+     - each output follower
+   * - PMOS sources with their resistors
+     - 13.8
+     - 4.7
+     - 4.7
+     - 6.2
+     - 
+   * - tails with their degeneration
+     - 10.0
+     - 3.4
+     - 3.4
+     - 5.0
+     - 
+   * - input degeneration resistor
+     - 6.5
+     - 2.2
+     - 2.2
+     - 2.9
+     - 
+   * - NMOS sinks and cascodes
+     - 6.2
+     - 2.1
+     - 2.1
+     - 2.7
+     - 
+   * - input pair
+     - 4.3
+     - 1.5
+     - 1.5
+     - 2.1
+     - 
+   * - follower device
+     - 
+     - 
+     - 
+     - 
+     - 4.6
+   * - follower sink
+     - 
+     - 
+     - 
+     - 
+     - 1.4
+
+gm3 holds the largest share because its current noise reaches node 2 with gm2/Gm = 1.41 times the gain of gm1's.
+
+The pole frequency moves with temperature once the code is frozen at 27 C, because Gm is not compensated: from -8 % at 125 C to +5.5 % at -40 C (0.919 to 1.055 MHz over the four corners in the sign-off run). Keep this drift in mind where the filter's phase enters a current-control loop.
 
 Mismatch
 --------
@@ -212,22 +268,25 @@ Each part is trimmed, so mismatch leaves f-3dB and Q within their limits, but it
      - tt, 1.80 V, 27 C
      - ss, 1.62 V, -40 C
    * - output offset outp - outn, mean and sigma
-     - -2.4 mV, 10.1 mV
-     - -2.7 mV, 11.4 mV
+     - 1.3 mV, 9.4 mV
+     - 1.4 mV, 10.2 mV
    * - output offset, worst sample
-     - -24.0 mV
-     - -26.2 mV
+     - -17.6 mV
+     - -18.5 mV
    * - node 2 common mode, mean and sigma
-     - 0.900 V, 11.7 mV
-     - 0.909 V, 13.5 mV
+     - 0.901 V, 10.7 mV
+     - 0.908 V, 11.4 mV
    * - node 1 common mode, mean and sigma
-     - 0.899 V, 6.9 mV
-     - 0.909 V, 7.7 mV
+     - 0.896 V, 6.2 mV
+     - 0.904 V, 6.6 mV
+   * - q_code, mean and sigma
+     - 3.3, 0.65
+     - 2.1, 0.72
    * - THD, worst sample
-     - -51.8 dBc
-     - -54.5 dBc
+     - -54.2 dBc
+     - -53.4 dBc
 
-Budget the offset as 3 sigma, about 30 mV at the buffered output against a 200 mV differential peak at full scale. At ss and -40 C, 5 of the 30 samples land q_code 1, one code from the end of its range.
+Budget the offset as 3 sigma, about 30 mV at the buffered output against a 200 mV differential peak at full scale. At ss the Q code has less room under mismatch than the process corner alone shows: 6 of the 30 samples land q_code 1, and in one (seed 1022) the Q search ends on code 0, so the trim rejects that part. The ss column holds the 29 samples that landed. The sweep is from ``make mismatch`` of 2026-12-24.
 
 .. image:: plots/mismatch_f3db.png
    :width: 500
@@ -237,14 +296,14 @@ The histogram holds f-3dB at 27 C at both supply ends for each of the 30 samples
 Model
 -----
 
-model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.04 to 0.16 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, extracted gm cell).
+model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.08 to 0.59 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, extracted gm cell).
 
-A 1.1 ms record on the model (``make model-record``, doc/results/model_record.csv, parameters from the extracted gm cell at tt) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -57.6 dBc of THD, against -57.4 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -60.5 dBc with a 21 kHz interferer to -51.7 dBc at 499 kHz and -51.8 dBc at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
+A 1.1 ms record on the model (``make model-record``, doc/results/model_record.csv, parameters from the extracted gm cell at tt) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -58.9 dBc of THD, against -58.0 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -61.7 dBc with a 21 kHz interferer to -52.9 dBc at 499 kHz and -53.0 dBc at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
 
 Layout
 ------
 
-The gm cell is drawn by layout/booquad_gmcell.py from Magic's device generators, with a common-centroid input pair, interdigitated degeneration strips, and tail units and their foot strips interleaved about one centroid. It measures 74.6 x 218.1 um and passes DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/booquad_gmcell.toml``).
+The gm cell is drawn by layout/booquad_gmcell.py from Magic's device generators, with a common-centroid input pair, interdigitated degeneration strips, and tail units and their foot strips interleaved about one centroid. It measures 74.6 x 218.1 um. The bias generator is drawn by layout/booquad_bias.py, with every nbias and ntail copy drawn as the same half unit in one row, and measures 51.1 x 113.3 um. Both pass DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/booquad_gmcell.toml``).
 
 .. image:: gmcell_layout.png
    :width: 200
@@ -252,4 +311,4 @@ The gm cell is drawn by layout/booquad_gmcell.py from Magic's device generators,
 Limitations
 -----------
 
-The output noise misses its limit by 3 % at ss, 1.62 V and 125 C (113.4 uVrms against 110), after three recorded attempts. gm3 carries 39 % of the noise power there, gm2 18 %, gm1 and gm4 14 % each and the two output followers 15 %. The row is listed in signoff/pending with its attempts. At typical the noise is 92.5 uVrms (noise bench, ``python3 -m booquad.benches noise --corner tt_27C_1v80``, schematic).
+The pole frequency drifts with temperature once the code is held (0.919 to 1.055 MHz over the corners), because Gm has no temperature compensation, so the specification's 4 % stretch row is missed. At ss, mismatch can leave the Q search without a code (one of 30 samples in ``make mismatch``), and such a part is rejected by the trim. The output noise is 93.8 uVrms at ss, 1.62 V and 125 C against 110, and 78.0 uVrms at typical (noise bench, ``signoff sim signoff/booquad.toml noise --corner tt_27C_1v80``, gm1, gm3 and gm4 extracted). Every row not met and every miss recorded outside CI is listed in signoff/pending.

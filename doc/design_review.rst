@@ -24,7 +24,7 @@ The plan of booquad was reviewed twice from the specification and the plan alone
      - blocks the noise row
      - Noise budgeted at the ss-trimmed capacitance (28.8 pF) with a noise excess of 4.3 at 125 C.
      - noise bench at ss_125C_1v62 (prints the landed code); ``gmcell_noise`` block bench for the share of each device group
-     - fails: 113.5 uVrms against 110 after three attempts (214.7, 128.5, 113.5). The gm cell's white noise excess is 6.5 at ss_125C_1v62 against 4.3 planned, led by the tails. Listed in signoff/pending.
+     - passes after the fourth attempt: 93.8 uVrms at ss_125C_1v62 with gm1, gm3 and gm4 extracted (``signoff run signoff/booquad.toml``). The three attempts before gave 214.7, 128.5 and 113.5 uVrms; the fourth degenerates every tail on a line of its own, moves pcas to a source replica and runs the observation followers only in trim mode.
    * - R3
      - The CMFB senses inside the gm cell, so after extraction there is no net on which to break the common-mode loop.
      - blocks the phase-margin row
@@ -106,7 +106,7 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - guides the noise row
      - The noise bench prints each block's share of the output noise power (share_gm1_pct and so on), from ngspice's per-device noise summary.
      - noise bench at ss_125C_1v62
-     - recorded on the extracted cell at ss_125C_1v62: gm3 39.4 %, gm2 18.0 %, gm1 and gm4 13.5 % each, output followers 15.3 %; the noise row stays pending at 113.4 uVrms
+     - recorded on the extracted cell at ss_125C_1v62: gm3 39.4 %, gm2 18.0 %, gm1 and gm4 13.5 % each, output followers 15.3 % at 113.4 uVrms before the fourth attempt; after it the bench also prints each device group's share, and the 93.8 uVrms divide as gm3 40.8 %, gm2 19.0 %, gm1 and gm4 13.9 % each, output followers 11.9 %
    * - R11
      - A resistor drawn as several strips gains a head per strip, which LVS does not see, so the drawn Gm would fall about 2.8 %.
      - breaks the trim at ss
@@ -142,25 +142,25 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - blocks the power margin
      - The four followers run at 55 uA each (eleven degenerated half units), and the observation pair is off in service, its sink's foot opened by a switch. The new ntail reference leg takes 5 uA.
      - power bench at tt_27C_1v80, service and trim mode
-     - passes: STATUS_R16
+     - passes: 2.145 mW in service and 2.339 mW in trim mode at tt (``signoff run signoff/booquad.toml``, gm1, gm3 and gm4 extracted)
    * - R17
      - One pcas shift cannot serve both the fast-and-hot crossing and ss_125C_1v62, and degenerated tails on nbias would run at 58 % of their current.
      - blocks the tail lever and the source's headroom
      - pcas comes from a pbias unit's replica in triode (W 3) under a pcas unit, so the fold follows the sources' vdsat. The tails of the gm cell and of gm2's fixed part, the replica legs and the follower sinks sit on ntail, made by a degenerated half unit whose drain a pair replica at vcm holds at the tails' level.
      - ``make crossings`` (source and cascode margins, tail current); thd bench at every corner
-     - passes: the PMOS source 53 to 72 mV above vdsat at every corner and crossing (-20 mV before at ff_125C_1v62), the cascode 90 mV at ss_125C_1v62 (80 before); tail current 4.92 to 5.10 uA over the corners and crossings (schematic); STATUS_R17
+     - passes: the PMOS source 53 to 72 mV above vdsat at every corner and crossing (-20 mV before at ff_125C_1v62), the cascode 90 mV at ss_125C_1v62 (80 before); tail current 4.92 to 5.10 uA over the corners and crossings (schematic); THD -54.0 dBc worst over the corners in the sign-off run
    * - R18
      - An isolated p-well under the pair lowers Gm about 2.4 % against gm2, two Q codes.
      - moves the ss landing off its room
      - Not taken: the degenerated tails met the noise target without the well, so the pair keeps its body at vss.
      - trim bench, q_code_room rows
-     - not needed; the landings are STATUS_R18
+     - not needed; the landings are 14/3 (tt), 5/2 (ss) and 26/5 (ff), two codes of room at least
    * - R19
      - observe stored with the code word comes back on with the host's reload, so every part would run in trim mode.
      - every part at about 2.35 mW in service
      - observe sits in its own flop, cleared by reset and set only by a tester frame of nine bits. Any other frame clears it. The trim ends by clearing it and reading the pin.
      - own row observe_service (main bench, every corner); logic bench
-     - passes: STATUS_R19
+     - passes: 0 bits at every corner; a copy of the RTL that stores observe with every frame gives 2 (by hand, outside CI); logic bench 0 failures of 5949 checks
    * - R20
      - The disabled current of a power-down input would depend on the bench's reference source.
      - judges the bench

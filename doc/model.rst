@@ -58,15 +58,15 @@ The model bench (``python3 -m booquad.model``, row model_fp) trims the transisto
 Corner         Transistors Model       Error (%) Model noise
                f-3dB (MHz) f-3dB (MHz)           (uVrms)
 ============== =========== =========== ========= ===========
-tt_27C_1v80    1.0000      1.0014      0.14      76.6
-ss_125C_1v62   0.9027      0.9031      0.04      92.5
-ss_n40C_1v62   1.0554      1.0571      0.16      74.9
-ff_n40C_1v98   1.0877      1.0890      0.11      63.9
+tt_27C_1v80    0.9951      0.9968      0.18      65.0
+ss_125C_1v62   0.9193      0.9202      0.10      77.7
+ss_n40C_1v62   1.0458      1.0520      0.59      60.3
+ff_n40C_1v98   1.0546      1.0555      0.08      54.4
 ============== =========== =========== ========= ===========
 
-The model noise is that of gm1, gm3 and gm4 alone at node 2 from 1 kHz to 10 MHz. At ss_125C_1v62 the noise bench gives those three cells 66 % of the output noise power of 113.4 uVrms, which is 92.4 uVrms.
+The model noise is that of gm1, gm3 and gm4 alone at node 2 from 1 kHz to 10 MHz. At ss_125C_1v62 the noise bench gives those three cells 68.6 % of the output noise power of 93.8 uVrms, which is 77.7 uVrms, as the model gives. The figures are from ``signoff run signoff/booquad.toml`` of 2026-12-24, gm1, gm3 and gm4 extracted.
 
 Long record
 -----------
 
-``make model-record`` runs the model bench at tt_27C_1v80 with gm1, gm3 and gm4 from the drawn cell's extraction, writes the parameters to build/model/parameters_tt.json, and runs the model through 1.1 ms transients with a full-scale 100 kHz tone (400 mVpp differential) beside a 100 mVpp square interferer with 50 ns edges at 21 kHz to 997 kHz. doc/results/model_record.csv holds the tone's THD and the largest intermodulation product of each run. The tone alone gives -57.6 dBc, against -57.4 dBc for the transistors at tt in the sign-off table (thd bench, extracted gm cell). The largest product grows from -60.5 dBc at 21 kHz to -51.7 dBc at 499 kHz, because an interferer near the pole swings node 1 and so the input of gm3.
+``make model-record`` runs the model bench at tt_27C_1v80 with gm1, gm3 and gm4 from the drawn cell's extraction, writes the parameters to build/model/parameters_tt.json, and runs the model through 1.1 ms transients with a full-scale 100 kHz tone (400 mVpp differential) beside a 100 mVpp square interferer with 50 ns edges at 21 kHz to 997 kHz. doc/results/model_record.csv holds the tone's THD and the largest intermodulation product of each run. The tone alone gives -58.9 dBc, against -58.0 dBc for the transistors at tt in the sign-off table (thd bench, extracted gm cell). The largest product grows from -61.7 dBc at 21 kHz to -52.9 dBc at 499 kHz, because an interferer near the pole swings node 1 and so the input of gm3.

@@ -9,50 +9,64 @@ booquad is a trimmed gm-C lowpass biquad for the anti-aliasing front of a phase-
                  |   C1 array            |   C2 array     |
                  +<-[gm2 slices]<-node 1 |                |
                  +<-[gm4]<---------------+----------------+
-                 node 1 ->[buffer]-> bpp,bpn (trim observation, 2 pF each)
+                 node 1 ->[buffer]-> bpp,bpn (trim observation, on while observe is high)
  iref 10 uA ->[bias]-> every block          vcm 0.9 V -> every CMFB
 ```
 
-Four degenerated folded-cascode transconductors, each with its own continuous-time common-mode feedback, and two switched MIM arrays form the two-integrator loop. gm2 is built from unit slices whose degeneration resistor has a switch at its midpoint, the AC virtual ground. Opening the switch takes a slice's transconductance to zero without moving any bias or common-mode current, so the Q code changes nothing but Q. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Four degenerated folded-cascode transconductors, each with its own continuous-time common-mode feedback, and two switched MIM arrays form the two-integrator loop. gm2 is built from unit slices whose degeneration resistor has a switch at its midpoint, the AC virtual ground. Opening the switch takes a slice's transconductance to zero without moving any bias or common-mode current, so the Q code changes nothing but Q. Every tail and follower sink is degenerated and runs from a bias line of its own, and the observation followers run only in trim mode, set by the trim register's observe bit, so the filter spends its current in service where the noise is made. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The gm cell (gm1, gm3 and gm4) is drawn and extracted. The column "drawn gm cell" comes from `signoff run signoff/booquad.toml` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the cell's C-only extraction and every other block from its schematic with estimated wire loads. Its table is [doc/results/signoff_table.md](doc/results/signoff_table.md). The column "schematic" comes from `signoff sim signoff/booquad.toml response trim noise thd main power startup cmloop --schematic` of the same day, run before the register drove the code pins in the main bench and before the model existed, so the rows that came with them were not run on the schematic. Each run trims its own circuit at 1.80 V and 27 C and then holds the codes.
-
-| Row | Limit | Schematic, worst | Drawn gm cell, worst (where) | Status |
-|---|---|---|---|---|
-| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 1.012 MHz | 1.010 MHz (ff, 1.98 V); range 0.992 to 1.010 | met |
-| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 0.992 MHz | 1.009 MHz (tt, 1.98 V) | met |
-| pole Q | 0.657 to 0.757 | 0.725 | 0.718 to 0.720 | met |
-| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 113.3 uVrms | 113.4 uVrms (ss_125C_1v62) | missed, pending |
-| THD, 400 mVpp at 100 kHz | at most -45 dBc | -54.4 dBc | -54.4 dBc (ff_n40C_1v98) | met |
-| THD with mismatch | at most -45 dBc | -56.2 dBc | -54.8 dBc (tt, sample 2) | met |
-| THD at typical (stretch) | at most -55 dBc | -57.3 dBc | -57.4 dBc | met |
-| common-mode phase margin, code 0 | at least 55 deg | 66.0 deg | 64.7 deg (ff_n40C_1v98) | met |
-| power at typical | at most 2.2 mW | 2.197 mW | 2.196 mW | met |
-| f-3dB over temperature, code held (stretch) | 0.96 to 1.04 MHz | 0.910 to 1.094 MHz | 0.903 to 1.088 MHz | missed, gates nothing |
-| landed capacitor code error | at most 0.5 LSB | 0.43 LSB | 0.36 LSB (tt) | met |
-| landed Q code error | at most 0.5 LSB | 0.37 LSB | 0.32 LSB (ff) | met |
-| 5 MHz rejection, typical | at least 25 dB | 28.0 dB | 28.0 dB | met |
-| 5 MHz rejection, every corner | at least 25 dB | 26.6 dB | 26.6 dB (ff_n40C_1v98) | met |
-| start-up, node common mode within 20 mV | at most 20 us | 0 us | 0 us after the 10 us ramp | met |
-| DC gain to the buffered output (own row) | 0.95 to 0.99 | 0.967 to 0.977 | 0.965 to 0.978 | met |
-| output DC level (own row) | 0.20 to 0.45 V | 0.333 to 0.424 V | 0.333 to 0.424 V | met |
-| node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | 0.873 to 0.928 V | 0.876 to 0.917 V | met |
-| start-up with mismatch, each node to its own level (own row) | at most 20 us | 0 us | 0 us in all 16 samples | met |
-| room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 5 and 2 | 5 capacitor codes and 2 Q codes (ss) | met |
-| model f-3dB against transistors | at most 3 % | not run | 0.16 % (ss_n40C_1v62); 0.04 to 0.16 % | met |
-| register testbench failures, unknown bits after reset (Icarus, RTL) | 0 and 0 | not run | 0 of 223 checks, 0 bits | met |
-| register flow, sky130hd, slow and fast corners with 5 % derate | slack at least 0 ns, no violations | not run | setup 37.445 ns, hold 0.351 ns, 0 violations | met |
-| register delivers the landed word: code-pin and sdo bits wrong (own rows) | 0 and 0 | not run | 0 and 0 at every corner | met |
-
-The drawn cell has its own sign-off, `signoff run signoff/booquad_gmcell.toml`, which ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match for the gm cell and for the bias generator that its benches use, and these rows on the extracted cells.
+The gm cell (gm1, gm3 and gm4) and the bias generator are drawn and checked. The figures below come from `signoff run signoff/booquad.toml` of 2026-12-24 (.ci/run on a clean clone), in which gm1, gm3 and gm4 are simulated from the drawn gm cell's C-only extraction and every other block from its schematic with estimated wire loads. Its table is [doc/results/signoff_table.md](doc/results/signoff_table.md). Each run trims its own circuit at 1.80 V and 27 C in trim mode, then holds the codes and measures in service mode.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| common-mode phase margin of one gm cell at its third of node 1's code-0 load | at least 55 deg | 62.0 deg (ff_n40C_1v98, crossover 24.8 MHz) | met |
-| drawn Gm against the schematic, per process corner (own rows) | at most 1 % | 0.01 % (tt), 0.51 % (ss), 0.38 % (ff) | met |
-| gm cell area | | 61.9 x 191.6 um, 11,862 um2 | |
+| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 0.989 MHz (ff, 1.62 V); range 0.989 to 1.003 | met |
+| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 0.991 MHz (tt, 1.62 V) | met |
+| pole Q | 0.657 to 0.757 | 0.714 to 0.722 | met |
+| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 93.8 uVrms (ss_125C_1v62) | met |
+| THD, 400 mVpp at 100 kHz | at most -45 dBc | -54.0 dBc (ff_n40C_1v98) | met |
+| THD with mismatch | at most -45 dBc | -57.3 dBc (tt, sample 1) | met |
+| THD at typical (stretch) | at most -55 dBc | -58.0 dBc | met |
+| common-mode phase margin, code 0 | at least 55 deg | 66.6 deg (ff_n40C_1v98) | met |
+| power at typical, service mode | at most 2.2 mW | 2.145 mW (trim mode 2.339 mW) | met |
+| f-3dB over temperature, code held (stretch) | 0.96 to 1.04 MHz | 0.919 to 1.055 MHz | missed, gates nothing |
+| landed capacitor code error | at most 0.5 LSB | 0.41 LSB (tt) | met |
+| landed Q code error | at most 0.5 LSB | 0.49 LSB (ff) | met |
+| 5 MHz rejection, typical | at least 25 dB | 28.3 dB | met |
+| 5 MHz rejection, every corner | at least 25 dB | 27.1 dB (ff_n40C_1v98) | met |
+| start-up, node common mode within 20 mV | at most 20 us | 0 us after the 10 us ramp | met |
+| DC gain to the buffered output (own row) | 0.95 to 0.99 | 0.966 to 0.981 | met |
+| output DC level (own row) | 0.20 to 0.45 V | 0.313 to 0.397 V | met |
+| node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | 0.867 to 0.939 V | met |
+| start-up with mismatch, each node to its own level (own row) | at most 20 us | 0 us in all 16 samples | met |
+| room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 5 capacitor codes and 2 Q codes (ss) | met |
+| model f-3dB against transistors | at most 3 % | 0.59 % (ss_n40C_1v62); 0.08 to 0.59 % | met |
+| register testbench failures, unknown bits after reset (Icarus, RTL) | 0 and 0 | 0 of 5949 checks, 0 bits | met |
+| register flow, sky130hd, slow and fast corners with 5 % derate | slack at least 0 ns, no violations | setup 18.349 ns, hold 0.374 ns, 0 violations | met |
+| register delivers the landed word: code-pin and sdo bits wrong (own rows) | 0 and 0 | 0 and 0 at every corner | met |
+| observe low after the host's reload of the landed word (own row) | 0 bits high | 0 at every corner | met |
+
+The noise at ss_125C_1v62 divides as follows, in percent of the output noise power (noise bench of the same run, device groups of the drawn gm cells read from their nets).
+
+| Group | gm3 | gm1 | gm4 | gm2 | each output follower |
+|---|---|---|---|---|---|
+| PMOS sources with their resistors | 13.8 | 4.7 | 4.7 | 6.2 | |
+| tails with their degeneration | 10.0 | 3.4 | 3.4 | 5.0 | |
+| input degeneration resistor | 6.5 | 2.2 | 2.2 | 2.9 | |
+| NMOS sinks and cascodes | 6.2 | 2.1 | 2.1 | 2.7 | |
+| input pair | 4.3 | 1.5 | 1.5 | 2.1 | |
+| follower device | | | | | 4.6 |
+| follower sink | | | | | 1.4 |
+
+The drawn cells have their own sign-off, `signoff run signoff/booquad_gmcell.toml`, which ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match for the gm cell and the bias generator, and these rows on the extracted cells.
+
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| common-mode phase margin of one gm cell at its third of node 1's code-0 load | at least 55 deg | 61.6 deg (ff_n40C_1v98) | met |
+| drawn Gm against the schematic, per process corner (own rows) | at most 1 % | 0.07 % (tt), 0.43 % (ss), 0.16 % (ff) | met |
+| gm cell area | | 74.6 x 218.1 um, 16,280 um2 | |
+| bias generator area | | 51.1 x 113.3 um, 5,793 um2 | |
 
 Rows not met yet, and parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -77,7 +91,7 @@ Other targets:
 | `make gmid` | sweeps the devices in ngspice and writes the gm/ID tables in tables/ |
 | `make blocks` | runs the block benches of benches/blocks at the corners of the design review |
 | `make sweep-codes` | f-3dB and Q at every trim code and corner with gm1, gm3 and gm4 from the drawn cell's extraction, written to doc/results/code_sweep.csv |
-| `make crossings` | each block's shortest bench and the trimmed filter's response and THD at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
+| `make crossings` | each block's shortest bench and the trimmed filter's response, THD and headroom (fold source and cascode margins, tail current) at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
 | `make mismatch` | 30 trimmed mismatch samples at tt_27C_1v80 and ss_n40C_1v62 (f-3dB at both supply ends, Q, THD, node common modes, output offset) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
 | `make layout` | draws the gm cell and the bias generator with gdstk and Magic's device generators, into build/layout/ |
 | `make layout-png` | renders doc/gmcell_layout.png from the drawn gm cell with KLayout |

@@ -6,34 +6,35 @@ Source: gm1, gm3 and gm4 from the drawn gm cell's extraction (C only), every oth
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowpass -3 dB frequency at 27 C and both supply ends | at least 0.98, at most 1.02 | 1.0099 | MHz | ff_n40C_1v98 temp=27 vdd=1.98 | 0.99199 | 1.0099 | met on the schematic |
-| lowpass -3 dB frequency with mismatch, each sample trimmed | at least 0.98, at most 1.02 | 1.0087 | MHz | tt_27C_1v80 temp=27 vdd=1.98 sample 2 | 0.99414 | 1.0087 | met on the schematic |
-| pole Q | at least 0.657, at most 0.757 | 0.7196 |  | ss_125C_1v62 | 0.7175 | 0.7196 | met on the schematic |
-| differential output noise, 1 kHz to 10 MHz, from .noise | at most 110 | 113.4 | uVrms | ss_125C_1v62 | 113.4 | 113.4 | missed on the schematic |
-| THD at the lowpass output, 400 mVpp differential 100 kHz input | at most -45 | -54.36 | dBc | ff_n40C_1v98 | -60.2 | -54.36 | met on the schematic |
-| THD with mismatch | at most -45 | -54.82 | dBc | tt_27C_1v80 sample 2 | -58.15 | -54.82 | met on the schematic |
-| THD at typical | at most -55 | -57.36 | dBc | tt_27C_1v80 | -57.36 | -57.36 | met on the schematic (stretch) |
-| worst common-mode loop phase margin at capacitor code 0 | at least 55 | 64.7 | deg | ff_n40C_1v98 | 64.7 | 68.04 | met on the schematic |
-| supply power, trimmed, no signal | at most 2.2 | 2.196 | mW | tt_27C_1v80 | 2.196 | 2.196 | met on the schematic |
-| lowpass -3 dB frequency at both temperature ends, 27 C code held | at least 0.96, at most 1.04 | 0.90272 | MHz | ss_125C_1v62 temp=125 | 0.90272 | 1.0877 | missed on the schematic (stretch) |
-| landed capacitor code against the crossing of \|BP\| = \|LP\| at 1 MHz | at most 0.5 | 0.362 | LSB | tt_27C_1v80 temp=27 vdd=1.8 | 0.000828 | 0.362 | met on the schematic |
-| landed gm2 code against the crossing of \|LP(1 MHz)\| = \|LP(10 kHz)\| - 3.0 dB | at most 0.5 | 0.316 | LSB | ff_n40C_1v98 temp=27 vdd=1.8 | 0.0879 | 0.316 | met on the schematic |
-| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 27.99 | dB | tt_27C_1v80 | 27.99 | 27.99 | met on the schematic |
-| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 26.59 | dB | ff_n40C_1v98 | 26.59 | 29.72 | met on the schematic |
+| lowpass -3 dB frequency at 27 C and both supply ends | at least 0.98, at most 1.02 | 0.98859 | MHz | ff_n40C_1v98 temp=27 vdd=1.62 | 0.98859 | 1.0031 | met on the schematic |
+| lowpass -3 dB frequency with mismatch, each sample trimmed | at least 0.98, at most 1.02 | 0.99127 | MHz | tt_27C_1v80 temp=27 vdd=1.62 sample 4 | 0.99127 | 1.0077 | met on the schematic |
+| pole Q | at least 0.657, at most 0.757 | 0.7223 |  | tt_27C_1v80 | 0.7141 | 0.7223 | met on the schematic |
+| differential output noise, 1 kHz to 10 MHz, from .noise | at most 110 | 93.83 | uVrms | ss_125C_1v62 | 93.83 | 93.83 | met on the schematic |
+| THD at the lowpass output, 400 mVpp differential 100 kHz input | at most -45 | -53.99 | dBc | ff_n40C_1v98 | -63.43 | -53.99 | met on the schematic |
+| THD with mismatch | at most -45 | -57.26 | dBc | tt_27C_1v80 sample 1 | -58.6 | -57.26 | met on the schematic |
+| THD at typical | at most -55 | -58.02 | dBc | tt_27C_1v80 | -58.02 | -58.02 | met on the schematic (stretch) |
+| worst common-mode loop phase margin at capacitor code 0 | at least 55 | 66.63 | deg | ff_n40C_1v98 | 66.63 | 71.07 | met on the schematic |
+| supply power, trimmed, no signal | at most 2.2 | 2.145 | mW | tt_27C_1v80 | 2.145 | 2.145 | met on the schematic |
+| lowpass -3 dB frequency at both temperature ends, 27 C code held | at least 0.96, at most 1.04 | 0.91933 | MHz | ss_125C_1v62 temp=125 | 0.91933 | 1.0546 | missed on the schematic (stretch) |
+| landed capacitor code against the crossing of \|BP\| = \|LP\| at 1 MHz | at most 0.5 | 0.407 | LSB | tt_27C_1v80 temp=27 vdd=1.8 | 0.107 | 0.407 | met on the schematic |
+| landed gm2 code against the crossing of \|LP(1 MHz)\| = \|LP(10 kHz)\| - 3.0 dB | at most 0.5 | 0.49 | LSB | ff_n40C_1v98 temp=27 vdd=1.8 | 0.082 | 0.49 | met on the schematic |
+| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 28.27 | dB | tt_27C_1v80 | 28.27 | 28.27 | met on the schematic |
+| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 27.11 | dB | ff_n40C_1v98 | 27.11 | 29.41 | met on the schematic |
 | supply ramp end until the common mode of node 1 and node 2 stays within 20 mV of 0.9 V | at most 20 | 0 | us | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| Verilog-A model -3 dB frequency against the transistors, same corner and code | at most 3 | 0.158 | % | ss_n40C_1v62 | 0.037 | 0.158 | met on the schematic |
+| Verilog-A model -3 dB frequency against the transistors, same corner and code | at most 3 | 0.594 | % | ss_n40C_1v62 | 0.0849 | 0.594 | met on the schematic |
 | self-checking bench around the model, failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | output bits still unknown after reset, Icarus | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 37.445 | ns | tt_27C_1v80 | 37.445 | 37.445 | met |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.351 | ns | tt_27C_1v80 | 0.351 | 0.351 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 18.349 | ns | tt_27C_1v80 | 18.349 | 18.349 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.374 | ns | tt_27C_1v80 | 0.374 | 0.374 | met |
 | routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| DC gain from the input to the buffered lowpass output; unity holds at node 2 only | at least 0.95, at most 0.99 | 0.9779 |  | ff_n40C_1v98 | 0.9652 | 0.9779 | met on the schematic |
-| DC level of outp and outn, one follower VGS below node 2 | at least 0.2, at most 0.45 | 0.4243 | V | ss_125C_1v62 | 0.3327 | 0.4243 | met on the schematic |
-| common mode of node 1 or node 2, whichever sits farther from 0.9 V, 3 sigma about the mean over mismatch | at least 0.85, at most 0.95 | 0.87564 | V | tt_27C_1v80, 3sigma of 8 samples | 0.87564 | 0.91718 | met on the schematic |
+| DC gain from the input to the buffered lowpass output; unity holds at node 2 only | at least 0.95, at most 0.99 | 0.981 |  | ff_n40C_1v98 | 0.9663 | 0.981 | met on the schematic |
+| DC level of outp and outn, one follower VGS below node 2 | at least 0.2, at most 0.45 | 0.397 | V | ss_125C_1v62 | 0.313 | 0.397 | met on the schematic |
+| common mode of node 1 or node 2, whichever sits farther from 0.9 V, 3 sigma about the mean over mismatch | at least 0.85, at most 0.95 | 0.93874 | V | ss_n40C_1v62, 3sigma of 8 samples | 0.86675 | 0.93874 | met on the schematic |
 | supply ramp end until node 1 and node 2 each stay within 20 mV of their own final level, every mismatch sample | at most 20 | 0 | us | tt_27C_1v80 sample 1 | 0 | 0 | met on the schematic |
 | code-pin bits, read against half the supply, that differ from the word loaded last: after a first word that differs from the reset and landed words, before the tone window and after the readback | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| observe read high at its pin, against half the supply, after the host's load of the landed word that follows a tester frame with observe set | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | bits of the held word clocked out on sdo after the tone window that differ from the landed word | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| codes between the landed capacitor code and the nearer end of its range | at least 2 | 5 |  | ss_125C_1v62 temp=27 vdd=1.8 | 5 | 13 | met on the schematic |
+| codes between the landed capacitor code and the nearer end of its range | at least 2 | 5 |  | ss_125C_1v62 temp=27 vdd=1.8 | 5 | 14 | met on the schematic |
 | codes between the landed gm2 code and the nearer end of its range | at least 2 | 2 |  | ss_125C_1v62 temp=27 vdd=1.8 | 2 | 3 | met on the schematic |
 
 ## signoff/booquad_gmcell.toml
@@ -42,7 +43,7 @@ Source: the drawn gm cell and bias generator, both extracted (C only).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| common-mode loop phase margin of one gm cell alone, each output loaded with its third of node 1's load at capacitor code 0 | at least 55 | 62.025 | deg | ff_n40C_1v98 | 62.025 | 67.49 | met |
-| Gm of the extracted gm cell against its schematic, typical process | at most 1 | 0.01287 | % | tt_27C_1v80 | 0.01287 | 0.01287 | met |
-| Gm of the extracted gm cell against its schematic, slow process at both temperature ends | at most 1 | 0.506 | % | ss_125C_1v62 | 0.1385 | 0.506 | met |
-| Gm of the extracted gm cell against its schematic, fast process | at most 1 | 0.38 | % | ff_n40C_1v98 | 0.38 | 0.38 | met |
+| common-mode loop phase margin of one gm cell alone, each output loaded with its third of node 1's load at capacitor code 0 | at least 55 | 61.592 | deg | ff_n40C_1v98 | 61.592 | 67.803 | met |
+| Gm of the extracted gm cell against its schematic, typical process | at most 1 | 0.0734 | % | tt_27C_1v80 | 0.0734 | 0.0734 | met |
+| Gm of the extracted gm cell against its schematic, slow process at both temperature ends | at most 1 | 0.4271 | % | ss_125C_1v62 | 0.1364 | 0.4271 | met |
+| Gm of the extracted gm cell against its schematic, fast process | at most 1 | 0.1577 | % | ff_n40C_1v98 | 0.1577 | 0.1577 | met |
