@@ -28,7 +28,7 @@ vq2 q_code2 0 {vdd*q_b2}
 * service mode: the observation followers are off
 vobserve observe 0 {vdd*observe_b}
 
-xbias vdd vss iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd vss iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between
 
 * every sense tie of a node runs through that node's probe pair

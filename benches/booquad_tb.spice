@@ -3,14 +3,25 @@
 * tones and ramp, changed by alterparam
 .param ac_in=1 tone1_amp=0 tone1_hz=100k tone2_amp=0 tone2_hz=5Meg
 .param ramp_from=1 ramp_us=10 step_cm=0 step_at_us=1
+.param enable_from=1 enable_at_us=50
 
 * supply through its bond wire and package resistance
 vsupply vdd_source 0 dc {vdd} pwl(0 {vdd*ramp_from} {ramp_us*1u} {vdd})
 rsupply vdd_source vdd 0.5
 vground vss 0 0
 
+* enable from the host's logic output, 200 ohm and a 10 ns edge
+* It starts at enable_from and goes high at enable_at_us, so it stays high by default.
+venable_source enable_drive 0 dc {vdd*enable_from}
++ pwl(0 {vdd*ramp_from*enable_from} {ramp_us*1u} {vdd*enable_from} {enable_at_us*1u} {vdd*enable_from} {enable_at_us*1u+10n} {vdd})
+renable_source enable_drive enable 200
+
 * reference current, a mirror output of about 100 Mohm
-iref_source vdd iref dc 10u pwl(0 {10u*ramp_from} {ramp_us*1u} 10u)
+* Its owner cuts it with the same enable (R20): the set point in iref_set is steered to iref
+* only while enable is high, so a disabled part draws no reference current from this bench.
+iref_set 0 iref_level dc 10u pwl(0 {10u*ramp_from} {ramp_us*1u} 10u)
+rref_level iref_level 0 1
+bref_source vdd iref i=v(iref_level)*0.5*(1+tanh((v(enable)-{vdd/2})/0.05))
 rref_source vdd iref 100Meg
 
 * common-mode reference through its buffer's output resistance
@@ -29,7 +40,7 @@ vstep_n in_n3 in_n2 dc 0 pulse(0 {step_cm} {step_at_us*1u} 10n 10n 1 2)
 rin_n in_n3 inn 1k
 
 xdut vdd vss inp inn outp outn bpp bpn iref vcm
-+ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe booquad
++ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe enable booquad
 
 * ADC sampling capacitors, 2 pF each
 xload_outp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -7,7 +7,7 @@ iref_source vdd iref dc 10u
 rref_source vdd iref 100Meg
 vcm_source vcm_ideal 0 dc 0.9
 rcm vcm_ideal vcm 1k
-xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
 * inputs at 0.9 V through 1 kohm per side
 vin in 0 dc 0.9

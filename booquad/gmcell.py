@@ -46,7 +46,7 @@ def deck(header, cells, schematic):
             f"* {tag} cell with its outputs held at vcm",
             f"iref_{tag} vdd iref_{tag} 10u",
             f"rref_{tag} vdd iref_{tag} 100Meg",
-            f"xbias_{tag} vdd 0 iref_{tag} vcm pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
+            f"xbias_{tag} vdd 0 iref_{tag} vcm vdd pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
             "booquad_bias",
             f"rinp_{tag} drivep inp_{tag} 1k",
             f"rinn_{tag} driven inn_{tag} 1k",

@@ -125,7 +125,7 @@ def _bias(tag):
     return [
         f"iref_{tag} vdd iref_{tag} 10u",
         f"rref_{tag} vdd iref_{tag} 100Meg",
-        f"xbias_{tag} vdd 0 iref_{tag} vcm pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
+        f"xbias_{tag} vdd 0 iref_{tag} vcm vdd pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
         "booquad_bias",
         f"xbias_{tag}_between 0 iref_{tag} pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
         "booquad_bias_between",

@@ -1,9 +1,9 @@
 * booquad top level
 
 .subckt booquad vdd vss inp inn outp outn bpp bpn iref vcm
-+ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe
++ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe enable
 
-xbias vdd vss iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd vss iref vcm enable pbias pcas ncas nbias ntail booquad_bias
 
 * every common-mode sense tied to its own node
 xloop vdd vss inp inn bp_p bp_n lp_p lp_n

@@ -1,6 +1,6 @@
 * booquad bias generator
 
-.subckt booquad_bias vdd vss iref vcm pbias pcas ncas nbias ntail
+.subckt booquad_bias vdd vss iref vcm enable pbias pcas ncas nbias ntail
 
 * set nbias from the reference
 * Every resistor is listed strip by strip as drawn, each strip's l cut so that the
@@ -80,5 +80,18 @@ xmntsrcc ntail pcas ntsrcd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=
 xmntc ntail vcm ntref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair replica at the pair's 1.25 uA/um, gate at vcm: holds the unit's drain where the pair's source holds the tails'
 xmnt ntref ntail ntbot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ntail half unit, gm/ID 11.5 at 1.5 uA/um
 xrnt ntbot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm, as under each tail
+
+* power down
+* enable low pulls every line to the rail that turns its copies off, so no mirror floats
+* and every current in the filter stops. The host's reference source is cut by its owner
+* with the same input, so iref follows nbias down through the 50 kohm string and no
+* junction clamps it. When enable is high each switch is off and leaks picoamperes.
+xenbp enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter for the pull-downs' gate; minimum L, it switches once
+xenbn enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter, NMOS half
+xoffnbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls nbias to vss: every nbias copy and the CMFB tails off
+xoffntail ntail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the tails' line to vss: tails and follower sinks off
+xoffpbias pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias to vdd: PMOS sources, replica legs and the ntail feed off
+xoffpcas pcas enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pcas to vdd: PMOS cascodes off
+xoffncas ncasgate enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the ncas mirror's gate to vdd: the ncas feed off, ncas falls through its diode
 
 .ends booquad_bias

@@ -14,7 +14,7 @@ rreference vdd iref 10meg
 vcm vcm 0 dc 0.9
 
 * place the bias block with its wire loads
-xbias vddbias vss iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vddbias vss iref vcm vddbias pbias pcas ncas nbias ntail booquad_bias
 xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between
 
 * place a tail sink at the pair source

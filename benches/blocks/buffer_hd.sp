@@ -13,7 +13,7 @@ vcm vcm 0 dc 0.9
 vsupply vdd 0 dc {vdd}
 ireference vdd iref dc 10u
 rreference vdd iref 10meg
-xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 xbias_between 0 iref pbias pcas ncas nbias ntail booquad_bias_between
 
 * drive 100 mV peak at 100 kHz around 0.9 V through 1 kohm

@@ -15,7 +15,7 @@ vcm vcm 0 0.9
 * bias from the 10 uA reference
 iref vdd iref 10u
 rref vdd iref 10meg
-xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
 * differential drive through 1 kohm per side
 vdiff vd 0 0

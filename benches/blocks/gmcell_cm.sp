@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vin vin 0 0.9
-xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
 * reference steps by 50 mV with a 1 ns edge
 vcm vcm 0 pwl(0 0.9 100n 0.9 101n 0.95)

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vcm vcm 0 0.9
-xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
 * 200 mV peak differential at 100 kHz through 1 kohm per side
 vinp drivep vcm sin(0 0.1 100k)

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vcm vcm 0 0.9
-xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
 * inputs at 0.9 V through 1 kohm per side
 vinp drivep vcm dc 0 ac 0.5

@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 10meg
 vcm vcm 0 0.9
-xbias vdd 0 iref vcm pbias pcas ncas nbias ntail booquad_bias
+xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
 * drive both sides of node 1 together
 vnode drive 0 dc 0.9 ac 1
