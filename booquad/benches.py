@@ -310,6 +310,45 @@ def bench_startup(ctx):
         report("output_cm_v", output[-1])
 
 
+def bench_enable(ctx):
+    """Supply current with enable low after the supply ramp, then start-up from enable."""
+    nodes = ["v(xdut.bp_p)", "v(xdut.bp_n)", "v(xdut.lp_p)", "v(xdut.lp_n)", "i(vsupply)"]
+    ramp_us, enable_us, end_us = 10.0, 60.0, 100.0
+    with FilterSession(ctx, "enable", save=nodes) as sim:
+        result = trimmed(sim)
+        sim.set(result.cap_code, result.q_code, ac_in=0, ramp_from=0, ramp_us=ramp_us,
+                enable_from=0, enable_at_us=enable_us)
+        times, values = sim.transient(20e-9, end_us * 1e-6, 0, nodes)
+
+        # Average the disabled current over the last 20 us before enable rises
+        quiet = (times >= (enable_us - 20) * 1e-6) & (times <= enable_us * 1e-6)
+        current = -values[4]
+        disabled = np.trapezoid(current[quiet], times[quiet]) / (times[quiet][-1] - times[quiet][0])
+        report("disabled_ua", disabled * 1e6)
+        report("disabled_peak_ua", np.max(current[quiet]) * 1e6)
+
+        # Time each node from the enable edge to its own final level
+        start = enable_us * 1e-6
+        node1 = (values[0] + values[1]) / 2
+        node2 = (values[2] + values[3]) / 2
+        report("node1_disabled_v", np.interp(start, times, node1))
+        report("node2_disabled_v", np.interp(start, times, node2))
+        settles = {}
+        for name, level in (("node1", node1), ("node2", node2)):
+            try:
+                settles[name] = measure.settle_time(times, level, level[-1], CM_BAND, start)
+            except measure.MeasureError as error:
+                # Report the whole run after the edge, a lower bound, so that the row fails.
+                print(f"{name} never settles: {error}", flush=True)
+                settles[name] = times[-1] - start
+        name, settle = measure.worst(settles, lowest=False)
+        print(f"last node to reach its own level: {name}", flush=True)
+        report("enable_settle_us", settle * 1e6)
+        report("node1_cm_v", node1[-1])
+        report("node2_cm_v", node2[-1])
+        report("enabled_ua", current[-1] * 1e6)
+
+
 def _loop_gain(sim, node, q_code):
     """Common-mode loop gain of one node from its two Tian injections."""
     names = {1: ("bp_p", "bp_n", "sense1p", "sense1n"), 2: ("lp_p", "lp_n", "sense2p", "sense2n")}
@@ -384,6 +423,7 @@ BENCHES = {
     "main": bench_main,
     "power": bench_power,
     "startup": bench_startup,
+    "enable": bench_enable,
     "cmloop": bench_cmloop,
     "branch": bench_branch,
 }

@@ -86,12 +86,12 @@ xrnt ntbot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61 $ 14 kohm, as under 
 * and every current in the filter stops. The host's reference source is cut by its owner
 * with the same input, so iref follows nbias down through the 50 kohm string and no
 * junction clamps it. When enable is high each switch is off and leaks picoamperes.
-xenbp enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter for the pull-downs' gate; minimum L, it switches once
-xenbn enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter, NMOS half
-xoffnbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls nbias to vss: every nbias copy and the CMFB tails off
-xoffntail ntail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the tails' line to vss: tails and follower sinks off
-xoffpbias pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias to vdd: PMOS sources, replica legs and the ntail feed off
-xoffpcas pcas enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pcas to vdd: PMOS cascodes off
-xoffncas ncasgate enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the ncas mirror's gate to vdd: the ncas feed off, ncas falls through its diode
+xenbp enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter for the pull-downs' gate; L 0.5 keeps its gate via clear of the drain's on the drawn cell
+xenbn enb enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, NMOS half, drawn as the pull-downs
+xoffnbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls nbias to vss: every nbias copy and the CMFB tails off
+xoffntail ntail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the tails' line to vss: tails and follower sinks off
+xoffpbias pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias to vdd: PMOS sources, replica legs and the ntail feed off
+xoffpcas pcas enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pcas to vdd: PMOS cascodes off
+xoffncas ncasgate enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the ncas mirror's gate to vdd: the ncas feed off, ncas falls through its diode
 
 .ends booquad_bias

@@ -18,6 +18,8 @@ MOS = {
     "pbias_half": ("pfet_01v8_lvt", 5, 1, 5),
     "pcas_half": ("pfet_01v8_lvt", 5, 0.5, 5),
     "source_replica": ("pfet_01v8_lvt", 3, 1, 3),
+    "switch_n": ("nfet_01v8", 1, 0.5, 1),
+    "switch_p": ("pfet_01v8", 1, 0.5, 1),
 }
 
 # Resistor groups: strip width, strip l, strips per schematic device.
@@ -41,6 +43,8 @@ INSTANCES = {
     "pbias_half": ["xmntsrc"],
     "pcas_half": ["xmntsrcc"],
     "source_replica": ["xmpcasr"],
+    "switch_n": ["xenbn", "xoffnbias", "xoffntail"],
+    "switch_p": ["xenbp", "xoffpbias", "xoffpcas", "xoffncas"],
     "reference": ["xrref"],
     "pbias_degen": ["xrpbias", "xrpcas"],
     "ncas_degen": ["xrncas"],
@@ -50,7 +54,7 @@ INSTANCES = {
 SCHEMATICS = ["circuits/booquad_bias.spice"]
 
 # arrangement
-PORTS = ["vdd", "vss", "iref", "vcm", "pbias", "pcas", "ncas", "nbias", "ntail"]
+PORTS = ["vdd", "vss", "iref", "vcm", "enable", "pbias", "pcas", "ncas", "nbias", "ntail"]
 
 # Copies of the reference, in the same column order in the half-unit and cascode rows.
 # The reference and the pbias copy take the middle.
@@ -147,8 +151,14 @@ def build():
         x = layout.place_mos(row, x, "cascode", [source, drain], [gate])
     x = layout.place_mos(row, x, "cascode", ["ncasbot", "ncas"], ["ncas"])
     x = layout.place_mos(row, x, "cascode", ["vss", "vss"], ["vss"])
-    layout.place_mos(row, x + 1.0, "pair_replica",
-                     *layout.fingered("pair_replica", "ntref", "ntail", "vcm"))
+    x = layout.place_mos(row, x + 1.0, "pair_replica",
+                         *layout.fingered("pair_replica", "ntref", "ntail", "vcm"))
+
+    # place the enable inverter's NMOS and the pull-downs
+    # Each switch is a single finger of its own, its drain on the left.
+    x += 1.0
+    for drain, gate in (("enb", "enable"), ("nbias", "enb"), ("ntail", "enb")):
+        x = layout.place_mos(row, x, "switch_n", [drain, "vss"], [gate])
     layout.finish_row(row)
 
     # place the ncas mirror, the pcas generator and the pbias units with their halves
@@ -162,6 +172,11 @@ def build():
                                        ("pcas_half", "ntsrcd", "ntail", "pcas"),
                                        ("pcas_unit", "pbiasd", "pbias", "pcas")):
         x = layout.place_mos(row, x + 1.0, group, *layout.fingered(group, source, drain, gate))
+
+    # place the enable inverter's PMOS and the pull-ups
+    x += 1.0
+    for drain in ("enb", "pbias", "pcas", "ncasgate"):
+        x = layout.place_mos(row, x, "switch_p", [drain, "vdd"], ["enable"])
     layout.finish_row(row)
 
     layout.finish("booquad_bias", PORTS)
