@@ -11,11 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
 LEAVES = ["booquad_ota", "booquad_cmfb", "booquad_gm2_slice", "booquad_capbank", "booquad_bias",
           "booquad_buffer"]
-PARENTS = ["booquad_gmcell", "booquad_gm2", "booquad_loop", "booquad"]
+PARENTS = ["booquad_gmcell", "booquad_gm2", "booquad_arrays", "booquad_followers", "booquad_loop",
+           "booquad"]
 WIRES = ["booquad_gmcell_inside", "booquad_gmcell_between", "booquad_gm2_inside",
          "booquad_capbank_inside", "booquad_capbank_between", "booquad_bias_between",
          "booquad_buffer_inside", "booquad_buffer_between"]
 DRAWN_WIRES = CIRCUITS / "wires" / "drawn"
+# The drawn cell that holds each block whose inside wiring its extraction replaces
+DRAWN_OWNER = {"booquad_capbank": "booquad_arrays", "booquad_buffer": "booquad_followers"}
 BENCHES = ROOT / "benches"
 CODES_TESTBENCH = BENCHES / "booquad_codes_tb.spice"
 TESTBENCH = (BENCHES / "booquad_tb.spice", CODES_TESTBENCH)
@@ -108,6 +111,7 @@ def includes(ctx, levels=PARENTS):
     for name in WIRES:
         inside_drawn = DRAWN_WIRES / f"{name}.spice"
         block = name.rsplit("_", 1)[0]
+        block = DRAWN_OWNER.get(block, block)
         folder = DRAWN_WIRES if block in drawn and inside_drawn.is_file() else CIRCUITS / "wires"
         lines.append(f".include {folder / (name + '.spice')}")
     lines += [f".include {CIRCUITS / (name + '.spice')}" for name in levels if name not in drawn]

@@ -164,6 +164,6 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
    * - R20
      - The disabled current of a power-down input would depend on the bench's reference source.
      - judges the bench
-     - Belongs to the power-down input, which is not built yet.
-     - not built
-     - open
+     - The testbench's reference source is cut by the same enable input, and the bias generator pulls nbias and ntail to vss and pbias, pcas and the ncas mirror's gate to vdd, so iref falls to vss through the reference string and no junction clamps it.
+     - own rows disabled_current_typical, disabled_current and enable_startup (enable bench, every corner)
+     - passes on the schematic (``signoff sim signoff/booquad.toml enable`` at each corner): 0.017 to 0.146 uA disabled, of which 18 to 20 nA is the bench source's 100 Mohm, and 1.05 to 1.21 us from enable to both nodes settled

@@ -224,3 +224,9 @@ PMOS sources 40 mV above vdsat at the trim conditions
 
 Planted pbias fault no longer failing THD
    The planted slip that stops the pbias unit's string after two of its four strips failed THD at -21.1 dBc before the tails moved to their own line. The ntail reference is fed from a pbias copy, so with the slip the tails lose current along with the PMOS sources and the fold branch keeps most of its room: THD read -46.4 dBc at ff_n40C_1v98 and -50.0 dBc at tt_27C_1v80, and the sign-off found no THD row that went from pass to fail. A slip to a single strip fails THD at ff_n40C_1v98 (-41.6 dBc) but leaves the ss trim without capacitor codes, which the sign-off counts as a run with no value, not as a catch. The fault was replaced by a slip in the ntail reference's own source string, joined after its fourth strip, which moves the model's gm and a3 and fails THD with mismatch at tt_27C_1v80 (-23.7 to -27.7 dBc).
+
+Power-down and the drawn loop
+-----------------------------
+
+Bias switches' gate vias too close to their drains
+   The power-down switches of the bias generator were first drawn at L 0.15. The generator's gate contact pad is wider than such a gate, so the gate's via sat 0.22 um from the drain's and their met2 stubs broke the 0.14 um spacing (21 errors in KLayout, 126 in Magic). The switches are now L 0.5, which moves the stubs apart and changes nothing that matters for a switch that only pulls a bias line to a rail.
