@@ -48,10 +48,7 @@ vprobe2n sense2n lp_n dc 0 ac {inject_v2} pulse(0 {step_v2} 1u 10n 10n 1 2)
 iprobe2p 0 lp_p dc 0 ac {inject_i2}
 iprobe2n 0 lp_n dc 0 ac {inject_i2}
 
-xbuffer_outp vdd vss lp_p outp ntail vdd booquad_buffer
-xbuffer_outn vdd vss lp_n outn ntail vdd booquad_buffer
-xbuffer_bpp vdd vss bp_p bpp ntail observe booquad_buffer
-xbuffer_bpn vdd vss bp_n bpn ntail observe booquad_buffer
+xfollowers vdd vss lp_p lp_n bp_p bp_n outp outn bpp bpn ntail observe booquad_followers
 xbuffer_outp_inside vss outp booquad_buffer_inside
 xbuffer_outp_between vss lp_p outp ntail booquad_buffer_between
 xbuffer_outn_inside vss outn booquad_buffer_inside

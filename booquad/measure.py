@@ -312,11 +312,13 @@ def _noise_block(name, prefix):
     path = name[len(prefix) + 1:].split(".")
     if len(path[0]) == 1:
         path = path[1:]
-    if len(path) > 2 and path[0] == "xdut" and path[1] == "xloop":
-        return path[2].removeprefix("x")
-    if len(path) > 1 and path[0] == "xdut":
-        return path[1].removeprefix("x")
-    return "bench"
+    if not path or path[0] != "xdut":
+        return "bench"
+    path = path[1:]
+    # Step through the levels that only group blocks: the loop, both arrays, the four followers
+    while len(path) > 1 and path[0] in GROUPING_LEVELS and path[1].startswith("x"):
+        path = path[1:]
+    return path[0].removeprefix("x") if path else "bench"
 
 
 def _device_powers(totals, prefix):
@@ -365,6 +367,7 @@ NOISE_GROUPS = [
 
 
 GM_CELLS = ("gm1", "gm3", "gm4")
+GROUPING_LEVELS = ("xloop", "xarrays", "xfollowers")
 
 
 def _noise_group(name, prefix, drawn=None):
@@ -375,7 +378,7 @@ def _noise_group(name, prefix, drawn=None):
     block = _noise_block(name, prefix)
     instances = [word for word in name[len(prefix) + 1:].split(".")[1:] if word.startswith("x")]
     # Drop the path down to the block, then the gm cell's transconductor and gm2's slices.
-    while instances and instances[0] in ("xdut", "xloop"):
+    while instances and instances[0] in ("xdut",) + GROUPING_LEVELS:
         instances = instances[1:]
     inside = [word for word in instances[1:] if word != "xota" and not re.match(r"^xslice", word)]
     if not block.startswith("gm") and not block.startswith("buffer") or not inside:

@@ -245,11 +245,11 @@ def _loop(tag, driven, held, cap_code, q_code):
         f"+ vcm {codes} {bias} booquad_loop",
     ]
     # The observation followers are off, as in service.
-    for name, node, enable in (("outp", lp_p, "vdd"), ("outn", lp_n, "vdd"), ("bpp", bp_p, "0"),
-                               ("bpn", bp_n, "0")):
+    lines.append(f"xfollowers_{tag} vdd 0 {lp_p} {lp_n} {bp_p} {bp_n} outp_{tag} outn_{tag} "
+                 f"bpp_{tag} bpn_{tag} ntail_{tag} 0 booquad_followers")
+    for name, node in (("outp", lp_p), ("outn", lp_n), ("bpp", bp_p), ("bpn", bp_n)):
         out = f"{name}_{tag}"
         lines += [
-            f"xbuffer_{out} vdd 0 {node} {out} ntail_{tag} {enable} booquad_buffer",
             f"xbuffer_{out}_inside 0 {out} booquad_buffer_inside",
             f"xbuffer_{out}_between 0 {node} {out} ntail_{tag} booquad_buffer_between",
             f"xload_{out} {out} 0 {NODE_LOAD}",
@@ -264,13 +264,15 @@ def _loop(tag, driven, held, cap_code, q_code):
 def nodes_deck(ctx, cap_code, q_code, path):
     """Admittance of node 1 and node 2 in the loop, and of the array alone."""
     lines = _head(ctx, "model block figures: node admittances",
-                  ["booquad_gmcell", "booquad_gm2", "booquad_loop"])
+                  ["booquad_gmcell", "booquad_gm2", "booquad_arrays", "booquad_followers",
+                   "booquad_loop"])
     lines += _loop("one", 1, 2, cap_code, q_code)
     lines += _loop("two", 2, 1, cap_code, q_code)
-    lines += ["", "* the array alone with its own wiring"]
+    lines += ["", "* C1 alone with its own wiring, C2 held"]
     lines += _code_sources(cap_code, 0, "_array", parts=("cap",)) + _drive("node_array", "arrayp", "arrayn")
     codes = " ".join(f"cap_code{bit}_array" for bit in range(5))
-    lines += [f"xarray arrayp arrayn 0 {codes} booquad_capbank",
+    lines += [f"xarray arrayp arrayn arrayheld arrayheld 0 {codes} booquad_arrays",
+              "varrayheld arrayheld 0 dc 0.9",
               "xarray_inside arrayp arrayn 0 booquad_capbank_inside",
               f"xarray_between 0 {codes} booquad_capbank_between"]
     nodes = {"node1": ("one", "bp_p_one", "bp_n_one"), "node2": ("two", "lp_p_two", "lp_n_two"),

@@ -12,12 +12,7 @@ xloop vdd vss inp inn bp_p bp_n lp_p lp_n
 + pbias pcas ncas nbias ntail booquad_loop
 
 * output and trim-observation followers
-* The four are alike, so the trim sees equal gains and node loads. observe turns the
-* observation pair on for the trim only; in service it is off and draws nothing.
-xbuffer_outp vdd vss lp_p outp ntail vdd booquad_buffer
-xbuffer_outn vdd vss lp_n outn ntail vdd booquad_buffer
-xbuffer_bpp vdd vss bp_p bpp ntail observe booquad_buffer
-xbuffer_bpn vdd vss bp_n bpn ntail observe booquad_buffer
+xfollowers vdd vss lp_p lp_n bp_p bp_n outp outn bpp bpn ntail observe booquad_followers
 
 * estimated wiring
 xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between

@@ -10,11 +10,12 @@ xgm1 vdd vss inp inn bp_p bp_n sense1p_gm1 sense1n_gm1 vcm pbias pcas ncas nbias
 xgm2 vdd vss bp_p bp_n bp_n bp_p sense1p_gm2 sense1n_gm2 vcm q_code0 q_code1 q_code2
 + pbias pcas ncas nbias ntail booquad_gm2
 xgm4 vdd vss lp_p lp_n bp_n bp_p sense1p_gm4 sense1n_gm4 vcm pbias pcas ncas nbias ntail booquad_gmcell
-xc1 bp_p bp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank
 
 * second integrator, node 2 (lowpass)
 xgm3 vdd vss bp_p bp_n lp_p lp_n sense2p_gm3 sense2n_gm3 vcm pbias pcas ncas nbias ntail booquad_gmcell
-xc2 lp_p lp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_capbank
+
+* both arrays, C1 on node 1 and C2 on node 2
+xarrays bp_p bp_n lp_p lp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_arrays
 
 * estimated wiring
 * A drawn block keeps the routes between blocks and loses its inside part to its extraction.
