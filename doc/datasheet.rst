@@ -41,6 +41,9 @@ Pins
    * - observe
      - input
      - high turns the observation followers (bpp, bpn) on for the trim, low for service; CMOS level, held by the trim register
+   * - enable
+     - input
+     - high runs the filter, low powers it down; CMOS level from the host
 
 Operation
 ---------
@@ -69,6 +72,35 @@ The filter has two modes, set by the observe pin. In service (observe low) only 
      - 2.339 mW
 
 An off follower changes node 1's load very little. At tt with codes 14 and 3, f-3dB is 0.9951 MHz in both modes and Q moves from 0.7218 in trim mode to 0.7223 in service (two AC runs of one ngspice session, one in each mode, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic; not part of CI).
+
+Power-down
+----------
+
+Pulling enable low stops every current in the filter. The bias generator then pulls nbias and the tails' line to vss and pbias, pcas and the ncas mirror's gate to vdd, so every mirror copy is off and none floats. The 10 uA reference must be cut by its owner with the same signal, because only the source of a current can stop it. With the source off, iref falls to vss through the reference string and no junction clamps the pin. The trim register keeps its word while enable is low, so the codes need no reload.
+
+.. list-table:: Power-down (enable bench, ``signoff sim signoff/booquad.toml enable`` at each corner, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v62
+     - ss_n40C_1v62
+     - ff_n40C_1v98
+   * - supply current with enable low
+     - 1 uA at tt, 5 uA elsewhere
+     - 0.022 uA
+     - 0.146 uA
+     - 0.017 uA
+     - 0.022 uA
+   * - enable rising to both nodes settled within 20 mV of their final level
+     - 20 us
+     - 1.05 us
+     - 1.15 us
+     - 1.21 us
+     - 1.17 us
+
+The bench ramps the supply with enable low, averages the supply current over 20 us before enable rises, then drives enable high through 200 ohm with a 10 ns edge. Of the disabled current, 18 to 20 nA flows in the 100 Mohm that stands for the reference source's output resistance.
 
 Output
 ------
