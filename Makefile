@@ -68,9 +68,11 @@ model-record: model layout
 layout:
 	$(PYTHON) layout/booquad_gmcell.py
 	$(PYTHON) layout/booquad_bias.py
+	$(PYTHON) layout/booquad_followers.py
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_followers.py
 
 logic:
 	$(PYTHON) -m booquad.logic

@@ -543,3 +543,119 @@ class Layout:
             box(self.top, NWELL, -0.2, bottom, right, top)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(str(path), timestamp=datetime(2000, 1, 1))
+
+
+# booquad_followers: isolated p-well pockets
+DNWELL = (64, 18)
+POCKET_MARGIN = 0.5
+POCKET_TAP_GAP = 0.3
+POCKET_TAP_WIDTH = 0.41
+RING_WIDTH = 2.1
+RING_DNWELL = 1.6
+DNWELL_SPACING = 6.3
+
+
+def tap_strip(cell, x0, y0, x1, y1, implant, metal=True):
+    box(cell, TAP, x0, y0, x1, y1)
+    box(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    box(cell, LI, x0, y0, x1, y1)
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    along = x1 - x0 > y1 - y0
+    length = (x1 - x0) if along else (y1 - y0)
+    for pitch, layer, wanted in ((0.34, LICON, True), (0.36, MCON, metal)):
+        if not wanted:
+            continue
+        count = int((length - 0.4) / pitch)
+        start = -(count - 1) * pitch / 2
+        for index in range(count):
+            offset = start + index * pitch
+            if along:
+                centred(cell, layer, cx + offset, cy, 0.17, 0.17)
+            else:
+                centred(cell, layer, cx, cy + offset, 0.17, 0.17)
+    if metal:
+        box(cell, MET1, x0, y0, x1, y1)
+
+
+def pocket_depth(layout, group, count):
+    """How far a pocket reaches below its device's diffusion."""
+    mos = mos_cell(layout.kit, layout.mos[group], count)
+    return mos.diff[1] - mos.bbox[1] + POCKET_MARGIN + RING_WIDTH
+
+
+def start_pocket_row(layout, name, group, count):
+    row = layout.start_row(name)
+    row.base += pocket_depth(layout, group, count)
+    row.top = row.base
+    return row
+
+
+def place_pocket(layout, row, x, group, strips, gates, body, ring):
+    """Place one device in an isolated p-well of its own, x being the ring's outer left edge.
+
+    The pocket is tied to body by p-taps on both sides of the device and the n-well ring to
+    ring by n-taps all round. Returns where the next pocket may start.
+    """
+    mos = mos_cell(layout.kit, layout.mos[group], len(gates))
+    tap_left = x + RING_WIDTH + POCKET_MARGIN
+    inset = mos.diff[0] - mos.bbox[0]
+    device_x = tap_left + POCKET_TAP_WIDTH + POCKET_TAP_GAP - inset
+    layout.place_mos(row, device_x, group, strips, gates)
+    dx = device_x - mos.bbox[0]
+    dy = row.base - mos.diff[1]
+    diff = (mos.diff[0] + dx, mos.diff[1] + dy, mos.diff[2] + dx, mos.diff[3] + dy)
+    outline = (mos.bbox[0] + dx, mos.bbox[1] + dy, mos.bbox[2] + dx, mos.bbox[3] + dy)
+
+    # body taps beside the device
+    tap_right = diff[2] + POCKET_TAP_GAP
+    for x0 in (tap_left, tap_right):
+        tap_strip(layout.top, x0, diff[1], x0 + POCKET_TAP_WIDTH, diff[3], PSDM)
+        cx, cy = x0 + POCKET_TAP_WIDTH / 2, diff[3] - 0.2
+        layout.via1(cx, cy)
+        row.pins.append(Pin(body, cx, cy))
+
+    # n-well ring with its taps, over the deep n-well's edge
+    hole = (tap_left - POCKET_MARGIN, outline[1] - POCKET_MARGIN,
+            tap_right + POCKET_TAP_WIDTH + POCKET_MARGIN, outline[3] + POCKET_MARGIN)
+    outer = (hole[0] - RING_WIDTH, hole[1] - RING_WIDTH, hole[2] + RING_WIDTH, hole[3] + RING_WIDTH)
+    for x0, y0, x1, y1 in ((outer[0], outer[1], hole[0], outer[3]), (hole[2], outer[1], outer[2], outer[3]),
+                           (hole[0], outer[1], hole[2], hole[1]), (hole[0], hole[3], hole[2], outer[3])):
+        box(layout.top, NWELL, x0, y0, x1, y1)
+    box(layout.top, DNWELL, hole[0] - RING_DNWELL, hole[1] - RING_DNWELL,
+        hole[2] + RING_DNWELL, hole[3] + RING_DNWELL)
+    middle = RING_WIDTH / 2
+    half = POCKET_TAP_WIDTH / 2
+    left, right = outer[0] + middle, outer[2] - middle
+    bottom, top = outer[1] + middle, outer[3] - middle
+    tap_strip(layout.top, left - half, bottom - half, right + half, bottom + half, NSDM, metal=False)
+    tap_strip(layout.top, left - half, top - half, right + half, top + half, NSDM)
+    for cx in (left, right):
+        tap_strip(layout.top, cx - half, bottom + half + 0.2, cx + half, top - half - 0.2, NSDM,
+                  metal=False)
+        box(layout.top, TAP, cx - half, bottom, cx + half, top)
+        box(layout.top, LI, cx - half, bottom, cx + half, top)
+        layout.via1(cx, top)
+        row.pins.append(Pin(ring, cx, top))
+
+    row.top = max(row.top, outer[3] + 0.3)
+    right_edge = outer[2]
+    row.right = max(row.right, right_edge)
+    return right_edge + DNWELL_SPACING - 2 * (RING_WIDTH - RING_DNWELL) + 0.1
+
+
+def strip_pin_aside(layout, row, x, group, count, index, net, side):
+    """Take strip index of a device placed at x out sideways on met1, to a pin clear of its gates.
+
+    A short-channel device's gate via sits too close to its strips for a met2 stub to pass.
+    """
+    mos = mos_cell(layout.kit, layout.mos[group], count)
+    dx = x - mos.bbox[0]
+    dy = row.base - mos.diff[1]
+    x0, y0, x1, y1 = mos.strips[index]
+    cy = (y0 + y1) / 2 + dy
+    edge = (x0 if side < 0 else x1) + dx
+    cx = edge + side * 0.7
+    box(layout.top, MET1, edge, cy - 0.16, cx, cy + 0.16)
+    layout.via1(cx, cy)
+    row.pins.append(Pin(net, cx, cy))
+    row.right = max(row.right, cx + 0.16)
