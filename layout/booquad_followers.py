@@ -2,8 +2,8 @@
 
 import sys
 
-from drawing import (CELL_GAP, ROW_LEFT, Layout, alternate, check_schematic, place_pocket,
-                     start_pocket_row, strip_pin_aside)
+from drawing import (CELL_GAP, PIN_ASIDE, ROW_LEFT, Layout, alternate, check_schematic,
+                     place_pocket, start_pocket_row, strip_pin_aside)
 
 # device sizes
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
@@ -45,7 +45,7 @@ def mirrored(index):
 
 
 def sink_unit(output, index):
-    # The foot switch sits on the outer side of each sink, between grounded dummies.
+    # Each sink sits between grounded dummies, with its foot switch on the outer side.
     sinkfoot = f"sinkfoot_{output}"
     strips = alternate(sinkfoot, output, SINK_UNITS)
     parts = [("switch", [None, "vss"], [FOLLOWERS[index][2]]),
@@ -86,8 +86,8 @@ def build():
 
                 # take the foot out on the switch's outer side
                 side = 1 if mirrored(index) else -1
-                start = x + (0.7 if side < 0 else 0)
-                x = layout.place_mos(row, start, group, strips, gates) + (0.7 if side > 0 else 0)
+                start = x + (PIN_ASIDE if side < 0 else 0)
+                x = layout.place_mos(row, start, group, strips, gates) + (PIN_ASIDE if side > 0 else 0)
                 strip_pin_aside(layout, row, start, group, len(gates), strips.index(None),
                                 f"foot_{output}", side)
             x += CELL_GAP

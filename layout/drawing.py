@@ -550,9 +550,11 @@ DNWELL = (64, 18)
 POCKET_MARGIN = 0.5
 POCKET_TAP_GAP = 0.3
 POCKET_TAP_WIDTH = 0.41
+# The n-well ring must cover the deep n-well's edge from 1.03 um inside to 0.4 um outside.
 RING_WIDTH = 2.1
 RING_DNWELL = 1.6
 DNWELL_SPACING = 6.3
+PIN_ASIDE = 0.7
 
 
 def tap_strip(cell, x0, y0, x1, y1, implant, metal=True):
@@ -630,6 +632,7 @@ def place_pocket(layout, row, x, group, strips, gates, body, ring):
     tap_strip(layout.top, left - half, bottom - half, right + half, bottom + half, NSDM, metal=False)
     tap_strip(layout.top, left - half, top - half, right + half, top + half, NSDM)
     for cx in (left, right):
+        # keep the side contacts off the corners, where they would crowd the top and bottom ones
         tap_strip(layout.top, cx - half, bottom + half + 0.2, cx + half, top - half - 0.2, NSDM,
                   metal=False)
         box(layout.top, TAP, cx - half, bottom, cx + half, top)
@@ -640,6 +643,8 @@ def place_pocket(layout, row, x, group, strips, gates, body, ring):
     row.top = max(row.top, outer[3] + 0.3)
     right_edge = outer[2]
     row.right = max(row.right, right_edge)
+
+    # start the next ring so the deep n-wells keep their spacing
     return right_edge + DNWELL_SPACING - 2 * (RING_WIDTH - RING_DNWELL) + 0.1
 
 
@@ -654,7 +659,7 @@ def strip_pin_aside(layout, row, x, group, count, index, net, side):
     x0, y0, x1, y1 = mos.strips[index]
     cy = (y0 + y1) / 2 + dy
     edge = (x0 if side < 0 else x1) + dx
-    cx = edge + side * 0.7
+    cx = edge + side * PIN_ASIDE
     box(layout.top, MET1, edge, cy - 0.16, cx, cy + 0.16)
     layout.via1(cx, cy)
     row.pins.append(Pin(net, cx, cy))
