@@ -44,7 +44,7 @@ def has_subcircuit(text, name):
 
 
 def figure_names():
-    """Every figure that the deck echoes, in order."""
+    """Every figure that the deck prints, in order."""
     names = []
     for tag in TAGS:
         names += [f"{output}_gain_{tag}" for _, output in FOLLOWERS]
@@ -88,7 +88,8 @@ def deck(header, cells, schematic):
             f"print {name}_{tag}_ua" for tag in TAGS]
 
     # Print to twelve digits, so the off current stands clear of rounding.
-    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "", "* levels and current in trim mode", "op"]
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "",
+              "* levels and current in trim mode", "op"]
     for tag in TAGS:
         for _, output in FOLLOWERS:
             lines.append(f"let {output}_level_{tag}_v = v({output}_{tag})")
@@ -124,7 +125,8 @@ def summary(figures):
         if reference <= 0:
             raise ValueError(f"schematic gain of {output} is not positive")
         gains.append(100 * abs(figures[f"{output}_gain_drawn"] / reference - 1))
-        levels.append(1e3 * abs(figures[f"{output}_level_drawn_v"] - figures[f"{output}_level_schematic_v"]))
+        drawn = figures[f"{output}_level_drawn_v"]
+        levels.append(1e3 * abs(drawn - figures[f"{output}_level_schematic_v"]))
     result = {"gain_error_pct": max(gains), "level_error_mv": max(levels)}
     for tag in TAGS:
         trim = figures[f"supply_trim_{tag}_ua"]
@@ -150,7 +152,8 @@ def main():
     # The bias generator only feeds ntail to both cells alike, so its schematic serves when the
     # run's netlist does not hold it.
     schematic = ctx.workdir / f"{SCHEMATIC_NAME}.spice"
-    texts = [renamed_schematic({part: (netlist.CIRCUITS / f"{part}.spice").read_text() for part in PARTS})]
+    parts = {part: (netlist.CIRCUITS / f"{part}.spice").read_text() for part in PARTS}
+    texts = [renamed_schematic(parts)]
     if not has_subcircuit(cells_text, BIAS):
         texts.append((netlist.CIRCUITS / f"{BIAS}.spice").read_text())
         print(f"{BIAS} comes from its schematic in circuits", flush=True)

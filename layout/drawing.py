@@ -620,8 +620,9 @@ def place_pocket(layout, row, x, group, strips, gates, body, ring):
     hole = (tap_left - POCKET_MARGIN, outline[1] - POCKET_MARGIN,
             tap_right + POCKET_TAP_WIDTH + POCKET_MARGIN, outline[3] + POCKET_MARGIN)
     outer = (hole[0] - RING_WIDTH, hole[1] - RING_WIDTH, hole[2] + RING_WIDTH, hole[3] + RING_WIDTH)
-    for x0, y0, x1, y1 in ((outer[0], outer[1], hole[0], outer[3]), (hole[2], outer[1], outer[2], outer[3]),
-                           (hole[0], outer[1], hole[2], hole[1]), (hole[0], hole[3], hole[2], outer[3])):
+    sides = ((outer[0], outer[1], hole[0], outer[3]), (hole[2], outer[1], outer[2], outer[3]),
+             (hole[0], outer[1], hole[2], hole[1]), (hole[0], hole[3], hole[2], outer[3]))
+    for x0, y0, x1, y1 in sides:
         box(layout.top, NWELL, x0, y0, x1, y1)
     box(layout.top, DNWELL, hole[0] - RING_DNWELL, hole[1] - RING_DNWELL,
         hole[2] + RING_DNWELL, hole[3] + RING_DNWELL)

@@ -16,7 +16,11 @@ FOLLOWERS_CELL = """\
 xbuffer_outp vdd vss lp_p outp ntail vdd booquad_buffer
 .ends booquad_followers
 """
-BUFFER = ".subckt booquad_buffer vdd vss in out ntail en\nxfollower vdd in out out m w=48\n.ends booquad_buffer\n"
+BUFFER = """\
+.subckt booquad_buffer vdd vss in out ntail en
+xfollower vdd in out out sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5
+.ends booquad_buffer
+"""
 TEXTS = {"booquad_followers": FOLLOWERS_CELL, "booquad_buffer": BUFFER}
 
 
@@ -48,9 +52,11 @@ def test_a_garbled_schematic_is_refused(texts):
 
 def test_deck_treats_both_cells_alike(tmp_path):
     print("writing the deck", flush=True)
-    text = followers.deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "schematic.spice")
-    drawn = [line for line in text.splitlines() if line.endswith("_drawn") or "_drawn " in line]
-    schematic = [line for line in text.splitlines() if "_schematic " in line or line.endswith("_schematic")]
+    text = followers.deck(tmp_path / "header.spice", tmp_path / "cells.spice",
+                          tmp_path / "schematic.spice")
+    lines = text.splitlines()
+    drawn = [line for line in lines if line.endswith("_drawn") or "_drawn " in line]
+    schematic = [line for line in lines if line.endswith("_schematic") or "_schematic " in line]
     assert len(drawn) == len(schematic) > 10
     assert text.count("sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6") == 8
     assert text.count(f" {followers.SOURCE_OHM}\n") == 8
