@@ -149,15 +149,11 @@ def main():
     drawn = not any(child.startswith("booquad") for child in children)
     print(f"{CELL} in the run's netlist is {'extracted' if drawn else 'the schematic'}", flush=True)
 
-    # The bias generator only feeds ntail to both cells alike, so its schematic serves when the
-    # run's netlist does not hold it.
+    if not has_subcircuit(cells_text, BIAS):
+        raise SystemExit(f"the run's netlist {ctx.leaves} has no {BIAS}")
     schematic = ctx.workdir / f"{SCHEMATIC_NAME}.spice"
     parts = {part: (netlist.CIRCUITS / f"{part}.spice").read_text() for part in PARTS}
-    texts = [renamed_schematic(parts)]
-    if not has_subcircuit(cells_text, BIAS):
-        texts.append((netlist.CIRCUITS / f"{BIAS}.spice").read_text())
-        print(f"{BIAS} comes from its schematic in circuits", flush=True)
-    schematic.write_text("\n".join(texts))
+    schematic.write_text(renamed_schematic(parts))
     path = ctx.workdir / "followers.sp"
     path.write_text(deck(ctx.header, ctx.leaves, schematic))
     print("running op, ac and the service-mode op", flush=True)
