@@ -129,14 +129,19 @@ def bench_noise(ctx):
         # Run again with a summary, which gives each device's integrated noise.
         totals = sim.noise_totals(
             f"noise v(outp,outn) vin_p dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1")
-        for block, share in measure.noise_shares(totals).items():
+        # Read the groups of drawn cells from their nets, since their devices are only numbered
+        drawn, followers = None, None
+        blocks = netlist.drawn_blocks(ctx)
+        if "booquad_gmcell" in blocks:
+            drawn = netlist.device_groups(ctx.leaves.read_text())
+        if "booquad_followers" in blocks:
+            followers = netlist.follower_groups(ctx.leaves.read_text())
+        for block, share in measure.noise_shares(totals, followers=followers).items():
             report(f"share_{block}_pct", round(share, 2), 3)
 
-        # Split each block by device group; a drawn gm cell's groups come from its nets
-        drawn = None
-        if "booquad_gmcell" in netlist.drawn_blocks(ctx):
-            drawn = netlist.device_groups(ctx.leaves.read_text())
-        for (block, group), share in measure.noise_groups(totals, drawn=drawn).items():
+        # Split each block by device group
+        for (block, group), share in measure.noise_groups(totals, drawn=drawn,
+                                                          followers=followers).items():
             if group != "all":
                 report(f"share_{block}_{group}_pct", round(share, 2), 3)
 

@@ -316,7 +316,8 @@ def _noise_block(name, prefix):
         return "bench"
     path = path[1:]
     # Step through the levels that only group blocks: the loop, both arrays, the four followers
-    while len(path) > 1 and path[0] in GROUPING_LEVELS and path[1].startswith("x"):
+    # A drawn level's devices are numbered (x12), and stay with the level.
+    while len(path) > 1 and path[0] in GROUPING_LEVELS and re.match(r"^x[a-z]", path[1]):
         path = path[1:]
     return path[0].removeprefix("x") if path else "bench"
 
@@ -340,16 +341,19 @@ def _device_powers(totals, prefix):
     return {name: 100 * power / total ** 2 for name, power in powers.items()}
 
 
-def noise_shares(totals, prefix="onoise_total"):
+def noise_shares(totals, prefix="onoise_total", followers=None):
     """Share of the output noise power of each block, in percent.
 
     totals maps ngspice's integrated noise vectors (rms, the whole band) to
     their values: the total under prefix, and each device and its sources.
     A device's total is the vector whose name heads the names of its sources.
+    followers maps the devices of the drawn followers to their follower.
     """
     shares = {}
     for name, share in _device_powers(totals, prefix).items():
         block = _noise_block(name, prefix)
+        if block == "followers":
+            block = _noise_group(name, prefix, followers=followers)[0]
         shares[block] = shares.get(block, 0.0) + share
     return dict(sorted(shares.items()))
 
@@ -370,13 +374,19 @@ GM_CELLS = ("gm1", "gm3", "gm4")
 GROUPING_LEVELS = ("xloop", "xarrays", "xfollowers")
 
 
-def _noise_group(name, prefix, drawn=None):
+def _noise_group(name, prefix, drawn=None, followers=None):
     """Device group of a noise source inside its block, or "all" for a block taken whole.
 
-    drawn maps the instances of a drawn gm cell, which carry no names of their own, to groups.
+    drawn maps the instances of a drawn gm cell, which carry no names of their own, to groups,
+    and followers maps those of the drawn followers to their follower and group.
     """
     block = _noise_block(name, prefix)
     instances = [word for word in name[len(prefix) + 1:].split(".")[1:] if word.startswith("x")]
+    if block == "followers":
+        inside = instances[instances.index("xfollowers") + 1:] if "xfollowers" in instances else []
+        if followers is None or not inside or inside[0] not in followers:
+            raise MeasureError(f"{name} of the drawn followers has no follower")
+        return followers[inside[0]]
     # Drop the path down to the block, then the gm cell's transconductor and gm2's slices.
     while instances and instances[0] in ("xdut",) + GROUPING_LEVELS:
         instances = instances[1:]
@@ -398,11 +408,11 @@ def _noise_group(name, prefix, drawn=None):
     return block, "other"
 
 
-def noise_groups(totals, prefix="onoise_total", drawn=None):
+def noise_groups(totals, prefix="onoise_total", drawn=None, followers=None):
     """Share of the output noise power of each device group in each block, in percent."""
     shares = {}
     for name, share in _device_powers(totals, prefix).items():
-        key = _noise_group(name, prefix, drawn)
+        key = _noise_group(name, prefix, drawn, followers)
         shares[key] = shares.get(key, 0.0) + share
     return dict(sorted(shares.items()))
 

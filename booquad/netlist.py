@@ -229,3 +229,28 @@ def device_groups(text, name="booquad_gmcell"):
         groups[instance] = by_name(sorted(clusters[root])) or (neighbours[0] if neighbours
                                                                else "other")
     return groups
+
+
+# Outputs of the followers cell, each with the input that its follower takes
+FOLLOWER_OUTPUTS = {"outp": "lp_p", "outn": "lp_n", "bpp": "bp_p", "bpn": "bp_n"}
+
+
+def follower_groups(text, name="booquad_followers"):
+    """Follower and device group of each instance of the drawn followers' flat netlist.
+
+    The follower device is the one gated by a node; every other device carries the follower's
+    output or a net of its own instance in its name, and belongs to the sink.
+    """
+    inputs = {node: output for output, node in FOLLOWER_OUTPUTS.items()}
+    groups = {}
+    for instance, nets, _ in _subckt_devices(text, name):
+        terminals = nets[:3]
+        gate = nets[1] if len(nets) > 3 else None
+        if gate in inputs:
+            groups[instance] = (f"buffer_{inputs[gate]}", "follower")
+            continue
+        owners = {output for output in FOLLOWER_OUTPUTS for net in terminals
+                  if net == output or net.startswith(f"xbuffer_{output}_")}
+        groups[instance] = ((f"buffer_{owners.pop()}", "follower_sink") if len(owners) == 1
+                            else ("followers", "other"))
+    return groups

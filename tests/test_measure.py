@@ -376,3 +376,33 @@ def test_noise_groups_of_a_drawn_gm_cell_come_from_its_map():
 def test_noise_groups_refuse_a_total_that_the_devices_do_not_make():
     with pytest.raises(measure.MeasureError):
         measure.noise_groups(dict(GROUP_TOTALS, onoise_total=1e-6))
+
+
+def test_noise_of_drawn_followers_goes_to_each_follower():
+    totals = {
+        "onoise_total": 5e-6,
+        "onoise_total.m.xdut.xfollowers.x26.msky130_fd_pr__nfet_01v8_lvt": 4e-6,
+        "onoise_total.m.xdut.xfollowers.x26.msky130_fd_pr__nfet_01v8_lvt.id": 4e-6,
+        "onoise_total_r.xdut.xfollowers.x7.x0.rbody": 3e-6,
+        "onoise_total_r.xdut.xfollowers.x7.x0.rbody_thermal": 3e-6,
+    }
+    followers = {"x26": ("buffer_outp", "follower"), "x7": ("buffer_outn", "follower_sink")}
+    assert measure.noise_shares(totals, followers=followers) == pytest.approx(
+        {"buffer_outp": 64.0, "buffer_outn": 36.0})
+    assert measure.noise_groups(totals, followers=followers) == pytest.approx(
+        {("buffer_outp", "follower"): 64.0, ("buffer_outn", "follower_sink"): 36.0})
+    with pytest.raises(measure.MeasureError, match="drawn followers"):
+        measure.noise_shares(totals)
+
+
+def test_noise_of_schematic_followers_steps_through_their_cell():
+    totals = {
+        "onoise_total": 5e-6,
+        "onoise_total.m.xdut.xfollowers.xbuffer_outp.xfollower.msky130_fd_pr__nfet_01v8_lvt": 4e-6,
+        "onoise_total.m.xdut.xfollowers.xbuffer_outp.xfollower.msky130_fd_pr__nfet_01v8_lvt.id": 4e-6,
+        "onoise_total.m.xdut.xloop.xarrays.xc1.xswitch0p.msky130_fd_pr__nfet_01v8": 3e-6,
+        "onoise_total.m.xdut.xloop.xarrays.xc1.xswitch0p.msky130_fd_pr__nfet_01v8.id": 3e-6,
+    }
+    assert measure.noise_shares(totals) == pytest.approx({"buffer_outp": 64.0, "c1": 36.0})
+    assert measure.noise_groups(totals) == pytest.approx(
+        {("buffer_outp", "follower"): 64.0, ("c1", "all"): 36.0})

@@ -90,3 +90,33 @@ def test_device_groups_read_a_drawn_cell_from_its_nets():
 def test_device_groups_refuse_a_netlist_without_the_cell():
     with pytest.raises(ValueError, match="no subcircuit booquad_gmcell"):
         netlist.device_groups(SCHEMATIC.replace("booquad_gmcell", "booquad_other"))
+
+
+FOLLOWERS = """\
+.subckt booquad_followers vdd vss lp_p lp_n bp_p bp_n outp outn bpp bpn ntail observe
+X0 xbuffer_outp_sinkfoot ntail outp vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2
+X2 xbuffer_bpn_foot observe vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X3 bpn bp_n vdd bpn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
+X6 vss vss vss sky130_fd_pr__res_high_po_0p69 l=28.61
+X7 xbuffer_outn_sinkfoot xbuffer_outn_foot vss sky130_fd_pr__res_high_po_0p69 l=28.61
+X26 vdd lp_p outp outp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
+.ends
+"""
+
+
+def test_follower_groups_read_each_follower_from_its_nets():
+    groups = netlist.follower_groups(FOLLOWERS)
+    print(f"groups: {groups}")
+    assert groups == {
+        "x0": ("buffer_outp", "follower_sink"),
+        "x2": ("buffer_bpn", "follower_sink"),
+        "x3": ("buffer_bpn", "follower"),
+        "x6": ("followers", "other"),
+        "x7": ("buffer_outn", "follower_sink"),
+        "x26": ("buffer_outp", "follower"),
+    }
+
+
+def test_drawn_followers_keep_their_inside_wires_estimate(tmp_path):
+    text = (netlist.DRAWN_WIRES / "booquad_buffer_inside.spice").read_text()
+    assert "cwell out vss" in text
