@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/booquad.toml
-CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml
+CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml signoff/booquad_gm2.toml \
+	signoff/booquad_capbank.toml signoff/booquad_buffer.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 JOBS ?= 2
 
@@ -31,7 +32,7 @@ blocks:
 		bias_units capbank_codes buffer_ac buffer_hd $(addprefix --corner ,$(CORNERS))
 
 results: signoff
-	$(PYTHON) -m booquad.results booquad booquad_gmcell \
+	$(PYTHON) -m booquad.results booquad booquad_gmcell booquad_gm2 booquad_capbank booquad_buffer \
 		--markdown doc/results/signoff_table.md --rst doc/results/performance.rst
 
 # Plot the datasheet's curves with gm1, gm3 and gm4 from the drawn cell's extraction
