@@ -111,25 +111,35 @@ xncasn outn ncas nmidn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 * NMOS sinks at cmfb, 50 uA per side
 * Repeat the cmfb unit five times per side so that the sink is an exact multiple of the CMFB diode.
 xsinkp1 nmidp cmfb nbotp1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegp1 nbotp1 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegp1a nbotp1 ndegp1mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42 $ first of two strips, 25 kohm with their heads, the CMFB diode's strips
+xndegp1b ndegp1mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkp2 nmidp cmfb nbotp2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegp2 nbotp2 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegp2a nbotp2 ndegp2mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegp2b ndegp2mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkp3 nmidp cmfb nbotp3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegp3 nbotp3 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegp3a nbotp3 ndegp3mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegp3b ndegp3mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkp4 nmidp cmfb nbotp4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegp4 nbotp4 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegp4a nbotp4 ndegp4mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegp4b ndegp4mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkp5 nmidp cmfb nbotp5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegp5 nbotp5 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegp5a nbotp5 ndegp5mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegp5b ndegp5mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkn1 nmidn cmfb nbotn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegn1 nbotn1 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegn1a nbotn1 ndegn1mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegn1b ndegn1mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkn2 nmidn cmfb nbotn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegn2 nbotn2 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegn2a nbotn2 ndegn2mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegn2b ndegn2mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkn3 nmidn cmfb nbotn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegn3 nbotn3 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegn3a nbotn3 ndegn3mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegn3b ndegn3mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkn4 nmidn cmfb nbotn4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegn4 nbotn4 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegn4a nbotn4 ndegn4mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegn4b ndegn4mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 xsinkn5 nmidn cmfb nbotn5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb unit, gm/ID 16 at 2.5 uA/um; lvt for low flicker and a low cmfb node, L 0.5 keeps the cmfb pole high
-xndegn5 nbotn5 vss vss sky130_fd_pr__res_high_po w=0.69 l=51.96
+xndegn5a nbotn5 ndegn5mid vss sky130_fd_pr__res_high_po w=0.69 l=25.42
+xndegn5b ndegn5mid vss vss sky130_fd_pr__res_high_po w=0.69 l=25.42
 
 * replica leg into cmfb
 * Two fifths of one side's fold, source less all tails, leaves what the two cmfb diode units must

@@ -21,7 +21,23 @@ xtailn3 tailn2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0
 * degeneration halves and midpoint switch
 * Halves of 161.7 kohm and the 3 kohm switch make 326.4 kohm, 56.5 x 6.30 kohm less 8 %.
 * The 8 % makes up the narrow pair's lower gm/ID and the tail conductance, so a slice equals 1/74 of the fixed pair.
-xdegp sp midp vss sky130_fd_pr__res_high_po w=0.35 l=161.57
-xdegn sn midn vss sky130_fd_pr__res_high_po w=0.35 l=161.57
+xdegpa sp degp1 vss sky130_fd_pr__res_high_po w=0.35 l=17.09 $ first of nine strips, 161.7 kohm with their heads; 17.09 um sits within 1 % of the fixed strips' length, so both share one row
+xdegpb degp1 degp2 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegpc degp2 degp3 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegpd degp3 degp4 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegpe degp4 degp5 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegpf degp5 degp6 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegpg degp6 degp7 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegph degp7 degp8 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegpi degp8 midp vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegna sn degn1 vss sky130_fd_pr__res_high_po w=0.35 l=17.09 $ copy of the xdegp string
+xdegnb degn1 degn2 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegnc degn2 degn3 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegnd degn3 degn4 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegne degn4 degn5 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegnf degn5 degn6 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegng degn6 degn7 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegnh degn7 degn8 vss sky130_fd_pr__res_high_po w=0.35 l=17.09
+xdegni degn8 midn vss sky130_fd_pr__res_high_po w=0.35 l=17.09
 xswitch midp en midn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode, Ron 3 kohm is 0.7 % of R; minimum W and L keep the midpoint light
 .ends booquad_gm2_slice
