@@ -1,0 +1,130 @@
+"""Transconductance of the drawn gm2 against its schematic at every q code, at one corner."""
+
+import re
+import sys
+from pathlib import Path
+
+from booquad import netlist, spice
+
+CELL = "booquad_gm2"
+PARTS = ["booquad_gm2", "booquad_gm2_slice", "booquad_cmfb"]
+SUFFIX = "_schematic"
+SCHEMATIC_NAME = CELL + SUFFIX
+CODES = range(8)
+BITS = 3
+TAGS = ("drawn", "schematic")
+
+
+def renamed_schematic(texts):
+    """gm2's schematic and its parts under other names, beside the drawn cell.
+
+    texts maps each part to its subcircuit file's text.
+    """
+    out = []
+    for part in PARTS:
+        text = texts.get(part, "")
+        heads = re.findall(rf"^(?:\.subckt|\.ends)\s+{part}\b", text, re.IGNORECASE | re.MULTILINE)
+        if len(heads) != 2:
+            raise ValueError(f"expected one .subckt and one .ends of {part}, found {len(heads)} lines")
+        for name in PARTS:
+            text = re.sub(rf"\b{name}\b", name + SUFFIX, text)
+        out.append(text)
+    return "\n".join(out)
+
+
+def code_steps(code, vdd):
+    """Lines that set the code pins: a source of the whole supply holds a bit low."""
+    lines = []
+    for bit in range(BITS):
+        level = 0 if code >> bit & 1 else f"{vdd:g}"
+        lines.append(f"alter vcode{bit} dc = {level}")
+    return lines
+
+
+def deck(header, cells, schematic, vdd):
+    lines = [
+        "* gm2 transconductance at every q code, drawn and schematic",
+        f".include {header}",
+        f".include {cells}",
+        f".include {schematic}",
+        "vdd vdd 0 {vdd}",
+        "vcm vcm 0 0.9",
+        "vdrivep drivep vcm dc 0 ac 0.5",
+        "vdriven driven vcm dc 0 ac -0.5",
+        "",
+        "* code pins shared by both cells",
+    ]
+    lines += [f"vcode{bit} vdd q_code{bit} dc {{vdd}}" for bit in range(BITS)]
+    for tag, subcircuit in zip(TAGS, (CELL, SCHEMATIC_NAME)):
+        lines += [
+            "",
+            f"* {tag} cell with its outputs held at vcm",
+            f"iref_{tag} vdd iref_{tag} 10u",
+            f"rref_{tag} vdd iref_{tag} 100Meg",
+            f"xbias_{tag} vdd 0 iref_{tag} vcm vdd pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
+            "booquad_bias",
+            f"rinp_{tag} drivep inp_{tag} 1k",
+            f"rinn_{tag} driven inn_{tag} 1k",
+            f"x{tag} vdd 0 inp_{tag} inn_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} vcm "
+            f"q_code0 q_code1 q_code2 pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} {subcircuit}",
+            f"vholdp_{tag} outp_{tag} vcm 0",
+            f"vholdn_{tag} outn_{tag} vcm 0",
+        ]
+    lines += ["", ".control", "set num_threads=1"]
+    for code in CODES:
+        lines += ["", f"* q code {code}", *code_steps(code, vdd), "ac lin 1 10k 10k"]
+        for tag in TAGS:
+            name = f"code{code}_gm_{tag}_us"
+            lines += [f"let {name} = 1e6 * (mag(i(vholdp_{tag})) + mag(i(vholdn_{tag})))",
+                      f"echo {name} = $&{name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def worst_error(figures):
+    """Worst relative Gm error in percent over the codes, refusing a missing or bad figure."""
+    worst = 0.0
+    for code in CODES:
+        values = []
+        for tag in TAGS:
+            name = f"code{code}_gm_{tag}_us"
+            if name not in figures:
+                raise ValueError(f"the run printed no {name}")
+            values.append(figures[name])
+        drawn, schematic = values
+        if not schematic > 0:
+            raise ValueError(f"schematic Gm at q code {code} is not positive")
+        worst = max(worst, 100 * abs(drawn / schematic - 1))
+    return worst
+
+
+def main():
+    ctx = netlist.context()
+    print(f"gm2 transconductance at {ctx.label}", flush=True)
+    cells_text = Path(ctx.leaves).read_text()
+    if not re.search(rf"^\.subckt\s+{CELL}\b", cells_text, re.IGNORECASE | re.MULTILINE):
+        raise SystemExit(f"the run's netlist {ctx.leaves} has no {CELL}")
+    drawn = netlist.drawn_blocks(ctx)
+    print(f"{CELL} in the run's netlist is {'extracted' if CELL in drawn else 'the schematic'}",
+          flush=True)
+
+    schematic = ctx.workdir / f"{SCHEMATIC_NAME}.spice"
+    schematic.write_text(renamed_schematic(
+        {part: (netlist.CIRCUITS / f"{part}.spice").read_text() for part in PARTS}))
+    path = ctx.workdir / "gm2_gm.sp"
+    path.write_text(deck(ctx.header, ctx.leaves, schematic, ctx.vdd))
+    figures = spice.read_figures(spice.run_batch(path, ctx.workdir))
+    try:
+        error = worst_error(figures)
+    except ValueError as problem:
+        raise SystemExit(str(problem))
+    for code in CODES:
+        for tag in TAGS:
+            name = f"code{code}_gm_{tag}_us"
+            print(f"{name} = {figures[name]:.5g}", flush=True)
+    print(f"gm_error_pct = {error:.4g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
