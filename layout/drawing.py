@@ -543,3 +543,87 @@ class Layout:
             box(self.top, NWELL, -0.2, bottom, right, top)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(str(path), timestamp=datetime(2000, 1, 1))
+
+
+# booquad_gm2
+def place_strip_heads(layout, row, x, group, heads, local=()):
+    """Place one strip per (top net, bottom net) and take every head run to the channel.
+
+    Adjacent heads on one net are joined in met1. Nets in local stay in the row.
+    """
+    res = res_cell(layout.kit, layout.resistors[group], len(heads))
+    dx = x - res.bbox[0]
+    dy = row.base - res.bbox[1]
+    layout.top.add(gdstk.Reference(res.cell, (dx, dy)))
+    row.top = max(row.top, res.bbox[3] + dy)
+    tops = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.tops]
+    bottoms = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in res.bottoms]
+
+    # A bottom head reaches the channel on met2 halfway to the next strip.
+    if len(tops) > 1:
+        offset = (tops[1][0] - tops[0][0]) / 2
+    else:
+        offset = (tops[0][2] - tops[0][0]) / 2 + 0.3
+    right = x + res.bbox[2] - res.bbox[0]
+
+    for side, found in ((0, tops), (1, bottoms)):
+        nets = [pair[side] for pair in heads]
+        start = 0
+        while start < len(nets):
+            end = start
+            while end + 1 < len(nets) and nets[end + 1] == nets[start]:
+                end += 1
+            net = nets[start]
+
+            # join the run
+            if end > start:
+                first, last = found[start], found[end]
+                if side == 0:
+                    box(layout.top, MET1, (first[0] + first[2]) / 2 - 0.15, first[3] - 0.3,
+                        (last[0] + last[2]) / 2 + 0.15, first[3])
+                else:
+                    box(layout.top, MET1, (first[0] + first[2]) / 2 - 0.15, first[1],
+                        (last[0] + last[2]) / 2 + 0.15, first[1] + 0.3)
+            if net in local:
+                if nets.count(net) + [pair[1 - side] for pair in heads].count(net) != end - start + 1:
+                    sys.exit(f"{group}: local net {net} is not one run of heads")
+                start = end + 1
+                continue
+
+            # take one head of the run to the channel
+            head = found[(start + end) // 2]
+            cx = (head[0] + head[2]) / 2
+            if side == 0:
+                cy = head[3] - 0.3
+                layout.via1(cx, cy)
+                row.pins.append(Pin(net, cx, cy))
+            else:
+                cy = head[1] + 0.3
+                layout.via1(cx, cy)
+                box(layout.top, MET2, cx - 0.13, cy - 0.16, cx + offset + STUB_WIDTH / 2, cy + 0.16)
+                row.pins.append(Pin(net, cx + offset, cy))
+                right = max(right, cx + offset + 0.2)
+            start = end + 1
+
+    row.right = max(row.right, right)
+    return right + CELL_GAP
+
+
+def place_short_mos(layout, row, x, group, nets, gate):
+    """Place a one-finger device whose strips sit too close for a via pad each.
+
+    Each strip takes its via on a met1 arm outside the device instead.
+    """
+    right = layout.place_mos(row, x, group, [None, None], [gate])
+    mos = mos_cell(layout.kit, layout.mos[group], 1)
+    dx = x - mos.bbox[0]
+    dy = row.base - mos.diff[1]
+    for net, (x0, y0, x1, y1), outward in zip(nets, mos.strips, (-1, 1)):
+        cx = (x0 + x1) / 2 + dx
+        cy = (y0 + y1) / 2 + dy
+        arm = cx + outward * 0.5
+        box(layout.top, MET1, cx, cy - 0.16, arm, cy + 0.16)
+        layout.via1(arm, cy)
+        row.pins.append(Pin(net, arm, cy))
+    row.right = max(row.right, right - CELL_GAP + 0.2)
+    return right + 0.2

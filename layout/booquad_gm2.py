@@ -1,0 +1,357 @@
+# booquad gm2 layout
+
+import sys
+
+from drawing import (BUILD, ROOT, ROW_LEFT, Layout, alternate, check_schematic, place_short_mos,
+                     place_strip_heads)
+
+# device sizes
+# MOS groups: model, w and l of each schematic instance, drawn finger width.
+# Every finger of a device wider than 7 um stays at 7 um or more, in the schematic device's model bin.
+# The PMOS sources and their replica share 12.16 um fingers, so the two fifths hold finger for finger.
+MOS = {
+    "pair": ("nfet_01v8_lvt", 52.4, 1, 13.1),
+    "pair_replica": ("nfet_01v8_lvt", 10.48, 1, 10.48),
+    "tail": ("nfet_01v8_lvt", 3.2, 2, 3.2),
+    "slice_pair": ("nfet_01v8_lvt", 0.71, 1, 0.71),
+    "slice_tail": ("nfet_01v8_lvt", 1.9, 2, 1.9),
+    "slice_switch": ("nfet_01v8", 0.42, 0.15, 0.42),
+    "switch": ("nfet_01v8", 31.08, 0.15, 7.77),
+    "switch_finger": ("nfet_01v8", 7.77, 0.15, 7.77),
+    "sink": ("nfet_01v8_lvt", 4, 0.5, 4),
+    "ncas": ("nfet_01v8", 20, 0.5, 10),
+    "gate_diode": ("nfet_01v8_lvt", 1, 0.5, 1),
+    "cmfb_pair": ("nfet_01v8_lvt", 10, 1, 5),
+    "source": ("pfet_01v8_lvt", 121.6, 1, 12.16),
+    "source_replica": ("pfet_01v8_lvt", 48.64, 1, 12.16),
+    "pcas": ("pfet_01v8_lvt", 50, 0.5, 10),
+    "pcas_replica": ("pfet_01v8_lvt", 28, 0.5, 7),
+    "load": ("pfet_01v8_lvt", 10, 0.5, 10),
+    "load_cascode": ("pfet_01v8_lvt", 20, 1, 10),
+    "cascode_bias": ("pfet_01v8_lvt", 1.4, 4, 1.4),
+}
+
+# Resistor groups: strip width, strip l, strips per schematic device.
+RESISTORS = {
+    "fixed_degen": (0.35, 17.21, 1),
+    "slice_degen": (0.35, 17.09, 9),
+    "source": (2.85, 9.59, 1),
+    "tail_foot": (0.69, 28.61, 1),
+    "sink": (0.69, 25.42, 2),
+    "cmfb_degen": (0.35, 25.77, 2),
+    "sense": (0.69, 20.09, 2),
+    "gate": (0.69, 22.33, 16),
+}
+
+# half units of each tail, each on a foot strip of its own
+TAIL_UNITS = {"p": 13, "n": 13, "r": 5}
+SINKS = 5
+SLICES = ["1", "2a", "2b", "4a", "4b", "4c", "4d"]
+SLICE_CODE = {"1": "q_code0", "2": "q_code1", "4": "q_code2"}
+REPLICA_STACKS = 4
+
+# schematic instances of each group
+INSTANCES = {
+    "pair": ["xfixinp", "xfixinn"],
+    "pair_replica": ["xrepinp", "xrepinn"],
+    "tail": [f"xfixtail{side}{unit}" for side in "pn" for unit in range(1, TAIL_UNITS[side] + 1)]
+    + [f"xreptail{unit}" for unit in range(1, TAIL_UNITS["r"] + 1)]
+    + [f"xtail{pair}{end}{level}" for pair in "pn" for end in "ab" for level in (1, 2)]
+    + ["xcascodetail1", "xcascodetail2"],
+    "slice_pair": ["xinp", "xinn"],
+    "slice_tail": [f"xtail{side}{level}" for side in "pn" for level in (1, 2, 3)]
+    + [f"xrepslice{stack}{level}" for stack in range(1, REPLICA_STACKS + 1) for level in "abc"],
+    "slice_switch": ["xswitch"],
+    "switch": ["xfixswitch"],
+    "sink": [f"xsink{side}{unit}" for side in "pn" for unit in range(1, SINKS + 1)]
+    + ["xdiode1", "xdiodecascode1", "xdiode2", "xdiodecascode2"],
+    "ncas": ["xncasp", "xncasn"],
+    "gate_diode": ["xgatediode"],
+    "cmfb_pair": ["xsensep", "xrefp", "xsensen", "xrefn"],
+    "source": ["xpsrcp", "xpsrcn"],
+    "source_replica": ["xrepsrc"],
+    "pcas": ["xpcasp", "xpcasn"],
+    "pcas_replica": ["xrepcas"],
+    "load": ["xloadsense", "xmirror"],
+    "load_cascode": ["xloadcascode", "xmirrorcascode"],
+    "cascode_bias": ["xcascodebias", "xgatesource"],
+    "fixed_degen": [f"xfixdeg{side}{strip}" for side in "pn" for strip in range(1, 9)],
+    "slice_degen": ["xdegp", "xdegn"],
+    "source": ["xpdegp", "xpdegn"] + [f"xrrep{strip}{chain}" for chain in "ab" for strip in range(1, 6)],
+    "tail_foot": [f"xrfixtail{side}{unit}" for side in "pn" for unit in range(1, TAIL_UNITS[side] + 1)]
+    + [f"xrreptail{unit}" for unit in range(1, TAIL_UNITS["r"] + 1)],
+    "sink_resistor": [f"xndeg{side}{unit}" for side in "pn" for unit in range(1, SINKS + 1)]
+    + ["xrdiode1", "xrdiode2"],
+    "cmfb_degen": ["xdegenp", "xdegenn"],
+    "sense_resistor": ["xrsense", "xrmirror"],
+    "gate_resistor": ["xrgate"],
+}
+RESISTOR_GROUP = {"sink_resistor": "sink", "sense_resistor": "sense", "gate_resistor": "gate"}
+# Single strips are schematic devices of their own, so they are checked by name like a MOS.
+SINGLE_STRIPS = ["fixed_degen", "source", "tail_foot"]
+SCHEMATICS = ["circuits/booquad_gm2.spice", "circuits/booquad_gm2_slice.spice",
+              "circuits/booquad_cmfb.spice"]
+
+# arrangement
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm",
+         "q_code0", "q_code1", "q_code2", "pbias", "pcas", "ncas", "nbias", "ntail"]
+
+# drain and foot of each tail
+TAIL_NETS = {"p": ("fsp", "fixtailpfoot"), "n": ("fsn", "fixtailnfoot"), "r": ("reptail", "reptailfoot")}
+# Groups of the tail row, left to right. The odd half unit of each side goes to opposite ends.
+TAIL_GROUPS = [("p", 7), ("n", 6), ("r", 5), ("n", 7), ("p", 6)]
+
+# Degeneration row, left to right: fixed blocks (F) between the slices, each slice with its
+# p half (p) and n half (n) about the midpoint. Mirror pairs swap p and n, so every code group
+# and the fixed part keep one centroid for both halves.
+DEGENERATION = [("F", ""), ("4a", "pn"), ("2a", "pn"), ("F", ""), ("4b", "pn"), ("1", "pn"),
+                ("4c", "np"), ("F", ""), ("2b", "np"), ("4d", "np"), ("F", "")]
+
+PAIR_UNITS = {
+    "a": (["fsp", "xn", "fsp"], ["inp", "inp"]),
+    "b": (["fsn", "xp", "fsn"], ["inn", "inn"]),
+    "dummy": (["vss", "vss", "vss"], ["vss", "vss"]),
+}
+CMFB_UNITS = {
+    "sensep": (["srcpa", "sense"], ["senp"]),
+    "refp": (["srcpb", "cmfb"], ["vcm"]),
+    "sensen": (["srcna", "sense"], ["senn"]),
+    "refn": (["srcnb", "cmfb"], ["vcm"]),
+    "dummy": (["vss", "vss"], ["vss"]),
+}
+
+
+def tail_row_units():
+    # Each group sits on a diffusion of its own, because no strip can be shared between two feet.
+    units = []
+    for index, (side, count) in enumerate(TAIL_GROUPS):
+        drain, foot = TAIL_NETS[side]
+        strips = alternate(foot, drain, count)
+        if index > len(TAIL_GROUPS) // 2:
+            strips.reverse()
+        units.append((side, strips, ["ntail"] * count))
+    return units
+
+
+def foot_strips():
+    # Interleave the two feet as pnnp about the replica's strips, with a dummy at both ends.
+    half = "pnnppnnppnnp"
+    order = half + "rrprnrr" + half[::-1]
+    return ["vss"] + [TAIL_NETS[side][1] for side in order] + ["vss"]
+
+
+def series(first, last, count, prefix):
+    """Heads of count strips in series, turning at alternate ends, with their inner nets."""
+    nets = [first] + [f"{prefix}{index}" for index in range(1, count)] + [last]
+    heads = []
+    for index in range(count):
+        ends = (nets[index], nets[index + 1])
+        heads.append(ends if index % 2 == 0 else ends[::-1])
+    return heads, nets[1:-1]
+
+
+def slice_block(name, order):
+    """Heads of one slice's two halves, each from its source at the outside to its midpoint."""
+    strips = RESISTORS["slice_degen"][2]
+    p_heads, p_inner = series(f"sp{name}", f"midp{name}", strips, f"s{name}p")
+    n_heads, n_inner = series(f"sn{name}", f"midn{name}", strips, f"s{name}n")
+    heads = p_heads + n_heads[::-1]
+    if order == "np":
+        heads.reverse()
+    return heads, p_inner + n_inner
+
+
+def fixed_block():
+    return [("fsp", "fmp"), ("fsn", "fmn"), ("fsn", "fmn"), ("fsp", "fmp")]
+
+
+def source_heads():
+    # Two strings of five replica strips about the p and n source strips.
+    first, first_inner = series("vdd", "reptop", 5, "repa")
+    second, second_inner = series("vdd", "reptop", 5, "repb")
+    heads = first + [("vdd", "ptopp"), ("vdd", "ptopn")] + second[::-1]
+    return heads, first_inner + second_inner
+
+
+def slice_tail_strips(name):
+    # Both stacks of one slice, mirrored about their ground strip.
+    return [f"sp{name}", None, None, "vss", None, None, f"sn{name}"], ["nbias"] * 6
+
+
+def device_lines(paths):
+    """Copy of the schematics without the lines that call subcircuits, which have no kit model."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    copies = []
+    for path in paths:
+        lines = [line for line in (ROOT / path).read_text().splitlines()
+                 if not line.startswith(("x", "+")) or "sky130_fd_pr__" in line]
+        copy = BUILD / f"devices_{path.rsplit('/', 1)[-1]}"
+        copy.write_text("\n".join(lines) + "\n")
+        copies.append(copy)
+    return copies
+
+
+def build():
+    singles = {group: ("res_high_po", *RESISTORS[group][:2], None) for group in SINGLE_STRIPS}
+    check_schematic(device_lines(SCHEMATICS), INSTANCES, MOS | singles, RESISTORS, RESISTOR_GROUP)
+    layout = Layout("booquad_gm2", MOS, RESISTORS)
+
+    # check the tail rows and the degeneration row against the unit counts
+    units = tail_row_units()
+    feet = foot_strips()
+    for side, count in TAIL_UNITS.items():
+        drawn = sum(len(gates) for unit, _, gates in units if unit == side)
+        strips = feet.count(TAIL_NETS[side][1])
+        if drawn != count or strips != count:
+            sys.exit(f"tail {side}: {drawn} half units and {strips} foot strips drawn for {count}")
+    slices = [name for name, _ in DEGENERATION if name != "F"]
+    fixed = 4 * sum(1 for name, _ in DEGENERATION if name == "F")
+    if sorted(slices) != sorted(SLICES) or fixed != len(INSTANCES["fixed_degen"]):
+        sys.exit("degeneration row: slices or fixed strips differ from the schematic")
+
+    # place the long resistors
+    # The two diode units' strips take the middle of the sink strips.
+    row = layout.start_row("long resistors")
+    strings = []
+    blocks = [("botp1", "botn1"), ("botp2", "botn2"), ("botp3", "botn3"), ("diodebot1", "diodebot2"),
+              ("botn4", "botp4"), ("botn5", "botp5")]
+    for block, (first, second) in enumerate(blocks):
+        strings += [(first, "vss", [4 * block, 4 * block + 3]),
+                    (second, "vss", [4 * block + 1, 4 * block + 2])]
+    x = layout.place_res(row, ROW_LEFT, "sink", 4 * len(blocks), strings)
+    x = layout.place_res(row, x + 1.0, "gate", 16, [("gatebottom", "vss", list(range(16)))])
+    x = layout.place_res(row, x, "cmfb_degen", 4, [("srcpa", "srcpb", [0, 3]), ("srcna", "srcnb", [1, 2])])
+    x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
+    layout.finish_row(row)
+
+    # place the tail feet and the PMOS source strings
+    row = layout.start_row("short resistors")
+    x = layout.place_res_strips(row, ROW_LEFT, "tail_foot", feet, "vss")
+    heads, inner = source_heads()
+    place_strip_heads(layout, row, x + 1.0, "source", heads, inner)
+    layout.finish_row(row)
+
+    # place the degeneration strips, fixed and switched, between two dummies
+    row = layout.start_row("degeneration")
+    x = place_strip_heads(layout, row, ROW_LEFT, "fixed_degen", [("vss", "vss")])
+    for name, order in DEGENERATION:
+        if name == "F":
+            x = place_strip_heads(layout, row, x, "fixed_degen", fixed_block())
+        else:
+            heads, inner = slice_block(name, order)
+            x = place_strip_heads(layout, row, x, "slice_degen", heads, inner)
+    place_strip_heads(layout, row, x, "fixed_degen", [("vss", "vss")])
+    layout.finish_row(row)
+
+    # place the fixed and replica tail half units between grounded dummies
+    row = layout.start_row("tails", rail="vss")
+    x = layout.place_mos(row, ROW_LEFT, "tail", ["vss", "vss"], ["vss"])
+    for _, strips, gates in units:
+        x = layout.place_mos(row, x, "tail", strips, gates)
+    layout.place_mos(row, x, "tail", ["vss", "vss"], ["vss"])
+    layout.finish_row(row)
+
+    # place the slice tail stacks in the degeneration row's order, the replica's in the middle
+    row = layout.start_row("slice tails", rail="vss")
+    x = layout.place_mos(row, ROW_LEFT, "slice_tail", ["vss", "vss"], ["vss"])
+    order = [name for name, _ in DEGENERATION if name != "F"]
+    middle = len(order) // 2
+    for index, name in enumerate(order):
+        if index == middle:
+            for _ in range(REPLICA_STACKS // 2):
+                x = layout.place_mos(row, x, "slice_tail",
+                                     ["reptail", None, None, "vss", None, None, "reptail"], ["nbias"] * 6)
+        x = layout.place_mos(row, x, "slice_tail", *slice_tail_strips(name))
+    layout.place_mos(row, x, "slice_tail", ["vss", "vss"], ["vss"])
+    layout.finish_row(row)
+
+    # place the slice pairs with their switches, then the fixed switch
+    row = layout.start_row("slice pairs", rail="vss")
+    x = layout.place_mos(row, ROW_LEFT, "slice_pair", ["vss", "vss"], ["vss"])
+    for name in order:
+        x = layout.place_mos(row, x, "slice_pair", ["xn", f"sp{name}"], ["inp"])
+        x = place_short_mos(layout, row, x, "slice_switch", [f"midp{name}", f"midn{name}"], SLICE_CODE[name[0]])
+        x = layout.place_mos(row, x, "slice_pair", [f"sn{name}", "xp"], ["inn"])
+    x = layout.place_mos(row, x, "slice_pair", ["vss", "vss"], ["vss"])
+    # The kit's generator puts every other gate contact of an L 0.15 device below its diffusion,
+    # so the fixed switch is drawn finger by finger, mirrored about fmn.
+    x += 1.0
+    for index in range(layout.fingers("switch")):
+        strips = ["fmp", "fmn"] if index % 2 == 0 else ["fmn", "fmp"]
+        x = place_short_mos(layout, row, x, "switch_finger", strips, "vdd")
+    layout.finish_row(row)
+
+    # place the CMFB tail stacks, each pair mirrored about its ground strip
+    row = layout.start_row("cmfb tails", rail="vss")
+    x = layout.place_mos(row, ROW_LEFT, "tail", ["srcpa", None, "vss", None, "srcpb"], ["nbias"] * 4)
+    x = layout.place_mos(row, x, "tail", ["srcnb", None, "vss", None, "srcna"], ["nbias"] * 4)
+    layout.finish_row(row)
+
+    # place the CMFB pair and the fixed pair, common centroid over two rows, and the replica pair
+    rows = (("pair a", "dummy a b dummy", "dummy sensep refp sensen refn dummy", True),
+            ("pair b", "dummy b a dummy", "dummy refn sensen refp sensep dummy", False))
+    for group, table, column in (("pair", PAIR_UNITS, 1), ("cmfb_pair", CMFB_UNITS, 2)):
+        for unit in table:
+            count = sum(row[column].split().count(unit) for row in rows)
+            if unit != "dummy" and count * len(table[unit][1]) != layout.fingers(group):
+                sys.exit(f"{group}: {count} units {unit} drawn for w {MOS[group][1]}")
+    for name, pair, cmfb, replica in rows:
+        row = layout.start_row(name, rail="vss")
+        x = ROW_LEFT
+        for unit in cmfb.split():
+            x = layout.place_mos(row, x, "cmfb_pair", *CMFB_UNITS[unit])
+        x += 1.0
+        for unit in pair.split():
+            x = layout.place_mos(row, x, "pair", *PAIR_UNITS[unit])
+        if replica:
+            layout.place_mos(row, x + 2.0, "pair_replica", ["reptail", "repfold", "reptail"], ["inp", "inn"])
+        layout.finish_row(row)
+
+    # place the sinks with the two diode units in their middle, the NMOS cascodes and the gate diode
+    row = layout.start_row("sinks", rail="vss")
+    x = ROW_LEFT
+    for strips, gates in ((["botp1", "nmidp", "botp2"], ["cmfb"] * 2),
+                          (["botn1", "nmidn", "botn2"], ["cmfb"] * 2),
+                          (["botp5", "nmidp"], ["cmfb"]),
+                          (["diodebot1", None, "cmfb", None, "diodebot2"], ["cmfb", "gate", "gate", "cmfb"]),
+                          (["nmidn", "botn5"], ["cmfb"]),
+                          (["botn3", "nmidn", "botn4"], ["cmfb"] * 2),
+                          (["botp3", "nmidp", "botp4"], ["cmfb"] * 2)):
+        x = layout.place_mos(row, x, "sink", strips, gates)
+    for side in "pn":
+        x = layout.place_mos(row, x, "ncas", *layout.fingered("ncas", f"nmid{side}", f"out{side}", "ncas"))
+    x = layout.place_mos(row, x + 1.0, "gate_diode", ["gate", "gatebottom"], ["gate"])
+    layout.place_mos(row, x + 1.0, "tail", ["cascode", None, "vss"], ["nbias", "nbias"])
+    layout.finish_row(row)
+
+    # place the PMOS cascodes, CMFB loads and sources
+    row = layout.start_row("cascodes", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "pcas", *layout.fingered("pcas", "xp", "outp", "pcas"))
+    x = layout.place_mos(row, x + 1.0, "pcas_replica",
+                         *layout.fingered("pcas_replica", "repfold", "cmfb", "pcas"))
+    layout.place_mos(row, x + 1.0, "pcas", *layout.fingered("pcas", "xn", "outn", "pcas"))
+    layout.finish_row(row)
+
+    row = layout.start_row("cmfb loads", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "load", *layout.fingered("load", "sensetop", "sensemid", "sense"))
+    x = layout.place_mos(row, x, "load_cascode",
+                         *layout.fingered("load_cascode", "sensemid", "sense", "cascode"))
+    x = layout.place_mos(row, x, "load_cascode",
+                         *layout.fingered("load_cascode", "mirrormid", "cmfb", "cascode"))
+    x = layout.place_mos(row, x, "load", *layout.fingered("load", "mirrortop", "mirrormid", "sense"))
+    x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "cascode"], ["cascode"])
+    layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "gate"], ["cascode"])
+    layout.finish_row(row)
+
+    row = layout.start_row("sources", rail="vdd")
+    x = layout.place_mos(row, ROW_LEFT, "source", *layout.fingered("source", "ptopp", "xp", "pbias"))
+    x = layout.place_mos(row, x + 1.0, "source_replica",
+                         *layout.fingered("source_replica", "reptop", "repfold", "pbias"))
+    layout.place_mos(row, x + 1.0, "source", *layout.fingered("source", "ptopn", "xn", "pbias"))
+    layout.finish_row(row)
+
+    layout.finish("booquad_gm2", PORTS)
+
+
+if __name__ == "__main__":
+    build()
