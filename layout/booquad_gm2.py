@@ -2,8 +2,8 @@
 
 import sys
 
-from drawing import (BUILD, ROOT, ROW_LEFT, Layout, alternate, check_schematic, place_short_mos,
-                     place_strip_heads)
+from drawing import (BUILD, ROOT, ROW_LEFT, Layout, alternate, check_schematic, finish_isolated,
+                     place_short_mos, place_strip_heads)
 
 # device sizes
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
@@ -112,6 +112,8 @@ PAIR_UNITS = {
     "b": (["fsn", "xp", "fsn"], ["inn", "inn"]),
     "dummy": (["vss", "vss", "vss"], ["vss", "vss"]),
 }
+PAIR_ROWS = (("pair a", "dummy a b dummy", "dummy sensep refp sensen refn dummy", True),
+             ("pair b", "dummy b a dummy", "dummy refn sensen refp sensep dummy", False))
 CMFB_UNITS = {
     "sensep": (["srcpa", "sense"], ["senp"]),
     "refp": (["srcpb", "cmfb"], ["vcm"]),
@@ -191,12 +193,7 @@ def device_lines(paths):
     return copies
 
 
-def build():
-    singles = {group: ("res_high_po", *RESISTORS[group][:2], None) for group in SINGLE_STRIPS}
-    check_schematic(device_lines(SCHEMATICS), INSTANCES, MOS | singles, RESISTORS, RESISTOR_GROUP)
-    layout = Layout("booquad_gm2", MOS, RESISTORS)
-
-    # check the tail rows and the degeneration row against the unit counts
+def check_counts(layout):
     units = tail_row_units()
     feet = foot_strips()
     for side, count in TAIL_UNITS.items():
@@ -208,30 +205,21 @@ def build():
     fixed = 4 * sum(1 for name, _ in DEGENERATION if name == "F")
     if sorted(slices) != sorted(SLICES) or fixed != len(INSTANCES["fixed_degen"]):
         sys.exit("degeneration row: slices or fixed strips differ from the schematic")
+    for group, table, column in (("pair", PAIR_UNITS, 1), ("cmfb_pair", CMFB_UNITS, 2)):
+        for unit in table:
+            count = sum(row[column].split().count(unit) for row in PAIR_ROWS)
+            if unit != "dummy" and count * len(table[unit][1]) != layout.fingers(group):
+                sys.exit(f"{group}: {count} units {unit} drawn for w {MOS[group][1]}")
 
-    # place the long resistors
-    # The two diode units' strips take the middle of the sink strips.
-    row = layout.start_row("long resistors")
-    strings = []
-    blocks = [("botp1", "botn1"), ("botp2", "botn2"), ("botp3", "botn3"), ("diodebot1", "diodebot2"),
-              ("botn4", "botp4"), ("botn5", "botp5")]
-    for block, (first, second) in enumerate(blocks):
-        strings += [(first, "vss", [4 * block, 4 * block + 3]),
-                    (second, "vss", [4 * block + 1, 4 * block + 2])]
-    x = layout.place_res(row, ROW_LEFT, "sink", 4 * len(blocks), strings)
-    x = layout.place_res(row, x + 1.0, "gate", 16, [("gatebottom", "vss", list(range(16)))])
-    x = layout.place_res(row, x, "cmfb_degen", 4, [("srcpa", "srcpb", [0, 3]), ("srcna", "srcnb", [1, 2])])
-    x = layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
+
+def tail_feet(layout):
+    row = layout.start_row("tail feet")
+    layout.place_res_strips(row, ROW_LEFT, "tail_foot", foot_strips(), "vss")
     layout.finish_row(row)
 
-    # place the tail feet and the PMOS source strings
-    row = layout.start_row("short resistors")
-    x = layout.place_res_strips(row, ROW_LEFT, "tail_foot", feet, "vss")
-    heads, inner = source_heads()
-    place_strip_heads(layout, row, x + 1.0, "source", heads, inner)
-    layout.finish_row(row)
 
-    # place the degeneration strips, fixed and switched, between two dummies
+def degeneration(layout):
+    # Both ends take a dummy strip.
     row = layout.start_row("degeneration")
     x = place_strip_heads(layout, row, ROW_LEFT, "fixed_degen", [("vss", "vss")])
     for name, order in DEGENERATION:
@@ -243,21 +231,23 @@ def build():
     place_strip_heads(layout, row, x, "fixed_degen", [("vss", "vss")])
     layout.finish_row(row)
 
-    # place the fixed and replica tail half units between grounded dummies
+
+def tails(layout):
     row = layout.start_row("tails", rail="vss")
     x = layout.place_mos(row, ROW_LEFT, "tail", ["vss", "vss"], ["vss"])
-    for _, strips, gates in units:
+    for _, strips, gates in tail_row_units():
         x = layout.place_mos(row, x, "tail", strips, gates)
     layout.place_mos(row, x, "tail", ["vss", "vss"], ["vss"])
     layout.finish_row(row)
 
-    # place the slice tail stacks in the degeneration row's order, the replica's in the middle
+
+def slice_tails(layout):
+    # The slices keep the degeneration row's order, with the replica's stacks in the middle.
     row = layout.start_row("slice tails", rail="vss")
     x = layout.place_mos(row, ROW_LEFT, "slice_tail", ["vss", "vss"], ["vss"])
     order = [name for name, _ in DEGENERATION if name != "F"]
-    middle = len(order) // 2
     for index, name in enumerate(order):
-        if index == middle:
+        if index == len(order) // 2:
             for _ in range(REPLICA_STACKS // 2):
                 x = layout.place_mos(row, x, "slice_tail",
                                      ["reptail", None, None, "vss", None, None, "reptail"], ["nbias"] * 6)
@@ -265,14 +255,16 @@ def build():
     layout.place_mos(row, x, "slice_tail", ["vss", "vss"], ["vss"])
     layout.finish_row(row)
 
-    # place the slice pairs with their switches, then the fixed switch
+
+def slice_pairs(layout):
     row = layout.start_row("slice pairs", rail="vss")
     x = layout.place_mos(row, ROW_LEFT, "slice_pair", ["vss", "vss"], ["vss"])
-    for name in order:
+    for name in (name for name, _ in DEGENERATION if name != "F"):
         x = layout.place_mos(row, x, "slice_pair", ["xn", f"sp{name}"], ["inp"])
         x = place_short_mos(layout, row, x, "slice_switch", [f"midp{name}", f"midn{name}"], SLICE_CODE[name[0]])
         x = layout.place_mos(row, x, "slice_pair", [f"sn{name}", "xp"], ["inn"])
     x = layout.place_mos(row, x, "slice_pair", ["vss", "vss"], ["vss"])
+
     # The kit's generator puts every other gate contact of an L 0.15 device below its diffusion,
     # so the fixed switch is drawn finger by finger, mirrored about fmn.
     x += 1.0
@@ -281,21 +273,34 @@ def build():
         x = place_short_mos(layout, row, x, "switch_finger", strips, "vdd")
     layout.finish_row(row)
 
-    # place the CMFB tail stacks, each pair mirrored about its ground strip
-    row = layout.start_row("cmfb tails", rail="vss")
-    x = layout.place_mos(row, ROW_LEFT, "tail", ["srcpa", None, "vss", None, "srcpb"], ["nbias"] * 4)
-    x = layout.place_mos(row, x, "tail", ["srcnb", None, "vss", None, "srcna"], ["nbias"] * 4)
+
+def long_resistors(layout):
+    # The two diode units' strips take the middle of the sink strips.
+    row = layout.start_row("long resistors")
+    strings = []
+    blocks = [("botp1", "botn1"), ("botp2", "botn2"), ("botp3", "botn3"), ("diodebot1", "diodebot2"),
+              ("botn4", "botp4"), ("botn5", "botp5")]
+    for block, (first, second) in enumerate(blocks):
+        strings += [(first, "vss", [4 * block, 4 * block + 3]),
+                    (second, "vss", [4 * block + 1, 4 * block + 2])]
+    x = layout.place_res(row, ROW_LEFT, "sink", 4 * len(blocks), strings)
+    x = layout.place_res(row, x + 1.0, "gate", 16, [("gatebottom", "vss", list(range(16)))])
+    x = layout.place_res(row, x, "cmfb_degen", 4, [("srcpa", "srcpb", [0, 3]), ("srcna", "srcnb", [1, 2])])
+    layout.place_res(row, x, "sense", 4, [("vdd", "sensetop", [0, 3]), ("vdd", "mirrortop", [1, 2])])
     layout.finish_row(row)
 
-    # place the CMFB pair and the fixed pair, common centroid over two rows, and the replica pair
-    rows = (("pair a", "dummy a b dummy", "dummy sensep refp sensen refn dummy", True),
-            ("pair b", "dummy b a dummy", "dummy refn sensen refp sensep dummy", False))
-    for group, table, column in (("pair", PAIR_UNITS, 1), ("cmfb_pair", CMFB_UNITS, 2)):
-        for unit in table:
-            count = sum(row[column].split().count(unit) for row in rows)
-            if unit != "dummy" and count * len(table[unit][1]) != layout.fingers(group):
-                sys.exit(f"{group}: {count} units {unit} drawn for w {MOS[group][1]}")
-    for name, pair, cmfb, replica in rows:
+
+def cmfb_tails(layout):
+    # Each pair of stacks is mirrored about its ground strip.
+    row = layout.start_row("cmfb tails", rail="vss")
+    x = layout.place_mos(row, ROW_LEFT, "tail", ["srcpa", None, "vss", None, "srcpb"], ["nbias"] * 4)
+    layout.place_mos(row, x, "tail", ["srcnb", None, "vss", None, "srcna"], ["nbias"] * 4)
+    layout.finish_row(row)
+
+
+def pairs(layout):
+    # The CMFB pair and the fixed pair are common centroid over two rows.
+    for name, pair, cmfb, replica in PAIR_ROWS:
         row = layout.start_row(name, rail="vss")
         x = ROW_LEFT
         for unit in cmfb.split():
@@ -307,7 +312,9 @@ def build():
             layout.place_mos(row, x + 2.0, "pair_replica", ["reptail", "repfold", "reptail"], ["inp", "inn"])
         layout.finish_row(row)
 
-    # place the sinks with the two diode units in their middle, the NMOS cascodes and the gate diode
+
+def sinks(layout):
+    # The two diode units sit in the middle of the sinks.
     row = layout.start_row("sinks", rail="vss")
     x = ROW_LEFT
     for strips, gates in ((["botp1", "nmidp", "botp2"], ["cmfb"] * 2),
@@ -324,14 +331,9 @@ def build():
     layout.place_mos(row, x + 1.0, "tail", ["cascode", None, "vss"], ["nbias", "nbias"])
     layout.finish_row(row)
 
-    # place the PMOS cascodes, CMFB loads and sources
-    row = layout.start_row("cascodes", rail="vdd")
-    x = layout.place_mos(row, ROW_LEFT, "pcas", *layout.fingered("pcas", "xp", "outp", "pcas"))
-    x = layout.place_mos(row, x + 1.0, "pcas_replica",
-                         *layout.fingered("pcas_replica", "repfold", "cmfb", "pcas"))
-    layout.place_mos(row, x + 1.0, "pcas", *layout.fingered("pcas", "xn", "outn", "pcas"))
-    layout.finish_row(row)
 
+def cmfb_loads(layout):
+    # The replica cascode drives cmfb, so it sits with the CMFB's mirror.
     row = layout.start_row("cmfb loads", rail="vdd")
     x = layout.place_mos(row, ROW_LEFT, "load", *layout.fingered("load", "sensetop", "sensemid", "sense"))
     x = layout.place_mos(row, x, "load_cascode",
@@ -340,17 +342,48 @@ def build():
                          *layout.fingered("load_cascode", "mirrormid", "cmfb", "cascode"))
     x = layout.place_mos(row, x, "load", *layout.fingered("load", "mirrortop", "mirrormid", "sense"))
     x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "cascode"], ["cascode"])
-    layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "gate"], ["cascode"])
+    x = layout.place_mos(row, x + 1.0, "cascode_bias", ["vdd", "gate"], ["cascode"])
+    layout.place_mos(row, x + 1.0, "pcas_replica", *layout.fingered("pcas_replica", "repfold", "cmfb", "pcas"))
     layout.finish_row(row)
 
+
+def sources(layout):
+    # Each cascode sits beside its own source.
     row = layout.start_row("sources", rail="vdd")
-    x = layout.place_mos(row, ROW_LEFT, "source", *layout.fingered("source", "ptopp", "xp", "pbias"))
+    x = layout.place_mos(row, ROW_LEFT, "pcas", *layout.fingered("pcas", "xp", "outp", "pcas"))
+    x = layout.place_mos(row, x + 1.0, "source", *layout.fingered("source", "ptopp", "xp", "pbias"))
     x = layout.place_mos(row, x + 1.0, "source_replica",
                          *layout.fingered("source_replica", "reptop", "repfold", "pbias"))
-    layout.place_mos(row, x + 1.0, "source", *layout.fingered("source", "ptopn", "xn", "pbias"))
+    x = layout.place_mos(row, x + 1.0, "source", *layout.fingered("source", "ptopn", "xn", "pbias"))
+    layout.place_mos(row, x + 1.0, "pcas", *layout.fingered("pcas", "xn", "outn", "pcas"))
     layout.finish_row(row)
 
-    layout.finish("booquad_gm2", PORTS)
+
+def source_resistors(layout):
+    row = layout.start_row("source resistors")
+    heads, inner = source_heads()
+    place_strip_heads(layout, row, ROW_LEFT, "source", heads, inner)
+    layout.finish_row(row)
+
+
+# Nets of the common-mode loop whose trunks keep a free slot either side. Coupling between
+# neighbouring trunks, sense to outp and cmfb to nmidp above all, took 9 degrees of phase margin at ff.
+ISOLATED = {"cmfb", "sense", "sensemid", "mirrormid", "outp", "outn", "senp", "senn", "nmidp", "nmidn"}
+
+# Rows from the bottom up. The CMFB's resistors, tails, pair, sinks and loads sit in
+# neighbouring rows, because wiring on its nodes costs common-mode phase margin.
+ROWS = [tail_feet, degeneration, tails, slice_tails, slice_pairs, long_resistors, cmfb_tails, sinks,
+        pairs, cmfb_loads, sources, source_resistors]
+
+
+def build():
+    singles = {group: ("res_high_po", *RESISTORS[group][:2], None) for group in SINGLE_STRIPS}
+    check_schematic(device_lines(SCHEMATICS), INSTANCES, MOS | singles, RESISTORS, RESISTOR_GROUP)
+    layout = Layout("booquad_gm2", MOS, RESISTORS)
+    check_counts(layout)
+    for row in ROWS:
+        row(layout)
+    finish_isolated(layout, "booquad_gm2", PORTS, ISOLATED)
 
 
 if __name__ == "__main__":

@@ -627,3 +627,47 @@ def place_short_mos(layout, row, x, group, nets, gate):
         row.pins.append(Pin(net, arm, cy))
     row.right = max(row.right, right - CELL_GAP + 0.2)
     return right + 0.2
+
+
+def isolated_trunks(layout, width, isolated):
+    """Trunks as Layout.trunks draws them, but spaced: two slots apart, three around isolated nets."""
+    reach = {}
+    for channel in layout.channels:
+        for net, (y, xs) in channel.tracks.items():
+            reach.setdefault(net, []).append((y, xs))
+    taken = {}
+    slots = int(width / TRUNK_PITCH)
+    positions = {}
+    nets = sorted((net for net in reach if len(reach[net]) > 1), key=lambda net: (net not in isolated, net))
+    for net in nets:
+        spread = 2 if net in isolated else 1
+        xs = [x for _, pins in reach[net] for x in pins]
+        wanted = min(max(round((sum(xs) / len(xs) - TRUNK_PITCH / 2) / TRUNK_PITCH), 0), slots - 1)
+        for offset in range(2 * slots):
+            slot = wanted + (offset + 1) // 2 * (1 if offset % 2 else -1)
+            if 0 <= slot < slots and all(abs(slot - other) > max(spread, apart)
+                                         for other, apart in taken.items()):
+                break
+        else:
+            sys.exit("no room for another trunk")
+        taken[slot] = spread
+        x = TRUNK_PITCH / 2 + slot * TRUNK_PITCH
+        positions[net] = x
+        ys = [y for y, _ in reach[net]]
+        box(layout.top, MET4, x - TRUNK_WIDTH / 2, min(ys) - TRUNK_WIDTH / 2,
+            x + TRUNK_WIDTH / 2, max(ys) + TRUNK_WIDTH / 2)
+        for y in ys:
+            centred(layout.top, VIA3, x, y, 0.2, 0.2)
+    return positions
+
+
+def finish_isolated(layout, name, ports, isolated):
+    """Finish as Layout.finish does, keeping the isolated nets' trunks clear of their neighbours."""
+    print("trunks and tracks", flush=True)
+    width = max(row.right for row in layout.rows) + 1.0
+    layout.tracks(isolated_trunks(layout, width, isolated), ports)
+    out = BUILD / f"{name}.gds"
+    layout.wells_and_write(out)
+    (x0, y0), (x1, y1) = layout.top.bounding_box()
+    print(f"cell {x1 - x0:.2f} x {y1 - y0:.2f} um", flush=True)
+    print(f"wrote {out.relative_to(ROOT)}", flush=True)
