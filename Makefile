@@ -69,10 +69,12 @@ layout:
 	$(PYTHON) layout/booquad_gmcell.py
 	$(PYTHON) layout/booquad_bias.py
 	$(PYTHON) layout/booquad_followers.py
+	$(PYTHON) layout/booquad_gm2.py
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_followers.py
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gm2.py
 
 logic:
 	$(PYTHON) -m booquad.logic
