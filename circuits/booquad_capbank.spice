@@ -3,8 +3,12 @@
 .subckt booquad_capbank outp outn vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4
 
 * add the grounded fixed part
-xfixedp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.00 pF, common-mode load that sets the CM loop crossover
-xfixedn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.00 pF, common-mode load that sets the CM loop crossover
+* Each 1.00 pF is drawn as two halves of 15.65 um, so that it fits the unit pitch of the
+* common-centroid grid; two halves keep the area and perimeter of one 22.21 um cell to 0.01 %.
+xfixedp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.50 pF, half of the common-mode load that sets the CM loop crossover
+xfixedp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.50 pF, half of the common-mode load that sets the CM loop crossover
+xfixedn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.50 pF, half of the common-mode load that sets the CM loop crossover
+xfixedn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.50 pF, half of the common-mode load that sets the CM loop crossover
 
 * float half the fixed part from outp
 * Both halves are split into eight cells because the MIM generator stops at 30 um a side.
@@ -134,20 +138,5 @@ xbit4n15 outn bottom4n sky130_fd_pr__cap_mim_m3_1 w=18.29 l=18.29 $ 0.68 pF unit
 xbit4n16 outn bottom4n sky130_fd_pr__cap_mim_m3_1 w=18.29 l=18.29 $ 0.68 pF unit
 xswitch4n bottom4n cap_code4 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ triode switch, W scaled with weight for Ron x C of 1.2 ns at ss 125 C, L minimum
 xbypass4n bottom4n cap_code4 outn outn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bottom-plate tie, minimum lvt device, 70 kohm at worst is enough
-
-* estimate the MIM bottom plates
-* The kit's MIM model has no bottom plate to substrate, and these nets are internal, so
-* the estimate of 8 fF per unit cell (met3 at 12.4 aF/um2 over 346 um2 and 41 aF/um
-* over 74 um) sits here rather than in the wire-load file.
-cbottom0p bottom0p vss 8f
-cbottom0n bottom0n vss 8f
-cbottom1p bottom1p vss 16f
-cbottom1n bottom1n vss 16f
-cbottom2p bottom2p vss 32f
-cbottom2n bottom2n vss 32f
-cbottom3p bottom3p vss 64f
-cbottom3n bottom3n vss 64f
-cbottom4p bottom4p vss 128f
-cbottom4n bottom4n vss 128f
 
 .ends booquad_capbank
