@@ -543,3 +543,73 @@ class Layout:
             box(self.top, NWELL, -0.2, bottom, right, top)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(str(path), timestamp=datetime(2000, 1, 1))
+
+
+# booquad_arrays steps
+MET4_LABEL = (71, 5)
+MET2_LABEL = (69, 5)
+MET5 = (72, 20)
+VIA4 = (71, 44)
+CAPM = (89, 44)
+
+
+@dataclass
+class MimCell:
+    cell: gdstk.Cell
+    plate: tuple
+    top: tuple
+    strip: tuple
+    capm: tuple
+
+
+def mim_cell(kit, side):
+    """A square cap_mim_m3_1 from Magic's generator: met3 plate, met4 top and bottom strip."""
+    name = f"cap_mim_m3_1_w{number(side)}_l{number(side)}"
+    settings = {"w": side, "l": side}
+    cell = kit.load(name, generator_script(name, "sky130_fd_pr__cap_mim_m3_1", settings))
+    plates = rectangles(cell, MET3)
+    capms = rectangles(cell, CAPM)
+    metal = sorted(rectangles(cell, MET4), key=lambda m: (m[2] - m[0]) * (m[3] - m[1]))
+    if len(plates) != 1 or len(capms) != 1 or len(metal) != 2:
+        sys.exit(f"{name}: found {len(plates)} plates, {len(capms)} capm and {len(metal)} met4 shapes")
+    strip, top = metal
+    if strip[0] < top[2]:
+        sys.exit(f"{name}: the bottom strip is not right of the top plate")
+    return MimCell(cell, plates[0], top, strip, capms[0])
+
+
+def via2(cell, x, y):
+    centred(cell, MET2, x, y, 0.28, 0.37)
+    centred(cell, VIA2, x, y, 0.2, 0.2)
+    centred(cell, MET3, x, y, 0.33, 0.33)
+
+
+def via3(cell, x, y):
+    centred(cell, MET3, x, y, 0.38, 0.38)
+    centred(cell, VIA3, x, y, 0.2, 0.2)
+    centred(cell, MET4, x, y, 0.34, 0.34)
+
+
+def via4(cell, x, y):
+    centred(cell, MET4, x, y, 1.18, 1.18)
+    centred(cell, VIA4, x, y, 0.8, 0.8)
+    centred(cell, MET5, x, y, 1.6, 1.6)
+
+
+def tap_strip(cell, x0, y0, x1, y1, implant):
+    """A tap strip with its licons, li, mcons and met1, under the implant given."""
+    box(cell, TAP, x0, y0, x1, y1)
+    box(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    box(cell, LI, x0, y0, x1, y1)
+    box(cell, MET1, x0, y0, x1, y1)
+    cy = (y0 + y1) / 2
+    for index in range(int((x1 - x0 - 0.4) / 0.34)):
+        centred(cell, LICON, x0 + 0.285 + index * 0.34, cy, 0.17, 0.17)
+    for index in range(int((x1 - x0 - 0.4) / 0.36)):
+        centred(cell, MCON, x0 + 0.285 + index * 0.36, cy, 0.17, 0.17)
+
+
+def via1_at(cell, x, y):
+    centred(cell, MET1, x, y, 0.32, 0.32)
+    centred(cell, VIA1, x, y, 0.15, 0.15)
+    centred(cell, MET2, x, y, 0.26, 0.32)
