@@ -41,69 +41,84 @@ SCHEMATICS = ["circuits/booquad_capbank.spice"]
 PORTS = ["c1p", "c1n", "c2p", "c2n", "vss"] + [f"cap_code{bit}" for bit in range(BITS)]
 
 # arrangement
-# The active grid is 14 x 12 cells inside a ring of dummies. C2 is C1 turned by 180 degrees
-# about the grid's centre, so the layout holds one half cell placed twice. A quad is four
-# cells placed symmetrically about the centre; C1 takes two of them and C2 the other two.
-COLUMNS = 14
-ROWS = 12
+# The active grid is 12 columns x 14 rows inside a ring of dummies. C2 is C1 turned by
+# 180 degrees about the grid's centre, so the layout holds one half cell placed twice.
+# Each column is split into a lower and an upper half column of seven cells, and each half
+# column holds the top plates of one output only, so that the met5 spine joining them runs
+# over its own plates. C1 takes the lower halves of the A columns and the upper halves of
+# the others, a checkerboard of half columns with C2.
+COLUMNS = 12
+ROWS = 14
+HALF = ROWS // 2
+A_PAIRS = [(0, 11), (2, 9), (4, 7)]
+OTHER_PAIRS = [(1, 10), (3, 8), (5, 6)]
+SPINE_NETS = {0: "outp", 11: "outn", 2: "outn", 9: "outp", 4: "outp", 7: "outn",
+              1: "outn", 10: "outp", 3: "outp", 8: "outn", 5: "outn", 6: "outp"}
 
-# Groups of each column pair of the lower-left quadrant (0 outermost), by quad rows
-# (0 outermost). In a pair of quads C1 takes the left column in the first and the right
-# column in the second, so every group of C1 and of C2 has its centroid on the centre.
-PLAN = {
-    0: [("float", (4, 5)), ("bit4", (2, 3)), ("bit4", (0, 1))],
-    1: [("bit4", (4, 5)), ("bit3", (2, 3)), ("fixed", (0, 1))],
-    2: [("bit4", (4, 5)), ("bit4", (2, 3)), ("float", (0, 1))],
-    3: [("bit3", (4, 5)), ("float", (2, 3)), ("bit4", (0, 1))],
-    4: [("float", (4, 5)), ("bit4", (2, 3)), ("bit3", (0, 1))],
-    5: [("bit2", (4, 5)), ("bit3", (2, 3)), ("bit4", (0, 1))],
-    6: [("spare", (0,)), ("bit0", (5,)), ("bit1", (3, 4)), ("bit2", (1, 2))],
+# A quad takes the lower cells of one A pair in row r and the upper cells of one other pair
+# in row 13 - r, so every group of C1, and so of C2, has its centroid on the grid's centre.
+# Quads by row r: A pair, other pair and group. Bit 0 has only two cells: it takes the lower
+# cells next to the centre, half a row below it, and the spare dummies take the upper ones.
+QUADS = {
+    0: [(0, 0, "bit4"), (1, 1, "float"), (2, 2, "bit3")],
+    1: [(0, 1, "bit3"), (1, 2, "bit4"), (2, 0, "float")],
+    2: [(0, 2, "bit4"), (1, 0, "bit4"), (2, 1, "bit2")],
+    3: [(0, 0, "float"), (1, 1, "bit4"), (2, 2, "bit4")],
+    4: [(0, 1, "bit4"), (1, 2, "bit3"), (2, 0, "fixed")],
+    5: [(0, 2, "bit3"), (1, 0, "float"), (2, 1, "bit2")],
+    6: [(0, 1, "bit4"), (1, 2, "bit1"), (2, 0, "bit0/spare")],
 }
 
 # wiring offsets from a row's centre, C1 below it; C2 takes the same offsets above
-STRIPES = {"outp": -5.6, "outn": -2.0}
-BOTTOM_NETS = ["vss"] + [f"bottom{bit}{side}" for bit in range(BITS) for side in SIDES]
+BOTTOM_NETS = (["vss"] + [f"bottom{bit}{side}" for bit in range(BITS) for side in SIDES]
+               + ["outp", "outn"])
 TRACKS = {net: -(0.9 + 0.6 * index) for index, net in enumerate(BOTTOM_NETS)}
 PLATE_GAP = 1.2
 GRID_TRACK_WIDTH = 0.3
 TRUNK_WIDTH = 0.3
-TRUNK_PITCH = 1.5
+TRUNK_PITCH = 1.0
+TRUNK_COLUMN = 4
 DEVICE_PITCH = 2.6
 GROUP_GAP = 3.0
 GATE_VIA_OFFSET = 0.85
 BOTTOM_VIA_OFFSET = 0.6
 CAPM_CLEARANCE = 1.4
+SPINE_WIDTH = 1.6
+BUS_WIDTH = 1.6
+BUS_PITCH = 3.2
+
+# bus rows of the band under the grid, counted from the grid: C1's lower buses here,
+# C1's upper buses in the band over the grid (turned, they are C2's rows 2 and 4 here)
+LOWER_BUSES = {"outp": 1, "outn": 3}
+UPPER_BUSES = {"outp": 2, "outn": 4}
+SIDE_OFFSETS = {"outn": 2.5, "outp": 6.0}
 
 
-def roles(group):
-    """Kind, top net and bottom net of the p and the n cell of one quad."""
+def other(net):
+    return "outn" if net == "outp" else "outp"
+
+
+def role(group, top):
+    """Kind, top net and bottom net of a cell of the group under an output's spine."""
     if group.startswith("bit"):
-        bit = group[3:]
-        return [("unit", "outp", f"bottom{bit}p"), ("unit", "outn", f"bottom{bit}n")]
+        return ("unit", top, f"bottom{group[3:]}{top[-1]}")
     if group == "float":
-        return [("float", "outp", "outn"), ("float", "outn", "outp")]
+        return ("float", top, other(top))
     if group == "fixed":
-        return [("fixed", "outp", "vss"), ("fixed", "outn", "vss")]
-    return [("dummy", "vss", "vss"), ("dummy", "vss", "vss")]
+        return ("fixed", top, "vss")
+    return ("dummy", "vss", "vss")
 
 
 def c1_cells():
     """C1's cells as (column, row, kind, top net, bottom net) in the active grid."""
     cells = []
-    pairs = {}
-    for column, quads in PLAN.items():
-        for group, rows in quads:
-            # Alternate which side takes the lower cell, pair by pair, to balance p and n.
-            flip = pairs.get(group, 0) % 2
-            pairs[group] = pairs.get(group, 0) + 1
-            for position, row in enumerate(rows):
-                x = column if position == 0 else COLUMNS - 1 - column
-                lower, upper = (row, x), (ROWS - 1 - row, x)
-                p_role, n_role = roles(group)
-                if (position + flip) % 2:
-                    lower, upper = upper, lower
-                cells.append((lower[1], lower[0], *p_role))
-                cells.append((upper[1], upper[0], *n_role))
+    for row, quads in QUADS.items():
+        for a_pair, other_pair, group in quads:
+            lower, upper = (group.split("/") * 2)[:2]
+            for column in A_PAIRS[a_pair]:
+                cells.append((column, row, *role(lower, SPINE_NETS[column])))
+            for column in OTHER_PAIRS[other_pair]:
+                cells.append((column, ROWS - 1 - row, *role(upper, SPINE_NETS[column])))
     return cells
 
 
@@ -118,6 +133,13 @@ def check_plan(cells):
         sys.exit("plan: a grid cell is used twice")
     if len(taken | turned_cells) != COLUMNS * ROWS:
         sys.exit("plan: the grid is not filled")
+    for column, row, kind, top, _ in cells:
+        upper = row >= HALF
+        a_column = any(column in pair for pair in A_PAIRS)
+        if upper == a_column:
+            sys.exit(f"plan: cell {column},{row} is in a half column of C2")
+        if kind != "dummy" and top != SPINE_NETS[column]:
+            sys.exit(f"plan: cell {column},{row} has its top on {top} under a {SPINE_NETS[column]} spine")
 
     # count each kind of cell against the schematic
     for kind, top, bottom in {tuple(cell[2:]) for cell in cells if cell[2] != "dummy"}:
@@ -170,24 +192,17 @@ class Half:
 
     def cells(self, cells):
         print("unit cells", flush=True)
+        self.spines = {}
         for column, row, kind, top, bottom in cells:
             shape = self.place_mim(kind, column + 1, row + 1)
             cy = self.y(row + 1)
             if kind == "dummy":
                 self.short(shape)
-                continue
-
-            # join the top plate to its stripe
-            tx = (shape["top"][0] + shape["top"][2]) / 2
-            via4(self.cell, tx, cy + STRIPES[top])
-
-            # take a floating half's bottom plate up to the other output's stripe
-            if kind == "float":
-                strip = shape["strip"]
-                y = cy + STRIPES[bottom]
-                box(self.cell, MET4, strip[2] - 1.18, y - 0.59, strip[2], y + 0.59)
-                via4(self.cell, strip[2] - 0.59, y)
-                continue
+            else:
+                # join the top plate to its half column's spine
+                tx = (shape["top"][0] + shape["top"][2]) / 2
+                via4(self.cell, tx, cy)
+                self.spines.setdefault((column, row >= HALF), []).append((tx, cy))
 
             # drop the bottom plate onto its track
             # The via sits between the capm and the strip, because no via2 may lie under a capm.
@@ -225,22 +240,10 @@ class Half:
             y1 = self.y(r1) - self.half_height + 0.2
             box(self.cell, MET3, self.x(c0) - 2.0, y0, self.x(c0) + 2.0, y1)
 
-    def spares(self, cells):
-        # bridge the spare quad's dummies to the ring beside them
-        for column, row, kind, *_ in cells:
-            if kind != "dummy":
-                continue
-            if row == 0:
-                self.bridge((column + 1, 0), (column + 1, 1))
-            elif row == ROWS - 1:
-                self.bridge((column + 1, ROWS), (column + 1, ROWS + 1))
-            else:
-                sys.exit("a spare dummy away from the ring has no ground")
-
     def grid_tracks(self):
         # run one track per bottom net under each row, and one trunk per net down to the bank
         print("tracks and trunks", flush=True)
-        start = self.x(5) + 3.0
+        start = self.x(TRUNK_COLUMN) - (len(BOTTOM_NETS) - 1) * TRUNK_PITCH / 2
         for index, net in enumerate(BOTTOM_NETS):
             rows = self.pins.get(net)
             if not rows:
@@ -256,26 +259,53 @@ class Half:
                 top = max(top, y)
             self.trunk_tops[net] = top
 
-    def stripes(self):
-        # run the output stripes on met5 and the output buses on met4 at the left
-        print("stripes and buses", flush=True)
+    def bus_y(self, row):
+        band_top = self.y(0) - self.half_height - 1.0
+        return band_top - BUS_WIDTH / 2 - (row - 1) * BUS_PITCH
+
+    def spines_and_buses(self):
+        # run a met5 spine over each half column out to its bus in the band beyond the ring
+        print("spines and buses", flush=True)
+        cx, cy = self.centre
         edge = self.x(0) - self.half_width
-        self.buses = {"outn": edge - 2.5, "outp": edge - 6.0}
-        right = self.x(COLUMNS) + self.pitch_x / 2
-        for net, offset in STRIPES.items():
-            bus = self.buses[net]
-            for row in range(1, ROWS + 1):
-                y = self.y(row) + offset
-                box(self.cell, MET5, bus - 0.8, y - 0.8, right, y + 0.8)
-                via4(self.cell, bus, y)
-        self.bus_top = self.y(ROWS) + max(STRIPES.values()) + 1.0
+        self.sides = {net: edge - offset for net, offset in SIDE_OFFSETS.items()}
+        self.buses = {}
+        reach = {}
+        for (column, upper), vias in self.spines.items():
+            net = SPINE_NETS[column]
+            x = vias[0][0]
+            if upper:
+                bus = 2 * cy - self.bus_y(UPPER_BUSES[net])
+                y0, y1 = min(y for _, y in vias) - SPINE_WIDTH / 2, bus + SPINE_WIDTH / 2
+            else:
+                bus = self.bus_y(LOWER_BUSES[net])
+                y0, y1 = bus - SPINE_WIDTH / 2, max(y for _, y in vias) + SPINE_WIDTH / 2
+            box(self.cell, MET5, x - SPINE_WIDTH / 2, y0, x + SPINE_WIDTH / 2, y1)
+            via4(self.cell, x, bus)
+            reach.setdefault((net, bus), []).append(x)
+
+        # run the buses on met4 from the side lines at the left
+        for (net, bus), xs in reach.items():
+            side = self.sides[net]
+            box(self.cell, MET4, side - BUS_WIDTH / 2, bus - BUS_WIDTH / 2, max(xs) + 0.8,
+                bus + BUS_WIDTH / 2)
+            self.buses.setdefault(net, []).append(bus)
+
+        # join each output's lower and upper bus with a met5 side line
+        for net, buses in self.buses.items():
+            side = self.sides[net]
+            low, high = min(buses), max(buses)
+            box(self.cell, MET5, side - SPINE_WIDTH / 2, low - SPINE_WIDTH / 2, side + SPINE_WIDTH / 2,
+                high + SPINE_WIDTH / 2)
+            via4(self.cell, side, low)
+            via4(self.cell, side, high)
 
     def bank(self):
         """Place the switches and ties under the grid, with one channel of tracks above them."""
         print("switches and ties", flush=True)
         nets = (["vss"] + [f"bottom{bit}{side}" for bit in reversed(range(BITS)) for side in SIDES]
                 + ["outp", "outn"] + [f"cap_code{bit}" for bit in reversed(range(BITS))])
-        channel_top = self.y(0) - self.half_height + 0.2 - CAPM_CLEARANCE
+        channel_top = min(self.bus_y(row) for row in (1, 2, 3, 4)) - BUS_WIDTH / 2 - 1.0
         tracks = {net: channel_top - TRACK_WIDTH / 2 - index * TRACK_PITCH
                   for index, net in enumerate(nets)}
         self.bank_tracks = tracks
@@ -333,17 +363,17 @@ class Half:
             via2(self.cell, trunk + 0.5, y)
             spans[net].append(trunk + 0.5)
 
-        # take the outputs to their buses and the code lines to both sides
-        for net, bus in self.buses.items():
-            via3(self.cell, bus, tracks[net])
-            spans[net].append(bus)
-            box(self.cell, MET4, bus - 1.0, tracks[net] - 0.3, bus + 1.0, self.bus_top)
-        self.sides = {}
-        outer = min(self.buses.values()) - 3.0
+        # take the outputs down from their lower buses, and the code lines to both sides
+        for net, side in self.sides.items():
+            via3(self.cell, side, tracks[net])
+            spans[net].append(side)
+            box(self.cell, MET4, side - 0.5, tracks[net] - 0.3, side + 0.5, min(self.buses[net]))
+        self.code_sides = {}
+        outer = min(self.sides.values()) - 3.0
         for bit in range(BITS):
             net = f"cap_code{bit}"
             side = outer - bit * 0.8
-            self.sides[net] = side
+            self.code_sides[net] = side
             spans[net] += [side, 2 * self.centre[0] - side]
             y0, y1 = tracks[net], 2 * self.centre[1] - tracks[net]
             box(self.cell, MET2, side - 0.15, y0, side + 0.15, y1)
@@ -382,15 +412,14 @@ class Half:
 def labels(top, half):
     # label the ports on metal, C2's at the turned places
     cx, cy = half.centre
-    middle = (half.bank_tracks["outp"] + half.bus_top) / 2
-    spots = {
-        "c1p": (MET4_LABEL, half.buses["outp"], middle),
-        "c1n": (MET4_LABEL, half.buses["outn"], middle),
-        "c2p": (MET4_LABEL, 2 * cx - half.buses["outp"], 2 * cy - middle),
-        "c2n": (MET4_LABEL, 2 * cx - half.buses["outn"], 2 * cy - middle),
-        "vss": (MET3_LABEL, half.trunks["vss"] + 0.5, half.bank_tracks["vss"]),
-    }
-    for net, side in half.sides.items():
+    spots = {"vss": (MET3_LABEL, half.trunks["vss"] + 0.5, half.bank_tracks["vss"])}
+    for array, turn in (("1", False), ("2", True)):
+        for net in ("outp", "outn"):
+            x, y = half.sides[net], min(half.buses[net])
+            if turn:
+                x, y = 2 * cx - x, 2 * cy - y
+            spots[f"c{array}{net[-1]}"] = (MET4_LABEL, x, y)
+    for net, side in half.code_sides.items():
         spots[net] = (MET2_LABEL, side, cy)
     if sorted(spots) != sorted(PORTS):
         sys.exit(f"labels {sorted(spots)} differ from the ports")
@@ -408,9 +437,8 @@ def build():
 
     half.cells(cells)
     half.ring()
-    half.spares(cells)
     half.grid_tracks()
-    half.stripes()
+    half.spines_and_buses()
     half.bank()
 
     # place C1's half and C2's, turned about the grid's centre
