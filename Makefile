@@ -68,9 +68,11 @@ model-record: model layout
 layout:
 	$(PYTHON) layout/booquad_gmcell.py
 	$(PYTHON) layout/booquad_bias.py
+	$(PYTHON) layout/booquad_arrays.py
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_arrays.py
 
 logic:
 	$(PYTHON) -m booquad.logic
