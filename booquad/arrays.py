@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 
 from booquad import netlist, spice
 

@@ -82,7 +82,6 @@ DEVICE_PITCH = 2.6
 GROUP_GAP = 3.0
 GATE_VIA_OFFSET = 0.85
 BOTTOM_VIA_OFFSET = 0.6
-CAPM_CLEARANCE = 1.4
 SPINE_WIDTH = 1.6
 BUS_WIDTH = 1.6
 BUS_PITCH = 3.2
@@ -168,7 +167,6 @@ class Half:
         self.half_height = (plate[3] - plate[1]) / 2
         self.centre = ((COLUMNS + 1) / 2 * self.pitch_x, (ROWS + 1) / 2 * self.pitch_y)
         self.pins = {}
-        self.plates = {}
         self.trunks = {}
         self.trunk_tops = {}
 
@@ -187,7 +185,6 @@ class Half:
         shifted = {name: (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
                    for name, (x0, y0, x1, y1) in (("plate", mim.plate), ("top", mim.top),
                                                    ("strip", mim.strip), ("capm", mim.capm))}
-        self.plates[(column, row)] = shifted["plate"]
         return shifted
 
     def cells(self, cells):
