@@ -71,11 +71,13 @@ layout:
 	$(PYTHON) layout/booquad_bias.py
 	$(PYTHON) layout/booquad_followers.py
 	$(PYTHON) layout/booquad_gm2.py
+	$(PYTHON) layout/booquad_arrays.py
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_followers.py
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gm2.py
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_arrays.py
 
 logic:
 	$(PYTHON) -m booquad.logic

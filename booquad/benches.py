@@ -130,12 +130,16 @@ def bench_noise(ctx):
         totals = sim.noise_totals(
             f"noise v(outp,outn) vin_p dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1")
         # Read the groups of drawn cells from their nets, since their devices are only numbered
-        drawn, followers = None, None
+        drawn, followers = {}, None
         blocks = netlist.drawn_blocks(ctx)
+        text = ctx.leaves.read_text()
         if "booquad_gmcell" in blocks:
-            drawn = netlist.device_groups(ctx.leaves.read_text())
+            groups = netlist.device_groups(text)
+            drawn.update({block: groups for block in measure.GM_CELLS})
+        if "booquad_gm2" in blocks:
+            drawn["gm2"] = netlist.device_groups(text, "booquad_gm2")
         if "booquad_followers" in blocks:
-            followers = netlist.follower_groups(ctx.leaves.read_text())
+            followers = netlist.follower_groups(text)
         for block, share in measure.noise_shares(totals, followers=followers).items():
             report(f"share_{block}_pct", round(share, 2), 3)
 

@@ -377,8 +377,9 @@ GROUPING_LEVELS = ("xloop", "xarrays", "xfollowers")
 def _noise_group(name, prefix, drawn=None, followers=None):
     """Device group of a noise source inside its block, or "all" for a block taken whole.
 
-    drawn maps the instances of a drawn gm cell, which carry no names of their own, to groups,
-    and followers maps those of the drawn followers to their follower and group.
+    drawn maps each drawn transconductor (gm1 to gm4) to a map of its instances, which carry no
+    names of their own, to groups, and followers maps those of the drawn followers to their
+    follower and group.
     """
     block = _noise_block(name, prefix)
     instances = [word for word in name[len(prefix) + 1:].split(".")[1:] if word.startswith("x")]
@@ -395,11 +396,11 @@ def _noise_group(name, prefix, drawn=None, followers=None):
         return block, "all"
     if block.startswith("buffer"):
         return block, "follower" if inside[-1] == "xfollower" else "follower_sink"
-    if drawn is not None and block in GM_CELLS:
+    if drawn and block in drawn:
         # The cell's own instance comes first; a kit resistor adds one of its own below it.
-        if inside[0] not in drawn:
+        if inside[0] not in drawn[block]:
             raise MeasureError(f"{inside[0]} of the drawn {block} has no device group")
-        return block, drawn[inside[0]]
+        return block, drawn[block][inside[0]]
     if "xcmfb" in inside:
         return block, "cmfb"
     for group, pattern in NOISE_GROUPS:

@@ -134,11 +134,12 @@ NET_GROUPS = [
     ("replica", r"rep"),
     ("tails", r"tail"),
     ("sources", r"top|rsrc"),
-    ("degeneration", r"src[pn]$|half|degenmid"),
+    ("degeneration", r"src[pn]$|half|degenmid|^f[sm][pn]$|_s[pn]$|_mid[pn]$"),
     ("sinks", r"bot|rsink"),
 ]
 GATE_GROUPS = {"ntail": "tails", "nbias": "tails", "pbias": "sources", "pcas": "cascodes",
-               "ncas": "sinks", "cmfb": "sinks", "inp": "pair", "inn": "pair"}
+               "ncas": "sinks", "cmfb": "sinks", "inp": "pair", "inn": "pair",
+               "q_code0": "degeneration", "q_code1": "degeneration", "q_code2": "degeneration"}
 RAILS = {"vdd", "vss", "0"}
 
 
@@ -210,7 +211,13 @@ def device_groups(text, name="booquad_gmcell"):
         drain, gate, source = nets[:3]
         special = [group for group, pattern in NET_GROUPS[:2]
                    if any(re.search(pattern, net) for net in (drain, gate, source))]
-        groups[instance] = special[0] if special else GATE_GROUPS.get(gate, "other")
+        if special:
+            groups[instance] = special[0]
+        elif gate == "vdd" and source.lower() not in RAILS and drain.lower() not in RAILS:
+            # An always-on switch sits at the midpoint of gm2's fixed degeneration.
+            groups[instance] = "degeneration"
+        else:
+            groups[instance] = GATE_GROUPS.get(gate, "other")
 
     # Place each resistor by a named net of its string, else by a transistor on the string
     touching = {}
