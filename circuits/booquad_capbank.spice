@@ -12,24 +12,27 @@ xfixedn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.50 pF, half of 
 
 * float half the fixed part from outp
 * Both halves are split into eight cells because the MIM generator stops at 30 um a side.
-xfloatp1 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatp2 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatp3 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatp4 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatp5 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatp6 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatp7 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatp8 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
+* The cells are 17.25 um, not 18.14, because the drawn arrays carry about 2 pF more per output
+* than the estimate (wiring, and the met4 over met3 that the extraction adds under each MIM);
+* with 18.14 the trim landed four codes lower and left the slow corner two codes of room.
+xfloatp1 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatp2 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatp3 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatp4 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatp5 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatp6 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatp7 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatp8 outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
 
 * float the other half from outn
-xfloatn1 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatn2 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatn3 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatn4 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatn5 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatn6 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatn7 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
-xfloatn8 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ 0.669 pF, one eighth of 5.35 pF
+xfloatn1 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatn2 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatn3 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatn4 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatn5 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatn6 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatn7 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
+xfloatn8 outn outp sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ 0.607 pF, one eighth of 4.86 pF
 
 * switch the binary bits
 * When a bit is off, its PMOS ties the bottom plate to the top plate. The plate then
