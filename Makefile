@@ -4,8 +4,11 @@ CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml signoff/booquad_gm2.t
 	signoff/booquad_capbank.toml signoff/booquad_buffer.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 JOBS ?= 2
+# Drawn blocks, and the options that put their extractions in our own runs
+DRAWN = booquad_gmcell booquad_bias booquad_gm2 booquad_arrays booquad_followers
+DRAWN_OPTIONS = $(foreach cell,$(DRAWN),--drawn build/extracted/$(cell).spice)
 
-.PHONY: all typical test pytest signoff gmid blocks plots sweep-codes crossings mismatch results lock layout layout-png logic flow model model-record clean
+.PHONY: all extracted typical test pytest signoff gmid blocks plots sweep-codes crossings mismatch results lock layout layout-png logic flow model model-record clean
 
 all: typical
 
@@ -35,22 +38,24 @@ results: signoff
 	$(PYTHON) -m booquad.results booquad booquad_gmcell booquad_gm2 booquad_capbank booquad_buffer \
 		--markdown doc/results/signoff_table.md --rst doc/results/performance.rst
 
-# Plot the datasheet's curves with gm1, gm3 and gm4 from the drawn cell's extraction
-plots: layout
-	signoff extract signoff/booquad_gmcell.toml booquad_gmcell
-	$(PYTHON) -m booquad.plots --out doc/plots --jobs $(JOBS)
+# Extract every drawn block for the runs of our own
+extracted: layout
+	signoff extract signoff/booquad.toml $(DRAWN)
+
+# Plot the datasheet's curves with every drawn block from its extraction
+plots: extracted
+	$(PYTHON) -m booquad.plots --out doc/plots --jobs $(JOBS) $(DRAWN_OPTIONS)
 	$(PYTHON) -m booquad.frame_plot --out doc/plots/trim_frame.png
 
-sweep-codes: layout
-	signoff extract signoff/booquad_gmcell.toml booquad_gmcell
+sweep-codes: extracted
 	$(PYTHON) -m booquad.sweep --out doc/results/code_sweep.csv --jobs $(JOBS) \
-		--drawn build/extracted/booquad_gmcell.spice $(CORNERS)
+		$(DRAWN_OPTIONS) $(CORNERS)
 
-crossings:
-	$(PYTHON) -m booquad.crossings --out doc/results/crossings.csv --jobs $(JOBS)
+crossings: extracted
+	$(PYTHON) -m booquad.crossings --out doc/results/crossings.csv --jobs $(JOBS) $(DRAWN_OPTIONS)
 
-mismatch:
-	$(PYTHON) -m booquad.mismatch --out doc/results/mismatch.csv --jobs $(JOBS)
+mismatch: extracted
+	$(PYTHON) -m booquad.mismatch --out doc/results/mismatch.csv --jobs $(JOBS) $(DRAWN_OPTIONS)
 
 model: build/model/booquad.osdi
 
@@ -59,11 +64,10 @@ build/model/booquad.osdi: model/booquad.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Run the long record on the model, with parameters from the drawn gm cell's extraction
-model-record: model layout
-	signoff extract signoff/booquad_gmcell.toml booquad_gmcell
+# Run the long record on the model, with parameters from the drawn blocks' extractions
+model-record: model extracted
 	$(PYTHON) -m booquad.model --corner tt_27C_1v80 --parameters build/model/parameters_tt.json \
-		--drawn build/extracted/booquad_gmcell.spice
+		$(DRAWN_OPTIONS)
 	$(PYTHON) -m booquad.record --parameters build/model/parameters_tt.json --out doc/results/model_record.csv
 
 layout:

@@ -63,12 +63,16 @@ def context(corner="tt_27C_1v80", workdir=None, temp=None, vdd=None, seed=None, 
     header = kit.write_header(workdir / "header.spice", corner, temp=temp, vdd=vdd,
                               seed=int(seed) if seed else None)
     leaves = workdir / "cells.spice"
-    texts = [(CIRCUITS / f"{name}.spice").read_text() for name in LEAVES]
+    extracted = []
     for path in drawn:
         path = Path(path)
         if not path.is_file():
             raise FileNotFoundError(f"no extracted netlist {path}: run signoff extract first")
-        texts.append(path.read_text())
+        extracted.append(path.read_text())
+    # An extracted leaf replaces its schematic, or the netlist would define it twice
+    replaced = {name for text in extracted for name in defined_subcircuits_text(text)}
+    texts = [(CIRCUITS / f"{name}.spice").read_text() for name in LEAVES if name not in replaced]
+    texts += extracted
     leaves.write_text("".join(text + "\n" for text in texts))
     _, _, _, corner_vdd, corner_temp = kit.CORNERS[corner]
     return Context(workdir, header, leaves, corner, corner_vdd if vdd is None else vdd,
@@ -77,9 +81,14 @@ def context(corner="tt_27C_1v80", workdir=None, temp=None, vdd=None, seed=None, 
 
 def defined_subcircuits(path):
     """Subcircuit names of a netlist, each with the names of the subcircuits it instantiates."""
+    return defined_subcircuits_text(Path(path).read_text())
+
+
+def defined_subcircuits_text(text):
+    """Subcircuit names in a netlist's text, each with the subcircuits it instantiates."""
     bodies = {}
     current = None
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
@@ -98,10 +107,18 @@ def defined_subcircuits(path):
 
 
 def drawn_blocks(ctx):
-    """Levels that the run's netlist already holds flat, as an extracted layout."""
-    bodies = defined_subcircuits(ctx.leaves)
-    return [name for name in PARENTS
-            if name in bodies and not any(child.startswith("booquad") for child in bodies[name])]
+    """Blocks that the run's netlist holds as an extracted layout.
+
+    A level above the leaves is drawn when it is flat; a leaf is drawn when its devices are
+    numbered, as the extraction names them.
+    """
+    text = Path(ctx.leaves).read_text()
+    bodies = defined_subcircuits_text(text)
+    drawn = [name for name in LEAVES
+             if name in bodies and re.search(rf"^\.subckt\s+{name}\b(?:(?!^\.ends).)*?^x\d+\s",
+                                             text, re.IGNORECASE | re.MULTILINE | re.DOTALL)]
+    return drawn + [name for name in PARENTS
+                    if name in bodies and not any(child.startswith("booquad") for child in bodies[name])]
 
 
 def includes(ctx, levels=PARENTS):

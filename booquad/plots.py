@@ -1,4 +1,4 @@
-"""Datasheet plots: response, THD spectrum and noise with the drawn gm cell, code sweep, mismatch."""
+"""Datasheet plots: response, THD spectrum and noise with the drawn blocks, code sweep, mismatch."""
 
 import argparse
 import csv
@@ -16,25 +16,24 @@ from booquad.filtersim import FilterSession
 RESPONSE_CORNERS = ["tt_27C_1v80", "ss_125C_1v62", "ff_n40C_1v98"]
 NOISE_CORNER = "ss_125C_1v62"
 THD_CORNER = "tt_27C_1v80"
-DRAWN = netlist.ROOT / "build" / "extracted" / "booquad_gmcell.spice"
-SOURCE = "gm1, gm3, gm4 extracted, rest schematic"
+SOURCE = "every drawn block extracted"
 
 
-def session_context(corner, name):
+def session_context(corner, name, drawn):
     return netlist.context(corner, workdir=netlist.ROOT / "build" / "plots" / f"{name}_{corner}",
-                           drawn=[DRAWN])
+                           drawn=drawn)
 
 
-def response(corner):
-    ctx = session_context(corner, "response")
+def response(corner, drawn):
+    ctx = session_context(corner, "response", drawn)
     with FilterSession(ctx, "plot_response") as sim:
         result = benches.trimmed(sim)
         freqs, (lowpass, _) = sim.ac(1e4, 50e6, 40)
     return corner, result.cap_code, result.q_code, freqs, lowpass
 
 
-def thd_spectrum(corner):
-    ctx = session_context(corner, "thd")
+def thd_spectrum(corner, drawn):
+    ctx = session_context(corner, "thd", drawn)
     with FilterSession(ctx, "plot_thd", save=[]) as sim:
         result = benches.trimmed(sim)
         times, output = benches.thd_waveform(sim, result)
@@ -45,8 +44,8 @@ def thd_spectrum(corner):
     return corner, result.cap_code, result.q_code, freqs, amplitude, thd
 
 
-def noise_density(corner):
-    ctx = session_context(corner, "noise")
+def noise_density(corner, drawn):
+    ctx = session_context(corner, "noise", drawn)
     with FilterSession(ctx, "plot_noise") as sim:
         result = benches.trimmed(sim)
         freqs, density = benches.noise_density(sim)
@@ -155,18 +154,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--drawn", action="append", default=[],
+                        help="extracted netlist that stands in for its block, repeatable")
     args = parser.parse_args(argv)
-    if not DRAWN.is_file():
-        raise SystemExit(f"no {DRAWN.relative_to(netlist.ROOT)}: run signoff extract first")
+    missing = [path for path in args.drawn if not Path(path).is_file()]
+    if not args.drawn or missing:
+        raise SystemExit(f"no extracted netlists {missing}: run make extracted first")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     stamp = datetime.date.today().isoformat()
 
     # Run the simulations side by side
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        responses = pool.map(response, RESPONSE_CORNERS)
-        thd = pool.submit(thd_spectrum, THD_CORNER)
-        noise = pool.submit(noise_density, NOISE_CORNER)
+        responses = pool.map(response, RESPONSE_CORNERS, [args.drawn] * len(RESPONSE_CORNERS))
+        thd = pool.submit(thd_spectrum, THD_CORNER, args.drawn)
+        noise = pool.submit(noise_density, NOISE_CORNER, args.drawn)
         responses, thd, noise = list(responses), thd.result(), noise.result()
 
     import matplotlib
