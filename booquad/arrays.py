@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from pathlib import Path
 
 from booquad import netlist, spice
 
@@ -136,6 +137,26 @@ def c_error_pct(codes):
                for row in codes.values() for array in (1, 2))
 
 
+def plate_overlap_ff(text):
+    """Extracted capacitance from each array's outputs to their own bit groups' bottom plates,
+    beside the MIM devices, in fF per unit cell.
+
+    The extraction counts the met4 top-plate strap over the met3 bottom plate under every MIM,
+    which the device's own capacitance already holds (signoff/pending, tool_mim_overlap).
+    """
+    pattern = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+    total = 0.0
+    for first, second, value in pattern.findall(text):
+        for top, bottom in ((first, second), (second, first)):
+            found = re.fullmatch(r"xc([12])_bottom\d([pn])", bottom)
+            if found and top == f"c{found.group(1)}{found.group(2)}":
+                total += float(value)
+    units = 4 * sum(1 << bit for bit in range(5))
+    if total <= 0:
+        raise ValueError("no capacitance between the outputs and their bottom plates")
+    return total / units * 1e15
+
+
 def options(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_27C_1v80", help="corner of a run outside signoff")
@@ -175,6 +196,9 @@ def main(argv=None):
         print(f"{name}_code{TYPICAL_CODE}_pf = {value:.5g}", flush=True)
     print(f"c_error_pct = {c_error_pct(codes):.4g}", flush=True)
     print(f"ratio_error_pct = {ratio_error_pct(codes):.4g}", flush=True)
+    if extracted:
+        print(f"plate_overlap_ff_per_unit = {plate_overlap_ff(Path(ctx.leaves).read_text()):.4g}",
+              flush=True)
     return 0
 
 

@@ -79,3 +79,17 @@ def test_an_extracted_cell_is_told_from_the_schematic():
     assert not arrays.is_extracted({"booquad_arrays": {"booquad_capbank"}})
     with pytest.raises(ValueError):
         arrays.is_extracted({"booquad_capbank": set()})
+
+
+def test_plate_overlap_counts_only_each_output_over_its_own_bottom_plates():
+    text = "\n".join([
+        ".subckt booquad_arrays c1p c1n c2p c2n vss",
+        "C0 c1p xc1_bottom4p 4.96e-13",
+        "C1 xc2_bottom0n c2n 6.2e-14",
+        "C2 c1p xc1_bottom4n 1e-12",
+        "C3 c1n vss 3e-13",
+        ".ends",
+    ])
+    assert arrays.plate_overlap_ff(text) == pytest.approx(558 / 124)
+    with pytest.raises(ValueError):
+        arrays.plate_overlap_ff("C3 c1n vss 3e-13")

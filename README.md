@@ -82,7 +82,7 @@ This runs the tests, the unit tests of the product code and then the whole sign-
 
 CI (`.ci/run`) installs what it needs and runs `make test` on a clean clone. Besides ngspice, Magic, netgen and KLayout, the project needs OpenVAF, Icarus Verilog 13 and OpenROAD-flow-scripts under `FLOW_HOME`, which come with this machine and cannot be installed from the system's packages, so CI stops with a plain message when one is missing.
 
-The sign-off is the machine's `signoff` command, a tool that this project needs and does not contain. `make test` draws the gm cell and the bias generator (`make layout`) and runs `signoff run` on signoff/booquad.toml and signoff/booquad_gmcell.toml. The first compiles the loop model (`make model`), simulates every bench of the whole filter at the typical, slow and fast corners with a fixed-seed mismatch run, runs the trim register's testbench and its OpenROAD flow, and holds each figure to the specification. The second checks the drawn cells with DRC and LVS and simulates their extraction. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sign-off is the machine's `signoff` command, a tool that this project needs and does not contain. `make test` draws every block (`make layout`) and runs `signoff run` on five configurations. signoff/booquad.toml compiles the loop model (`make model`), simulates every bench of the whole filter with every drawn block from its extraction at the typical, slow and fast corners with a fixed-seed mismatch run, runs the trim register's testbench and its OpenROAD flow, and holds each figure to the specification. signoff/booquad_gmcell.toml (gm cell and bias generator), signoff/booquad_gm2.toml, signoff/booquad_capbank.toml (both arrays) and signoff/booquad_buffer.toml (the four followers) check each drawn cell with DRC and LVS and simulate its extraction against its schematic. The last line of each run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other targets:
 
@@ -90,15 +90,16 @@ Other targets:
 |---|---|
 | `make gmid` | sweeps the devices in ngspice and writes the gm/ID tables in tables/ |
 | `make blocks` | runs the block benches of benches/blocks at the corners of the design review |
-| `make sweep-codes` | f-3dB and Q at every trim code and corner with gm1, gm3 and gm4 from the drawn cell's extraction, written to doc/results/code_sweep.csv |
-| `make crossings` | each block's shortest bench and the trimmed filter's response, THD and headroom (fold source and cascode margins, tail current) at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
-| `make mismatch` | 30 trimmed mismatch samples at tt_27C_1v80 and ss_n40C_1v62 (f-3dB at both supply ends, Q, THD, node common modes, output offset) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
-| `make layout` | draws the gm cell and the bias generator with gdstk and Magic's device generators, into build/layout/ |
-| `make layout-png` | renders doc/gmcell_layout.png from the drawn gm cell with KLayout |
+| `make extracted` | extracts every drawn block into build/extracted/ for the runs below |
+| `make sweep-codes` | f-3dB and Q at every trim code and corner with every drawn block from its extraction, written to doc/results/code_sweep.csv |
+| `make crossings` | each block's shortest bench and the trimmed filter's response, THD and headroom (fold source and cascode margins, tail current) at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), with every drawn block from its extraction in the filter, written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
+| `make mismatch` | 30 trimmed mismatch samples of the filter with every drawn block extracted, at tt_27C_1v80 and ss_n40C_1v62 (f-3dB at both supply ends, Q, THD, node common modes, output offset) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
+| `make layout` | draws the gm cell, the bias generator, gm2, both arrays and the four followers with gdstk and Magic's device generators, into build/layout/ |
+| `make layout-png` | renders the pictures of the drawn cells in doc/ with KLayout |
 | `make results` | runs the sign-off and turns its tables into doc/results/signoff_table.md and doc/results/performance.rst, which the datasheet includes |
-| `make plots` | the datasheet's plots in doc/plots/: trimmed response at three corners, THD spectrum and noise density with the drawn gm cell, the code sweep, the mismatch histogram and the register's frame |
+| `make plots` | the datasheet's plots in doc/plots/: trimmed response at three corners, THD spectrum and noise density with every drawn block extracted, the code sweep, the mismatch histogram and the register's frame |
 | `make model` | compiles model/booquad.va with OpenVAF into build/model/booquad.osdi |
-| `make model-record` | runs the model bench at tt with the drawn gm cell, then a 1.1 ms tone-and-interferer record on the model, written to doc/results/model_record.csv |
+| `make model-record` | runs the model bench at tt with every drawn block extracted, then a 1.1 ms tone-and-interferer record on the model, written to doc/results/model_record.csv |
 | `make logic` | the trim register's self-checking Icarus testbench and reset test |
 | `make flow` | the trim register through the kit's stock OpenROAD flow (sky130hd), with slack at the slow and fast corners and the routed violations |
 
@@ -110,10 +111,10 @@ Other targets:
 | model/ | the Verilog-A model of the loop, for OpenVAF |
 | flow/ | the register's OpenROAD flow script, its configuration and constraints |
 | circuits/ | one hand-written subcircuit per block, and the estimated wire loads of each block in circuits/wires/, split into wiring inside the block and wiring between blocks |
-| layout/ | the gdstk scripts that draw the gm cell and the bias generator, and their shared drawing steps |
+| layout/ | the gdstk scripts that draw each block, their shared drawing steps and the scripts that render their pictures |
 | benches/ | the testbenches of the whole circuit, and block benches in benches/blocks/ |
 | booquad/ | product code: the trim procedure, the measurements, the bench commands, the model's block benches, the sweeps and the gm/ID sweep |
-| signoff/ | the sign-off configurations of the filter and of the drawn gm cell, the locked limits they include, and the pending list |
+| signoff/ | the sign-off configurations of the filter and of each drawn cell, the locked limits they include, and the pending list |
 | tables/ | gm/ID tables, generated by `make gmid` |
 | doc/ | datasheet, design review, failure log, results |
 | tests/ | unit tests of the product code, the register's testbenches in tests/logic/, test inputs in tests/cases/ and the planted faults in tests/faults/ |
