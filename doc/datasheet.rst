@@ -335,9 +335,54 @@ A 1.1 ms record on the model (``make model-record``, doc/results/model_record.cs
 Layout
 ------
 
-The gm cell is drawn by layout/booquad_gmcell.py from Magic's device generators, with a common-centroid input pair, interdigitated degeneration strips, and tail units and their foot strips interleaved about one centroid. It measures 74.6 x 218.1 um. The bias generator is drawn by layout/booquad_bias.py, with every nbias and ntail copy drawn as the same half unit in one row, and measures 51.1 x 113.3 um. Both pass DRC in KLayout and Magic and LVS in netgen (``signoff run signoff/booquad_gmcell.toml``).
+Every block is drawn by a gdstk script in layout/ from Magic's device generators and checked by DRC in KLayout and Magic and by LVS in netgen. Each drawn cell has its own sign-off configuration, in which its C-only extraction is simulated beside its schematic, and the filter's configuration simulates every block from its extraction. Only the wiring between blocks is still an estimate (circuits/wires).
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Size
+     - Area
+     - Configuration
+   * - booquad_gmcell
+     - gm1, gm3 or gm4: one transconductor with its CMFB, common-centroid input pair, interdigitated degeneration strips, tail units and their foot strips about one centroid
+     - 74.6 x 218.1 um
+     - 16,280 um2
+     - signoff/booquad_gmcell.toml
+   * - booquad_bias
+     - bias generator with its power-down switches, every nbias and ntail copy drawn as the same half unit in one row
+     - 60.7 x 115.9 um
+     - 7,031 um2
+     - signoff/booquad_gmcell.toml
+   * - booquad_gm2
+     - gm2's fixed part, seven switched slices whose resistor halves sit among the fixed degeneration strips, the replica leg and the CMFB
+     - 148.0 x 348.7 um
+     - 51,603 um2
+     - signoff/booquad_gm2.toml
+   * - booquad_arrays
+     - C1 and C2 in one grid of MIM cells: C2 is C1 turned by 180 degrees, every bit group of both arrays has its centroid on the grid's centre, dummies at the edges, switch banks at both ends
+     - 322.7 x 396.5 um
+     - 127,940 um2
+     - signoff/booquad_capbank.toml
+   * - booquad_followers
+     - the four followers, each in its own isolated p-well with its body on its output, their degenerated sinks and foot switches
+     - 77.3 x 100.1 um
+     - 7,741 um2
+     - signoff/booquad_buffer.toml
+
+The cells add up to 0.243 mm2 with three gm cells. The arrays take half of it, because the noise sets C.
 
 .. image:: gmcell_layout.png
+   :width: 200
+
+.. image:: gm2_layout.png
+   :width: 200
+
+.. image:: arrays_layout.png
+   :width: 300
+
+.. image:: followers_layout.png
    :width: 200
 
 Limitations
