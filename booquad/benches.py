@@ -105,9 +105,11 @@ def bench_trim(ctx):
         metric = [trim.cap_metric_db(sim.trim_point, code, trim.Q_DURING_CAP_SEARCH)
                   for code in codes]
         report("cap_code_error_lsb", measure.code_error(codes, metric, result.cap_code), 3)
+        report("cap_code_crossing", measure.crossing_code(codes, metric), 4)
         codes = [result.q_code - 1, result.q_code, result.q_code + 1]
         metric = [trim.q_metric_db(sim.trim_point, result.cap_code, code) for code in codes]
         report("q_code_error_lsb", measure.code_error(codes, metric, result.q_code), 3)
+        report("q_code_crossing", measure.crossing_code(codes, metric), 4)
 
 
 def noise_density(sim):

@@ -65,23 +65,25 @@ xrfixtailn13 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 
 * fixed degeneration, eight parallel strips per half
 * Strips share the slice width so both track in sheet, edge and head resistance.
-* 4.55 kohm with the switch gives 77 units; the pair is sized for 74 so that Q lands mid-code with the measured Q loss.
-xfixdegp1 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegp2 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegp3 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegp4 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegp5 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegp6 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegp7 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegp8 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn1 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn2 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn3 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn4 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn5 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn6 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn7 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
-xfixdegn8 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.21
+* 4.58 kohm with the switch gives 76.5 units; the pair is sized for 74 so that Q lands mid-code with the measured Q loss.
+* l is 17.36, not 17.21, because with every block drawn the Q crossings sat at 1.67 (ss), 3.51 (tt)
+* and 4.42 (ff), 0.45 code below the middle of the codes that keep two from each end.
+xfixdegp1 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegp2 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegp3 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegp4 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegp5 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegp6 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegp7 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegp8 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn1 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn2 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn3 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn4 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn5 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn6 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn7 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+xfixdegn8 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
 xfixswitch fmp vdd fmn vss sky130_fd_pr__nfet_01v8 w=31.08 l=0.15 ad=9.01 as=9.01 pd=62.74 ps=62.74 $ always on, 74 x slice switch so Ron keeps its share of R
 
 * switched slices, 1, 2 and 4 units

@@ -33,7 +33,7 @@ MOS = {
 
 # Resistor groups: strip width, strip l, strips per schematic device.
 RESISTORS = {
-    "fixed_degen": (0.35, 17.21, 1),
+    "fixed_degen": (0.35, 17.36, 1),
     "slice_degen": (0.35, 17.09, 9),
     "source": (2.85, 9.59, 1),
     "tail_foot": (0.69, 28.61, 1),
