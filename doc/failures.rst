@@ -230,3 +230,30 @@ Power-down and the drawn loop
 
 Bias switches' gate vias too close to their drains
    The power-down switches of the bias generator were first drawn at L 0.15. The generator's gate contact pad is wider than such a gate, so the gate's via sat 0.22 um from the drain's and their met2 stubs broke the 0.14 um spacing (21 errors in KLayout, 126 in Magic). The switches are now L 0.5, which moves the stubs apart and changes nothing that matters for a switch that only pulls a bias line to a rail.
+
+Bias generator missing from the drawn cells' own configurations
+   The configurations of gm2 and of the followers first listed the bias generator without its layout, and every row failed because the sign-off treats a listed cell with no layout as not drawn yet. Left out, the run's netlist had no bias. Both configurations now list the drawn bias generator with its layout, as the gm cell's does.
+
+Short switches against their strips' vias
+   gm2's slice and fixed switches and the followers' foot switches are L 0.15 devices. The generator draws their strips 0.44 um apart, so a strip's via and the gate's via broke the met1 and met2 spacing. Each strip's via is now taken out on a met1 arm beside the device, and gm2's 31 um fixed switch is four single fingers, because at L 0.15 and more than one finger the generator puts every other gate contact below the diffusion.
+
+gm2's common-mode loop at 53.5 degrees when drawn
+   The first drawn gm2 read 53.5 degrees of common-mode phase margin at ff_n40C_1v98 against 55. Removing each net's extracted capacitance in turn showed that neighbouring met4 trunks 0.47 um apart coupled the sense node into the outputs and cmfb into the sinks' midpoints. The trunks are now two slots apart and three around the common-mode nets, which gives 59.9 degrees.
+
+Followers' off current read as zero
+   The observation followers' current with observe low is the difference of two 108 uA readings, and ngspice printed six digits, so it read exactly 0. The bench prints twelve digits.
+
+Output strips over every row of the arrays
+   The first arrays ran each output's met5 strip across every row, which added 13 % of C at code 14 and 1.1 pF between c1p and c1n. Each half column now holds one output's top plates under its own met5 spine, and the excess fell to 7.4 %.
+
+Arrays' vias under the MIM plate
+   Magic's capm rules refused the bottom plates' via2 under the MIM plate (capm.8) and the switch banks' met3 tracks 1.0 um from the ring's plate (capm.11, 1.34 um). The via now sits between the plate and the bottom strip, and the banks' channel runs below the bus band.
+
+Trim four capacitor codes low with the arrays drawn
+   With the drawn arrays in the filter the trim landed capacitor codes 10, 2 and 22 at tt, ss and ff instead of 14, 5 and 26, and the slow corner kept two codes of room. The drawn arrays carry about 2.4 pF more per output than the schematic and its estimate, about 1 pF of it wiring and the rest the met4 over met3 that the extraction adds under each MIM cell (signoff/pending, tool_mim_overlap). The floating cells were cut from 18.14 to 17.25 um, and the landings are 13, 5 and 25.
+
+Q landings low with every block drawn
+   With every block drawn the Q search crossed at 1.67, 3.51 and 4.42 codes at ss, tt and ff, and one of the eight mismatch samples at ss_n40C_1v62 ended its Q search on code 0, so the trim refused that part. gm2's fixed degeneration strips were lengthened from 17.21 to 17.36 um, which lowers the fixed part by about half a code, and the crossings moved to 2.13, 3.95 and 4.84.
+
+Planted faults on schematics that the filter no longer simulates
+   The buffer sink's width slip and the ntail string fault patched only the schematics of the followers and the bias generator. Once both blocks were simulated from their extraction, the filter ran the unchanged drawings and the faults would not have been caught. Each patch now makes the same slip in the schematic and in the drawing script and rebuilds the layout. The buffer fault became a decimal slip in the sink strips (l 2.861 um), which the followers' multi-finger drawing can show, and it fails power at 2.298 mW. The ntail fault first named thd_typical, which the sign-off does not judge in a fault run because it is a stretch row, and now names THD with mismatch.
