@@ -8,10 +8,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SOURCES = {
-    "booquad": "gm1, gm3 and gm4 from the drawn gm cell's extraction (C only), every other block "
-               "from its schematic; the register's figures from its RTL and routed netlist, the "
-               "model's from the Verilog-A model against the same transistors",
+    "booquad": "every block from its drawing's extraction (C only): the gm cell for gm1, gm3 and "
+               "gm4, gm2, both arrays, the four followers and the bias generator, with the wiring "
+               "between blocks estimated; the register's figures from its RTL and routed netlist, "
+               "the model's from the Verilog-A model against the same transistors",
     "booquad_gmcell": "the drawn gm cell and bias generator, both extracted (C only)",
+    "booquad_gm2": "the drawn gm2 and bias generator, both extracted (C only), against gm2's "
+                   "schematic",
+    "booquad_capbank": "the drawn arrays, extracted (C only), against their schematic",
+    "booquad_buffer": "the drawn followers and bias generator, both extracted (C only), against "
+                      "the followers' schematic",
 }
 
 
