@@ -3,7 +3,7 @@ booquad datasheet
 
 booquad is a fully differential second-order lowpass filter with a Butterworth response (f-3dB 1.00 MHz, Q 0.707) for the anti-aliasing front of a phase-current ADC. It is built from degenerated gm-C integrators on SKY130 1.8 V devices and drives the ADC's 2 pF sampling capacitors through source followers. A production trim on the tester removes the spread of the poly resistors and MIM capacitors, and the host holds the trim word.
 
-The gm cell used for gm1, gm3 and gm4 and the bias generator are drawn and checked, and the gm cell is extracted into the filter. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` of 2026-12-24, in which gm1, gm3 and gm4 are simulated from the gm cell's extracted layout and every other block from its schematic, unless another run is named. The full table of that run is in doc/results/signoff_table.md, and the section Performance includes it.
+Every block is drawn and checked, and every block is extracted into the filter. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` in ``make signoff`` of 2026-12-24, in which every block is simulated from its drawing's C-only extraction and only the wiring between blocks is estimated, unless another run is named. The full table of that run is in doc/results/signoff_table.md, and the section Performance includes it.
 
 Pins
 ----
@@ -64,12 +64,12 @@ The filter has two modes, set by the observe pin. In service (observe low) only 
      - Power
    * - service
      - low
-     - 1192 uA
-     - 2.145 mW
+     - 1191 uA
+     - 2.144 mW
    * - trim
      - high
-     - 1300 uA
-     - 2.339 mW
+     - 1299 uA
+     - 2.338 mW
 
 An off follower changes node 1's load very little. At tt with codes 14 and 3, f-3dB is 0.9951 MHz in both modes and Q moves from 0.7218 in trim mode to 0.7223 in service (two AC runs of one ngspice session, one in each mode, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic; not part of CI).
 
@@ -78,7 +78,7 @@ Power-down
 
 Pulling enable low stops every current in the filter. The bias generator then pulls nbias and the tails' line to vss and pbias, pcas and the ncas mirror's gate to vdd, so every mirror copy is off and none floats. The 10 uA reference must be cut by its owner with the same signal, because only the source of a current can stop it. With the source off, iref falls to vss through the reference string and no junction clamps the pin. The trim register keeps its word while enable is low, so the codes need no reload.
 
-.. list-table:: Power-down (enable bench, ``signoff sim signoff/booquad.toml enable`` at each corner, schematic)
+.. list-table:: Power-down (enable bench of the sign-off run)
    :header-rows: 1
 
    * - Figure
@@ -89,16 +89,16 @@ Pulling enable low stops every current in the filter. The bias generator then pu
      - ff_n40C_1v98
    * - supply current with enable low
      - 1 uA at tt, 5 uA elsewhere
-     - 0.022 uA
-     - 0.146 uA
+     - 0.023 uA
+     - 0.139 uA
      - 0.017 uA
      - 0.022 uA
    * - enable rising to both nodes settled within 20 mV of their final level
      - 20 us
-     - 1.05 us
-     - 1.15 us
+     - 1.09 us
+     - 1.22 us
+     - 1.28 us
      - 1.21 us
-     - 1.17 us
 
 The bench ramps the supply with enable low, averages the supply current over 20 us before enable rises, then drives enable high through 200 ohm with a 10 ns edge. Of the disabled current, 18 to 20 nA flows in the 100 Mohm that stands for the reference source's output resistance.
 
@@ -117,29 +117,31 @@ The lowpass gain from the input to node 2 is one at DC. The buffered outputs fol
      - 0.966
      - 0.981
    * - outp and outn DC level
-     - 0.313 V
-     - 0.397 V
+     - 0.312 V
+     - 0.396 V
 
 Trim
 ----
 
 The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass and lowpass outputs. Because gm3 = gm4 and the arrays are equal, the bandpass and lowpass magnitudes are equal at the pole frequency. The trim first searches the capacitor code, by successive approximation, for \|BP\| = \|LP\| at a 1 MHz tone. It then searches the Q code until \|LP\| at 1 MHz is 3.0 dB below \|LP\| at 10 kHz. Each search returns the nearer of the two codes around the crossing, and a search that ends on its first or last code means the range was not enough, so the part is rejected. The searches run in trim mode, with observe set, and the trim ends by clearing observe and reading the pin back low, so that the part leaves the tester in service mode. booquad/trim.py implements the procedure for the tester and for simulation.
 
-.. list-table:: Codes landed in simulation (extracted gm cell)
+.. list-table:: Codes landed in simulation (every block extracted), with the crossing that each search rounded
    :header-rows: 1
 
    * - Corner
      - cap_code
      - q_code
    * - tt
-     - 14
-     - 3
+     - 13 (13.24)
+     - 4 (3.95)
    * - ss (high R and C)
-     - 5
-     - 2
+     - 5 (5.05)
+     - 2 (2.13)
    * - ff (low R and C)
-     - 26
-     - 5
+     - 25 (24.84)
+     - 5 (4.84)
+
+The extraction adds about 4.5 % of C under the MIM cells that the arrays do not hold (signoff/pending, tool_mim_overlap), so on silicon the capacitor codes are expected about two codes higher.
 
 Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.402 and 0.736 MHz at tt, 1.055 and 0.552 MHz at ss and 125 C, 1.199 and 0.629 MHz at ss and -40 C, and 1.848 and 0.973 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.5 to 3.0 %, and one Q code by 1.1 to 1.4 %. These figures come from ``make sweep-codes`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic (doc/results/code_sweep.csv, 1024 points, none failed).
 
@@ -215,7 +217,7 @@ The register goes through the kit's stock OpenROAD flow (sky130hd, ``make flow``
 Performance
 -----------
 
-Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at the corner's own supply and temperature with the landed codes held. The corners are tt at 1.80 V and 27 C, ss with high R and C at 1.62 V and 125 C and at 1.62 V and -40 C, and ff with low R and C at 1.98 V and -40 C. The tables are generated by ``make results`` from the sign-off's own tables. The sign-off's status reads "on the schematic" because the filter's configuration is of the models kind, but gm1, gm3 and gm4 are the drawn cell's extraction there, as the caption says. A row missed or not yet built is listed in signoff/pending, and the rows named as the project's own (output gain, levels, code room, the register rows) are held in CI like the specification's.
+Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at the corner's own supply and temperature with the landed codes held. The corners are tt at 1.80 V and 27 C, ss with high R and C at 1.62 V and 125 C and at 1.62 V and -40 C, and ff with low R and C at 1.98 V and -40 C. The tables are generated by ``make results`` from the sign-off's own tables. The sign-off's status reads "on the schematic" because the filter's configuration is of the models kind, but every block is its drawing's extraction there, as the caption says. A row missed or not yet built is listed in signoff/pending, and the rows named as the project's own (output gain, levels, code room, the register rows) are held in CI like the specification's.
 
 .. include:: results/performance.rst
 
@@ -230,7 +232,7 @@ Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at 
 
 The three plots come from ``make plots`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic, each part trimmed as on the tester. The noise plot integrates to 93.9 uVrms, against the sign-off's 93.83 uVrms at the same corner and codes.
 
-The noise at ss, 1.62 V and 125 C divides among the blocks and their device groups as the table shows, in percent of the output noise power (noise bench of the sign-off run, with the drawn gm cells' devices grouped by their nets). The bias generator, the CMFBs and the arrays add under 0.1 %, and the bench's 1 kohm source resistors 0.5 %.
+The noise at ss, 1.62 V and 125 C divides among the blocks and their device groups as the table shows, in percent of the output noise power (noise bench of the sign-off run, with the drawn cells' devices grouped by their nets). The bias generator, the CMFBs and the arrays add under 0.1 %, and the bench's 1 kohm source resistors 0.65 %.
 
 .. list-table:: Noise power at ss_125C_1v62, percent
    :header-rows: 1
@@ -242,7 +244,7 @@ The noise at ss, 1.62 V and 125 C divides among the blocks and their device grou
      - gm2
      - each output follower
    * - PMOS sources with their resistors
-     - 13.8
+     - 13.7
      - 4.7
      - 4.7
      - 6.2
@@ -251,13 +253,13 @@ The noise at ss, 1.62 V and 125 C divides among the blocks and their device grou
      - 10.0
      - 3.4
      - 3.4
-     - 5.0
+     - 5.1
      - 
    * - input degeneration resistor
      - 6.5
      - 2.2
      - 2.2
-     - 2.9
+     - 2.8
      - 
    * - NMOS sinks and cascodes
      - 6.2
@@ -269,7 +271,7 @@ The noise at ss, 1.62 V and 125 C divides among the blocks and their device grou
      - 4.3
      - 1.5
      - 1.5
-     - 2.1
+     - 2.2
      - 
    * - follower device
      - 
@@ -286,7 +288,7 @@ The noise at ss, 1.62 V and 125 C divides among the blocks and their device grou
 
 gm3 holds the largest share because its current noise reaches node 2 with gm2/Gm = 1.41 times the gain of gm1's.
 
-The pole frequency moves with temperature once the code is frozen at 27 C, because Gm is not compensated: from -8 % at 125 C to +5.5 % at -40 C (0.919 to 1.055 MHz over the four corners in the sign-off run). Keep this drift in mind where the filter's phase enters a current-control loop.
+The pole frequency moves with temperature once the code is frozen at 27 C, because Gm is not compensated: from -8 % at 125 C to +5.5 % at -40 C (0.921 to 1.059 MHz over the four corners in the sign-off run). Keep this drift in mind where the filter's phase enters a current-control loop.
 
 Mismatch
 --------
@@ -328,9 +330,9 @@ The histogram holds f-3dB at 27 C at both supply ends for each of the 30 samples
 Model
 -----
 
-model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.08 to 0.59 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, extracted gm cell).
+model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.12 to 0.64 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, every block extracted).
 
-A 1.1 ms record on the model (``make model-record``, doc/results/model_record.csv, parameters from the extracted gm cell at tt) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -58.9 dBc of THD, against -58.0 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -61.7 dBc with a 21 kHz interferer to -52.9 dBc at 499 kHz and -53.0 dBc at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
+A 1.1 ms record on the model (``make model-record`` of an earlier run of 2026-12-24, doc/results/model_record.csv, parameters from the extracted gm cell at tt with every other block schematic; not rerun with every block drawn) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -58.9 dBc of THD, against -58.0 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -61.7 dBc with a 21 kHz interferer to -52.9 dBc at 499 kHz and -53.0 dBc at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
 
 Layout
 ------
@@ -357,8 +359,8 @@ Every block is drawn by a gdstk script in layout/ from Magic's device generators
      - signoff/booquad_gmcell.toml
    * - booquad_gm2
      - gm2's fixed part, seven switched slices whose resistor halves sit among the fixed degeneration strips, the replica leg and the CMFB
-     - 148.0 x 348.7 um
-     - 51,603 um2
+     - 148.0 x 348.8 um
+     - 51,625 um2
      - signoff/booquad_gm2.toml
    * - booquad_arrays
      - C1 and C2 in one grid of MIM cells: C2 is C1 turned by 180 degrees, every bit group of both arrays has its centroid on the grid's centre, dummies at the edges, switch banks at both ends

@@ -166,4 +166,4 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - judges the bench
      - The testbench's reference source is cut by the same enable input, and the bias generator pulls nbias and ntail to vss and pbias, pcas and the ncas mirror's gate to vdd, so iref falls to vss through the reference string and no junction clamps it.
      - own rows disabled_current_typical, disabled_current and enable_startup (enable bench, every corner)
-     - passes on the schematic (``signoff sim signoff/booquad.toml enable`` at each corner): 0.017 to 0.146 uA disabled, of which 18 to 20 nA is the bench source's 100 Mohm, and 1.05 to 1.21 us from enable to both nodes settled
+     - passes with every block drawn and extracted (``make signoff``, 2026-12-24): 0.017 to 0.139 uA disabled, of which 18 to 20 nA is the bench source's 100 Mohm, and 1.09 to 1.28 us from enable to both nodes settled
