@@ -64,7 +64,7 @@ def response_levels(sim, record=report):
     record("node_cm_worst_v", nodes[name])
 
 
-GM3 = "@m.xdut.xloop.xgm3.xota.{device}.msky130_fd_pr__{model}[{value}]"
+GM3 = "@m.xdut.xloop.xgm3.{path}.msky130_fd_pr__{model}[{value}]"
 HEADROOM = {
     "source": ("xsrcp", "pfet_01v8_lvt"),
     "cascode": ("xpcasp", "pfet_01v8_lvt"),
@@ -75,10 +75,16 @@ HEADROOM = {
 def headroom(sim, record=report):
     """Quiescent room above vdsat of gm3's PMOS source, PMOS cascode and tail, and the tail current.
 
-    The devices are read by their schematic names, so gm3 must be the schematic.
+    A drawn gm cell's devices are numbered, so each is found by its nets; every finger of a
+    device sits at the same bias.
     """
-    vectors = [GM3.format(device=device, model=model, value=value)
-               for device, model in HEADROOM.values() for value in ("vds", "vdsat", "id")]
+    if "booquad_gmcell" in netlist.drawn_blocks(sim.ctx):
+        found = netlist.headroom_devices(sim.ctx.leaves.read_text())
+        paths = {name: found[name] for name in HEADROOM}
+    else:
+        paths = {name: f"xota.{device}" for name, (device, _) in HEADROOM.items()}
+    vectors = [GM3.format(path=paths[name], model=model, value=value)
+               for name, (_, model) in HEADROOM.items() for value in ("vds", "vdsat", "id")]
     values = iter(sim.operating_point(vectors))
     for name in HEADROOM:
         vds, vdsat, current = next(values), next(values), next(values)

@@ -278,3 +278,27 @@ def follower_groups(text, name="booquad_followers"):
         groups[instance] = ((f"buffer_{owners.pop()}", "follower_sink") if len(owners) == 1
                             else ("followers", "other"))
     return groups
+
+
+# The nets that mark each device of the headroom figures in the drawn gm cell
+HEADROOM_NETS = {
+    "source": ("pbias", {"xota_foldp", "xota_topp"}),
+    "cascode": ("pcas", {"outp", "xota_foldp"}),
+    "tail": ("ntail", {"xota_srcp", "xota_tailpfoot"}),
+}
+
+
+def headroom_devices(text, name="booquad_gmcell"):
+    """One finger of each headroom device in the drawn gm cell's flat netlist, by its nets."""
+    found = {}
+    for instance, nets, _ in _subckt_devices(text, name):
+        if len(nets) < 4:
+            continue
+        drain, gate, source = nets[:3]
+        for device, (wanted_gate, terminals) in HEADROOM_NETS.items():
+            if device not in found and gate == wanted_gate and {drain, source} == terminals:
+                found[device] = instance
+    missing = sorted(set(HEADROOM_NETS) - set(found))
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} device in the drawn {name}")
+    return found

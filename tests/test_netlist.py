@@ -120,3 +120,21 @@ def test_follower_groups_read_each_follower_from_its_nets():
 def test_drawn_followers_keep_their_inside_wires_estimate(tmp_path):
     text = (netlist.DRAWN_WIRES / "booquad_buffer_inside.spice").read_text()
     assert "cwell out vss" in text
+
+
+GMCELL_DRAWN = """\
+.subckt booquad_gmcell vdd vss inp inn outp outn senp senn vcm pbias pcas ncas nbias ntail
+X13 xota_foldp pbias xota_topp vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1
+X14 outn pcas xota_foldn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+X25 outp pcas xota_foldp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+X118 xota_tailpfoot ntail xota_srcp vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2
+X120 xota_tailpfoot vss sky130_fd_pr__res_high_po_0p69 l=28.61
+.ends
+"""
+
+
+def test_headroom_devices_are_found_by_their_nets():
+    found = netlist.headroom_devices(GMCELL_DRAWN)
+    assert found == {"source": "x13", "cascode": "x25", "tail": "x118"}
+    with pytest.raises(ValueError, match="tail"):
+        netlist.headroom_devices(GMCELL_DRAWN.replace("X118", "*X118"))
