@@ -78,10 +78,8 @@ layout:
 	$(PYTHON) layout/booquad_arrays.py
 
 layout-png: layout
-	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gmcell.py
-	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_followers.py
-	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_gm2.py
-	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render_arrays.py
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render.py booquad_gmcell booquad_gm2 booquad_arrays \
+		booquad_followers
 
 logic:
 	$(PYTHON) -m booquad.logic
