@@ -17,16 +17,7 @@ def renamed_schematic(texts):
 
     texts maps each part to its subcircuit file's text.
     """
-    out = []
-    for part in PARTS:
-        text = texts.get(part, "")
-        heads = re.findall(rf"^(?:\.subckt|\.ends)\s+{part}\b", text, re.IGNORECASE | re.MULTILINE)
-        if len(heads) != 2:
-            raise ValueError(f"expected one .subckt and one .ends of {part}, found {len(heads)} lines")
-        for name in PARTS:
-            text = re.sub(rf"\b{name}\b", name + SUFFIX, text)
-        out.append(text)
-    return "\n".join(out)
+    return netlist.renamed_parts(texts, PARTS, SUFFIX)
 
 
 def deck(header, cells, schematic):

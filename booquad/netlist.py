@@ -79,6 +79,24 @@ def context(corner="tt_27C_1v80", workdir=None, temp=None, vdd=None, seed=None, 
                    corner_temp if temp is None else temp, seed or "")
 
 
+def renamed_parts(texts, parts, suffix):
+    """Subcircuits of a block under other names, so that its schematic can sit beside its drawing.
+
+    texts maps each part to its subcircuit file's text; every name of a part takes the suffix.
+    """
+    out = []
+    for part in parts:
+        text = texts.get(part, "")
+        heads = re.findall(rf"^(?:\.subckt|\.ends)\s+{part}\b", text, re.IGNORECASE | re.MULTILINE)
+        if len(heads) != 2:
+            raise ValueError(f"expected one .subckt and one .ends of {part}, found {len(heads)} lines")
+        # Rename the longer names first, so that no name is caught inside another
+        for name in sorted(parts, key=len, reverse=True):
+            text = re.sub(rf"\b{name}\b", name + suffix, text)
+        out.append(text)
+    return "\n".join(out)
+
+
 def defined_subcircuits(path):
     """Subcircuit names of a netlist, each with the names of the subcircuits it instantiates."""
     return defined_subcircuits_text(Path(path).read_text())
