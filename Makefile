@@ -48,7 +48,7 @@ plots: extracted
 	$(PYTHON) -m booquad.frame_plot --out doc/plots/trim_frame.png
 
 sweep-codes: extracted
-	$(PYTHON) -m booquad.sweep --out doc/results/code_sweep.csv --jobs $(JOBS) \
+	$(PYTHON) -m booquad.sweep --out doc/results/code_sweep.csv --jobs $(JOBS) --chunk 8 \
 		$(DRAWN_OPTIONS) $(CORNERS)
 
 crossings: extracted
