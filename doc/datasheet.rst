@@ -293,7 +293,7 @@ The pole frequency moves with temperature once the code is frozen at 27 C, becau
 Mismatch
 --------
 
-Each part is trimmed, so mismatch leaves f-3dB and Q within their limits, but it moves the output offset and the node common mode. Over 30 trimmed samples (``make mismatch``, schematic, doc/results/mismatch.csv) the results are as follows.
+Each part is trimmed, so mismatch leaves f-3dB and Q within their limits, but it moves the output offset and the node common mode. Over 30 trimmed samples (``make mismatch``, every block extracted, doc/results/mismatch.csv) the results are as follows.
 
 .. list-table:: Mismatch, 30 samples
    :header-rows: 1
@@ -302,25 +302,25 @@ Each part is trimmed, so mismatch leaves f-3dB and Q within their limits, but it
      - tt, 1.80 V, 27 C
      - ss, 1.62 V, -40 C
    * - output offset outp - outn, mean and sigma
-     - 1.3 mV, 9.4 mV
-     - 1.4 mV, 10.2 mV
+     - -1.0 mV, 7.1 mV
+     - -1.1 mV, 7.6 mV
    * - output offset, worst sample
-     - -17.6 mV
-     - -18.5 mV
+     - -19.2 mV
+     - 20.2 mV
    * - node 2 common mode, mean and sigma
-     - 0.901 V, 10.7 mV
-     - 0.908 V, 11.4 mV
+     - 0.899 V, 7.9 mV
+     - 0.906 V, 8.1 mV
    * - node 1 common mode, mean and sigma
-     - 0.896 V, 6.2 mV
-     - 0.904 V, 6.6 mV
+     - 0.897 V, 4.5 mV
+     - 0.905 V, 4.7 mV
    * - q_code, mean and sigma
-     - 3.3, 0.65
-     - 2.1, 0.72
+     - 3.4, 0.62
+     - 2.0, 0.74
    * - THD, worst sample
-     - -54.2 dBc
-     - -53.4 dBc
+     - -54.6 dBc
+     - -54.6 dBc
 
-Budget the offset as 3 sigma, about 30 mV at the buffered output against a 200 mV differential peak at full scale. At ss the Q code has less room under mismatch than the process corner alone shows: 6 of the 30 samples land q_code 1, and in one (seed 1022) the Q search ends on code 0, so the trim rejects that part. The ss column holds the 29 samples that landed. The sweep is from ``make mismatch`` of 2026-12-24.
+Budget the offset as 3 sigma, about 23 mV at the buffered output against a 200 mV differential peak at full scale. At ss the Q code has less room under mismatch than the process corner alone shows: 8 of the 30 samples land q_code 1, and every sample trims. The sweep is from ``make mismatch`` of 2026-12-24.
 
 .. image:: plots/mismatch_f3db.png
    :width: 500
@@ -390,4 +390,4 @@ The cells add up to 0.243 mm2 with three gm cells. The arrays take half of it, b
 Limitations
 -----------
 
-The pole frequency drifts with temperature once the code is held (0.919 to 1.055 MHz over the corners), because Gm has no temperature compensation, so the specification's 4 % stretch row is missed. At ss, mismatch can leave the Q search without a code (one of 30 samples in ``make mismatch``), and such a part is rejected by the trim. The output noise is 93.8 uVrms at ss, 1.62 V and 125 C against 110, and 78.0 uVrms at typical (noise bench, ``signoff sim signoff/booquad.toml noise --corner tt_27C_1v80``, gm1, gm3 and gm4 extracted). Every row not met and every miss recorded outside CI is listed in signoff/pending.
+The pole frequency drifts with temperature once the code is held (0.921 to 1.059 MHz over the corners), because Gm has no temperature compensation, so the specification's 4 % stretch row is missed. At ss, mismatch lands the Q code one code from the end of its range in about a quarter of the parts (8 of 30 samples in ``make mismatch``), so a larger mismatch could leave the Q search without a code, and such a part is rejected by the trim. The output noise is 93.9 uVrms at ss, 1.62 V and 125 C against 110. The extraction's MIM capacitance is about 4.5 % high (signoff/pending, tool_mim_overlap), so silicon is expected to land capacitor codes about two higher than the simulations in this datasheet. Every row not met and every miss recorded outside CI is listed in signoff/pending.
