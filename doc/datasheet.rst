@@ -143,7 +143,7 @@ The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass a
 
 The extraction adds about 4.5 % of C under the MIM cells that the arrays do not hold (signoff/pending, tool_mim_overlap), so on silicon the capacitor codes are expected about two codes higher.
 
-Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.402 and 0.736 MHz at tt, 1.055 and 0.552 MHz at ss and 125 C, 1.199 and 0.629 MHz at ss and -40 C, and 1.848 and 0.973 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.5 to 3.0 %, and one Q code by 1.1 to 1.4 %. These figures come from ``make sweep-codes`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic (doc/results/code_sweep.csv, 1024 points, none failed).
+Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.363 and 0.726 MHz at tt, 1.051 and 0.555 MHz at ss and 125 C, 1.196 and 0.632 MHz at ss and -40 C, and 1.795 and 0.966 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.4 to 2.9 %, and one Q code by 1.1 to 1.3 %. These figures come from ``make sweep-codes`` of 2026-12-24, with every block from its drawing's extraction (doc/results/code_sweep.csv, 1024 points, none failed).
 
 .. image:: plots/code_sweep.png
    :width: 500
@@ -230,7 +230,7 @@ Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at 
 .. image:: plots/noise_density.png
    :width: 500
 
-The three plots come from ``make plots`` of 2026-12-24, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic, each part trimmed as on the tester. The noise plot integrates to 93.9 uVrms, against the sign-off's 93.83 uVrms at the same corner and codes.
+The three plots come from ``make plots`` of 2026-12-24, with every block from its drawing's extraction, each part trimmed as on the tester. The noise plot integrates to 94.0 uVrms, against the sign-off's 93.92 uVrms at the same corner and codes.
 
 The noise at ss, 1.62 V and 125 C divides among the blocks and their device groups as the table shows, in percent of the output noise power (noise bench of the sign-off run, with the drawn cells' devices grouped by their nets). The bias generator, the CMFBs and the arrays add under 0.1 %, and the bench's 1 kohm source resistors 0.65 %.
 
@@ -332,7 +332,7 @@ Model
 
 model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.12 to 0.64 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, every block extracted).
 
-A 1.1 ms record on the model (``make model-record`` of an earlier run of 2026-12-24, doc/results/model_record.csv, parameters from the extracted gm cell at tt with every other block schematic; not rerun with every block drawn) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -58.9 dBc of THD, against -58.0 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -61.7 dBc with a 21 kHz interferer to -52.9 dBc at 499 kHz and -53.0 dBc at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
+A 1.1 ms record on the model (``make model-record`` of 2026-12-24, doc/results/model_record.csv, parameters from the model bench at tt with every block extracted) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -58.9 dBc of THD, against -58.1 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -61.8 dBc with a 21 kHz interferer to -53.0 dBc at 499 kHz and at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
 
 Layout
 ------
