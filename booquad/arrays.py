@@ -32,13 +32,6 @@ def renamed_schematic(texts):
     return netlist.renamed_parts(texts, PARTS, SUFFIX)
 
 
-def is_extracted(bodies):
-    """True when the run's booquad_arrays is a flat extracted netlist."""
-    if CELL not in bodies:
-        raise ValueError(f"the run's netlist has no {CELL}")
-    return not any(child.startswith("booquad") for child in bodies[CELL])
-
-
 def deck(header, cells, schematic):
     codes = " ".join(f"cap_code{bit}" for bit in range(BITS))
     lines = [
@@ -161,15 +154,8 @@ def main(argv=None):
     ctx = netlist.context(args.corner, drawn=[] if os.environ.get("SIGNOFF_HEADER")
                           else [args.drawn])
     print(f"capacitor arrays C1/C2 at {ctx.label}", flush=True)
-    try:
-        extracted = is_extracted(netlist.defined_subcircuits(ctx.leaves))
-    except ValueError as error:
-        raise SystemExit(str(error))
-    print(f"{CELL} in the run's netlist is {'extracted' if extracted else 'the schematic'}",
-          flush=True)
-
-    schematic = ctx.workdir / f"{CELL}{SUFFIX}.spice"
-    schematic.write_text(renamed_schematic({part: part_text(part) for part in PARTS}))
+    schematic, extracted = netlist.schematic_beside_drawn(
+        ctx, CELL, PARTS, SUFFIX, {part: part_text(part) for part in PARTS})
     path = ctx.workdir / "arrays_ratio.sp"
     path.write_text(deck(ctx.header, ctx.leaves, schematic))
     try:

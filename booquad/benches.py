@@ -293,6 +293,22 @@ def bench_power(ctx):
         report("trim_mode_mw", trim_mode * ctx.vdd * 1e-3)
 
 
+def _last_to_settle(times, levels, start):
+    """Node that settles last within CM_BAND of its target after start, and its time.
+
+    levels maps each node to its waveform and target. A node that never settles counts the
+    whole run after start, a lower bound, so that its row fails.
+    """
+    settles = {}
+    for name, (level, target) in levels.items():
+        try:
+            settles[name] = measure.settle_time(times, level, target, CM_BAND, start)
+        except measure.MeasureError as error:
+            print(f"{name} never settles: {error}", flush=True)
+            settles[name] = times[-1] - start
+    return measure.worst(settles, lowest=False)
+
+
 def bench_startup(ctx):
     nodes = ["v(xdut.bp_p)", "v(xdut.bp_n)", "v(xdut.lp_p)", "v(xdut.lp_n)", "v(outp)", "v(outn)"]
     ramp_us = 10.0
@@ -303,15 +319,8 @@ def bench_startup(ctx):
         node1 = (values[0] + values[1]) / 2
         node2 = (values[2] + values[3]) / 2
         start = ramp_us * 1e-6
-        settles = {}
-        for name, common_mode in (("node1", node1), ("node2", node2)):
-            try:
-                settles[name] = measure.settle_time(times, common_mode, CM_TARGET, CM_BAND, start)
-            except measure.MeasureError as error:
-                # Report the whole run after the ramp, a lower bound, so that the row fails.
-                print(f"{name} never settles: {error}", flush=True)
-                settles[name] = times[-1] - start
-        name, settle = measure.worst(settles, lowest=False)
+        levels = {"node1": (node1, CM_TARGET), "node2": (node2, CM_TARGET)}
+        name, settle = _last_to_settle(times, levels, start)
         print(f"last node to settle: {name}", flush=True)
         report("settle_us", settle * 1e6)
         report("node1_cm_v", node1[-1])
@@ -350,15 +359,8 @@ def bench_enable(ctx):
         node2 = (values[2] + values[3]) / 2
         report("node1_disabled_v", np.interp(start, times, node1))
         report("node2_disabled_v", np.interp(start, times, node2))
-        settles = {}
-        for name, level in (("node1", node1), ("node2", node2)):
-            try:
-                settles[name] = measure.settle_time(times, level, level[-1], CM_BAND, start)
-            except measure.MeasureError as error:
-                # Report the whole run after the edge, a lower bound, so that the row fails.
-                print(f"{name} never settles: {error}", flush=True)
-                settles[name] = times[-1] - start
-        name, settle = measure.worst(settles, lowest=False)
+        levels = {"node1": (node1, node1[-1]), "node2": (node2, node2[-1])}
+        name, settle = _last_to_settle(times, levels, start)
         print(f"last node to reach its own level: {name}", flush=True)
         report("enable_settle_us", settle * 1e6)
         report("node1_cm_v", node1[-1])

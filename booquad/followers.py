@@ -1,9 +1,7 @@
 """Gain, output level and service current of the drawn followers against their schematic."""
 
 import math
-import re
 import sys
-from pathlib import Path
 
 from booquad import netlist, spice
 
@@ -28,10 +26,6 @@ def renamed_schematic(texts):
     texts maps each part to its subcircuit file's text.
     """
     return netlist.renamed_parts(texts, PARTS, SUFFIX)
-
-
-def has_subcircuit(text, name):
-    return bool(re.search(rf"^\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE))
 
 
 def figure_names():
@@ -133,18 +127,9 @@ def summary(figures):
 def main():
     ctx = netlist.context()
     print(f"followers at {ctx.label}", flush=True)
-    cells_text = Path(ctx.leaves).read_text()
-    if not has_subcircuit(cells_text, CELL):
-        raise SystemExit(f"the run's netlist {ctx.leaves} has no {CELL}")
-    children = netlist.defined_subcircuits(ctx.leaves)[CELL]
-    drawn = not any(child.startswith("booquad") for child in children)
-    print(f"{CELL} in the run's netlist is {'extracted' if drawn else 'the schematic'}", flush=True)
-
-    if not has_subcircuit(cells_text, BIAS):
+    if BIAS not in netlist.defined_subcircuits(ctx.leaves):
         raise SystemExit(f"the run's netlist {ctx.leaves} has no {BIAS}")
-    schematic = ctx.workdir / f"{SCHEMATIC_NAME}.spice"
-    parts = {part: (netlist.CIRCUITS / f"{part}.spice").read_text() for part in PARTS}
-    schematic.write_text(renamed_schematic(parts))
+    schematic, _ = netlist.schematic_beside_drawn(ctx, CELL, PARTS, SUFFIX)
     path = ctx.workdir / "followers.sp"
     path.write_text(deck(ctx.header, ctx.leaves, schematic))
     print("running op, ac and the service-mode op", flush=True)

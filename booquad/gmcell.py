@@ -1,8 +1,6 @@
 """Transconductance of the drawn gm cell against its schematic, at one corner."""
 
-import re
 import sys
-from pathlib import Path
 
 from booquad import netlist, spice
 
@@ -64,16 +62,7 @@ def deck(header, cells, schematic):
 def main():
     ctx = netlist.context()
     print(f"gm cell transconductance at {ctx.label}", flush=True)
-    cells_text = Path(ctx.leaves).read_text()
-    if not re.search(rf"^\.subckt\s+{CELL}\b", cells_text, re.IGNORECASE | re.MULTILINE):
-        raise SystemExit(f"the run's netlist {ctx.leaves} has no {CELL}")
-    drawn = netlist.drawn_blocks(ctx)
-    print(f"{CELL} in the run's netlist is {'extracted' if CELL in drawn else 'the schematic'}",
-          flush=True)
-
-    schematic = ctx.workdir / f"{SCHEMATIC_NAME}.spice"
-    schematic.write_text(renamed_schematic(
-        {part: (netlist.CIRCUITS / f"{part}.spice").read_text() for part in PARTS}))
+    schematic, _ = netlist.schematic_beside_drawn(ctx, CELL, PARTS, SUFFIX)
     path = ctx.workdir / "gmcell_gm.sp"
     path.write_text(deck(ctx.header, ctx.leaves, schematic))
     figures = spice.read_figures(spice.run_batch(path, ctx.workdir))

@@ -97,6 +97,22 @@ def renamed_parts(texts, parts, suffix):
     return "\n".join(out)
 
 
+def schematic_beside_drawn(ctx, cell, parts, suffix, texts=None):
+    """Write the schematic's parts under other names beside the run's cell, for a bench that
+    compares the two; says whether the run's cell is extracted, and returns the file and that.
+
+    texts maps each part to its text, read from circuits/ when not given.
+    """
+    if cell not in defined_subcircuits(ctx.leaves):
+        raise SystemExit(f"the run's netlist {ctx.leaves} has no {cell}")
+    drawn = cell in drawn_blocks(ctx)
+    print(f"{cell} in the run's netlist is {'extracted' if drawn else 'the schematic'}", flush=True)
+    texts = texts or {part: (CIRCUITS / f"{part}.spice").read_text() for part in parts}
+    path = Path(ctx.workdir) / f"{cell}{suffix}.spice"
+    path.write_text(renamed_parts(texts, parts, suffix))
+    return path, drawn
+
+
 def defined_subcircuits(path):
     """Subcircuit names of a netlist, each with the names of the subcircuits it instantiates."""
     return defined_subcircuits_text(Path(path).read_text())

@@ -74,13 +74,6 @@ def test_a_capacitance_that_is_not_positive_is_refused(value):
         arrays.read_codes(text)
 
 
-def test_an_extracted_cell_is_told_from_the_schematic():
-    assert arrays.is_extracted({"booquad_arrays": set()})
-    assert not arrays.is_extracted({"booquad_arrays": {"booquad_capbank"}})
-    with pytest.raises(ValueError):
-        arrays.is_extracted({"booquad_capbank": set()})
-
-
 def test_plate_overlap_counts_only_each_output_over_its_own_bottom_plates():
     text = "\n".join([
         ".subckt booquad_arrays c1p c1n c2p c2n vss",

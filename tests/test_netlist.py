@@ -138,3 +138,19 @@ def test_headroom_devices_are_found_by_their_nets():
     assert found == {"source": "x13", "cascode": "x25", "tail": "x118"}
     with pytest.raises(ValueError, match="tail"):
         netlist.headroom_devices(GMCELL_DRAWN.replace("X118", "*X118"))
+
+
+def test_schematic_beside_drawn_renames_the_parts_and_tells_a_drawn_cell(tmp_path):
+    ctx = _context(tmp_path, EXTRACTED)
+    texts = {"booquad_gmcell": SCHEMATIC.split(".ends booquad_ota\n")[1],
+             "booquad_ota": SCHEMATIC.split(".ends booquad_ota\n")[0] + ".ends booquad_ota\n"}
+    path, drawn = netlist.schematic_beside_drawn(ctx, "booquad_gmcell",
+                                                 ["booquad_gmcell", "booquad_ota"], "_copy", texts)
+    assert drawn
+    text = path.read_text()
+    assert ".subckt booquad_gmcell_copy" in text and "booquad_ota_copy" in text
+    _, drawn = netlist.schematic_beside_drawn(_context(tmp_path, SCHEMATIC), "booquad_gmcell",
+                                              ["booquad_gmcell", "booquad_ota"], "_copy", texts)
+    assert not drawn
+    with pytest.raises(SystemExit):
+        netlist.schematic_beside_drawn(ctx, "booquad_gm2", ["booquad_gm2"], "_copy", texts)
