@@ -4,8 +4,10 @@ CONFIGS = signoff/booquad.toml signoff/booquad_gmcell.toml signoff/booquad_gm2.t
 	signoff/booquad_capbank.toml signoff/booquad_buffer.toml
 CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v62 ff_n40C_1v98
 JOBS ?= 2
+# Each process at each supply end; the tune sweep runs both temperature ends at each
+TUNE_CORNERS = tt_27C_1v80 ss_125C_1v62 ss_n40C_1v98 ff_n40C_1v98 ff_125C_1v62
 # Drawn blocks, and the options that put their extractions in our own runs
-DRAWN = booquad_gmcell booquad_bias booquad_gm2 booquad_arrays booquad_followers
+DRAWN = booquad_gmcell booquad_bias booquad_gm2 booquad_arrays booquad_followers booquad_tune_dac
 DRAWN_OPTIONS = $(foreach cell,$(DRAWN),--drawn build/extracted/$(cell).spice)
 
 .PHONY: all extracted typical test pytest signoff gmid blocks plots sweep-codes crossings mismatch results lock layout layout-png logic flow model model-record clean
@@ -33,6 +35,7 @@ blocks:
 	$(PYTHON) -m booquad.benches branch --corner ss_n40C_1v62
 	$(PYTHON) -m booquad.blocks gmcell_ac gmcell_cm gmcell_noise gmcell_hd3 gm2_codes gm2_switch \
 		bias_units capbank_codes buffer_ac buffer_hd $(addprefix --corner ,$(CORNERS))
+	$(PYTHON) -m booquad.tuning $(addprefix --corner ,$(TUNE_CORNERS))
 
 results: signoff
 	$(PYTHON) -m booquad.results booquad booquad_gmcell booquad_gm2 booquad_capbank booquad_buffer \
@@ -76,10 +79,11 @@ layout:
 	$(PYTHON) layout/booquad_followers.py
 	$(PYTHON) layout/booquad_gm2.py
 	$(PYTHON) layout/booquad_arrays.py
+	$(PYTHON) layout/booquad_tune_dac.py
 
 layout-png: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render.py booquad_gmcell booquad_gm2 booquad_arrays \
-		booquad_followers
+		booquad_followers booquad_tune_dac
 
 logic:
 	$(PYTHON) -m booquad.logic

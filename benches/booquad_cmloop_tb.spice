@@ -31,11 +31,16 @@ vobserve observe 0 {vdd*observe_b}
 xbias vdd vss iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 xbias_between vss iref pbias pcas ncas nbias ntail booquad_bias_between
 
+* tuning DAC at the mid code
+vtune_high tune_high 0 {vdd}
+xdac vdd vss vcm vdd vss vss vss vss vss vss tune_high nbias ntail vtune booquad_tune_dac
+xdac_between vss vtune booquad_tune_dac_between
+
 * every sense tie of a node runs through that node's probe pair
 xloop vdd vss inp inn bp_p bp_n lp_p lp_n
 + sense1p sense1n sense1p sense1n sense1p sense1n sense2p sense2n
 + vcm cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2
-+ pbias pcas ncas nbias ntail booquad_loop
++ pbias pcas ncas nbias ntail vtune booquad_loop
 
 * common-mode Tian probes: equal voltage or current on both sides of a node
 * A step in a probe pair moves what the CMFBs of that node see, 10 ns edges.
@@ -49,13 +54,13 @@ iprobe2p 0 lp_p dc 0 ac {inject_i2}
 iprobe2n 0 lp_n dc 0 ac {inject_i2}
 
 xfollowers vdd vss lp_p lp_n bp_p bp_n outp outn bpp bpn ntail observe booquad_followers
-xbuffer_outp_inside vss outp booquad_buffer_inside
+xbuffer_outp_inside vss outp vdd booquad_buffer_inside
 xbuffer_outp_between vss lp_p outp ntail booquad_buffer_between
-xbuffer_outn_inside vss outn booquad_buffer_inside
+xbuffer_outn_inside vss outn vdd booquad_buffer_inside
 xbuffer_outn_between vss lp_n outn ntail booquad_buffer_between
-xbuffer_bpp_inside vss bpp booquad_buffer_inside
+xbuffer_bpp_inside vss bpp vdd booquad_buffer_inside
 xbuffer_bpp_between vss bp_p bpp ntail booquad_buffer_between
-xbuffer_bpn_inside vss bpn booquad_buffer_inside
+xbuffer_bpn_inside vss bpn vdd booquad_buffer_inside
 xbuffer_bpn_between vss bp_n bpn ntail booquad_buffer_between
 xload_outp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xload_outn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -39,8 +39,19 @@ vin_n2 in_n2 in_n1 dc 0 sin(0 {-tone2_amp/2} {tone2_hz} 0 0 0)
 vstep_n in_n3 in_n2 dc 0 pulse(0 {step_cm} {step_at_us*1u} 10n 10n 1 2)
 rin_n in_n3 inn 1k
 
+* tune code bits at the rails, the mid code unless a bench sets another
+.param tune_b0=0 tune_b1=0 tune_b2=0 tune_b3=0 tune_b4=0 tune_b5=0 tune_b6=1
+vtune0 tune_code0 0 {vdd*tune_b0}
+vtune1 tune_code1 0 {vdd*tune_b1}
+vtune2 tune_code2 0 {vdd*tune_b2}
+vtune3 tune_code3 0 {vdd*tune_b3}
+vtune4 tune_code4 0 {vdd*tune_b4}
+vtune5 tune_code5 0 {vdd*tune_b5}
+vtune6 tune_code6 0 {vdd*tune_b6}
+
 xdut vdd vss inp inn outp outn bpp bpn iref vcm
-+ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe enable booquad
++ cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2 observe enable
++ tune_code0 tune_code1 tune_code2 tune_code3 tune_code4 tune_code5 tune_code6 booquad
 
 * ADC sampling capacitors, 2 pF each
 xload_outp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

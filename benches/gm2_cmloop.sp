@@ -9,6 +9,16 @@ vcm_source vcm_ideal 0 dc 0.9
 rcm vcm_ideal vcm 1k
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code through 100 kohm
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtlevel vtthreshold 0.13
+rvtune vtlevel vtune 100k
+
 * inputs at 0.9 V through 1 kohm per side
 vin in 0 dc 0.9
 rin_p in inp 1k
@@ -21,7 +31,7 @@ vcode2 vdd q_code2 dc {vdd}
 
 * cell with its sense ties through the probe pair
 xcell vdd 0 inp inn outp outn sensep sensen vcm q_code0 q_code1 q_code2 pbias pcas ncas nbias ntail
-+ booquad_gm2
++ vtune booquad_gm2
 
 * common-mode Tian probe, equal on both sides
 vprobep sensep outp dc 0 ac 1

@@ -9,13 +9,23 @@ vcm_source vcm_ideal 0 dc 0.9
 rcm vcm_ideal vcm 1k
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning level of the mid code through 100 kohm
+* The level rides on a replica of the pair's source and a threshold replica of the tuning
+* device, with 0.13 V of overdrive above it, as the DAC's output does at code 64.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtlevel vtthreshold dc 0.13
+rvtune vtlevel vtune 100k
+
 * inputs at 0.9 V through 1 kohm per side
 vin in 0 dc 0.9
 rin_p in inp 1k
 rin_n in inn 1k
 
 * cell with its sense ties through the probe pair
-xcell vdd 0 inp inn outp outn sensep sensen vcm pbias pcas ncas nbias ntail booquad_gmcell
+xcell vdd 0 inp inn outp outn sensep sensen vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 
 * common-mode Tian probe, equal on both sides
 vprobep sensep outp dc 0 ac 1

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from booquad import kit, measure, netlist, register, trim
+from booquad import kit, measure, netlist, register, trim, tuning
 from booquad.filtersim import FilterSession
 
 NOISE_BAND = (1e3, 10e6)
@@ -32,6 +32,21 @@ def trimmed(sim):
     report("q_code", result.q_code)
     sim.set(result.cap_code, result.q_code)
     return result
+
+
+def tuned(sim, record=report):
+    """Hold the tune code that keeps the gm cell's Gm at its trimmed value here.
+
+    This is the code that an ideal tuning loop would hold; it comes from an operating point
+    of a gm cell on its own bias generator and DAC, not from a transient.
+    """
+    point = tuning.tune_point(sim.ctx)
+    record("tune_code", point.code)
+    record("tune_code_room", point.room)
+    if point.reference_us is not None:
+        record("tune_gm_error_pct", (point.gm_us / point.reference_us - 1) * 100)
+    sim.hold_tune(point.code)
+    return point.code
 
 
 LEVEL_NODES = ["v(outp)", "v(outn)", "v(xdut.bp_p)", "v(xdut.bp_n)", "v(xdut.lp_p)",
@@ -96,6 +111,7 @@ def headroom(sim, record=report):
 def bench_response(ctx):
     with FilterSession(ctx, "response") as sim:
         trimmed(sim)
+        tuned(sim)
         response_ac(sim)
         response_levels(sim)
 
@@ -129,6 +145,7 @@ def noise_density(sim):
 def bench_noise(ctx):
     with FilterSession(ctx, "noise") as sim:
         trimmed(sim)
+        tuned(sim)
         freqs, density = noise_density(sim)
         total = measure.integrated_noise(freqs, density, *NOISE_BAND)
         report("output_uvrms", total * 1e6)
@@ -179,7 +196,9 @@ def thd_figures(sim, result, record=report):
 
 def bench_thd(ctx):
     with FilterSession(ctx, "thd", save=[]) as sim:
-        thd_figures(sim, trimmed(sim))
+        result = trimmed(sim)
+        tuned(sim)
+        thd_figures(sim, result)
 
 
 CODE_PINS = ["v(cap_code4)", "v(cap_code3)", "v(cap_code2)", "v(cap_code1)", "v(cap_code0)",
@@ -216,6 +235,7 @@ def host_frames(landed):
 def bench_main(ctx):
     with FilterSession(ctx, "main", save=[]) as sim:
         result = trimmed(sim)
+        tune_code = tuned(sim)
     landed = register.word(result.cap_code, result.q_code)
     host, checks, samples = host_frames(landed)
     print(f"tester frame loads {checks[0][1]:08b} with observe set, then the host loads "
@@ -227,6 +247,7 @@ def bench_main(ctx):
     probes = CODE_PINS + ["v(sdo)", "v(observe)", "i(vcells)"]
     with FilterSession(ctx, "main_register", save=probes, testbench=netlist.REGISTER_TESTBENCH,
                        lines=lines) as sim:
+        sim.hold_tune(tune_code)
         # Icarus runs once in an ngspice process, so this session holds one transient only.
         sim.set(None, None, ac_in=0, tone1_amp=TWO_TONE_PEAK, tone1_hz=PASS_HZ,
                 tone2_amp=TWO_TONE_PEAK, tone2_hz=STOP_HZ)
@@ -454,8 +475,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--drawn", action="append", default=[],
+                        help="extracted netlist that stands in for its schematic, repeatable")
+    parser.add_argument("--workdir", help="run folder, so that runs at once stay apart")
     args = parser.parse_args(argv)
-    ctx = netlist.context(args.corner, temp=args.temp, vdd=args.vdd)
+    ctx = netlist.context(args.corner, workdir=args.workdir, temp=args.temp, vdd=args.vdd,
+                          drawn=args.drawn)
     print(f"bench {args.bench} at {ctx.label}", flush=True)
     BENCHES[args.bench](ctx)
     return 0

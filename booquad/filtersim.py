@@ -10,6 +10,9 @@ from booquad.trim import CAP_BITS, Q_BITS, TONE_HZ, REFERENCE_HZ, trim
 
 TRIM_VDD = 1.80
 TRIM_TEMP = 27.0
+TUNE_BITS = 7
+MID_TUNE_CODE = 1 << (TUNE_BITS - 1)
+TOP_TUNE_CODE = (1 << TUNE_BITS) - 1
 LOWPASS = "v(outp)-v(outn)"
 BANDPASS = "v(bpp)-v(bpn)"
 
@@ -22,6 +25,12 @@ def code_params(cap_code, q_code):
     return params
 
 
+def tune_params(code):
+    if not 0 <= code <= TOP_TUNE_CODE:
+        raise ValueError(f"tune code out of range: {code}")
+    return {f"tune_b{bit}": (code >> bit) & 1 for bit in range(TUNE_BITS)}
+
+
 class FilterSession(spice.Session):
     """The top level in its testbench, with the codes and conditions as state."""
 
@@ -30,6 +39,9 @@ class FilterSession(spice.Session):
         extra = list(lines)
         files = [testbench] if isinstance(testbench, (str, Path)) else list(testbench)
         has_observe = netlist.CODES_TESTBENCH in map(Path, files)
+        # Only the top level's testbench has tune code pins; they hold the mid code until set.
+        self.has_tune = netlist.TESTBENCH[0] in map(Path, files)
+        self.tune_code = MID_TUNE_CODE
         if save is not None:
             # Keep the trim's vectors, or a later search finds nothing to read.
             nodes = ["v(outp)", "v(outn)", "v(bpp)", "v(bpn)"] + list(save)
@@ -58,9 +70,12 @@ class FilterSession(spice.Session):
             values = code_params(cap_code, q_code)
             if self.mode is not None:
                 values["observe_b"] = int(self.observe)
+        if self.has_tune:
+            values.update(tune_params(self.tune_code))
         values.update(params)
         values["vdd"] = vdd
-        state = (cap_code, q_code, vdd, temp, self.observe, tuple(sorted(params.items())))
+        state = (cap_code, q_code, vdd, temp, self.observe, self.tune_code,
+                 tuple(sorted(params.items())))
         if state == self.state:
             return
         lines = [f"alterparam {name}={value}" for name, value in values.items()]
@@ -90,8 +105,19 @@ class FilterSession(spice.Session):
     def ac(self, start, stop, points_per_decade, vectors=(LOWPASS, BANDPASS)):
         return self.table(f"ac dec {points_per_decade} {start:g} {stop:g}", vectors)
 
+    def hold_tune(self, code):
+        """Hold a tune code, and load it at once if the session already has conditions."""
+        tune_params(code)
+        self.tune_code = code
+        if self.state is not None:
+            cap_code, q_code, vdd, temp, _, _, params = self.state
+            self.set(cap_code, q_code, vdd=vdd, temp=temp, **dict(params))
+
     def trim(self):
-        """Trim at 1.80 V and 27 C in trim mode; the part is left in service mode."""
+        """Trim at 1.80 V and 27 C in trim mode at the mid tune code; the part is left in
+        service mode."""
+        if self.tune_code != MID_TUNE_CODE:
+            raise ValueError(f"the trim runs at the mid tune code, not {self.tune_code}")
         return trim(self.trim_point, observe=self.mode)
 
     def trim_point(self, cap_code, q_code, frequency):
@@ -139,7 +165,7 @@ class ObservePin:
     def read(self):
         # Load the state first, or the pin shows the level of the last analysis.
         if self.session.state is not None:
-            cap_code, q_code, vdd, temp, _, params = self.session.state
+            cap_code, q_code, vdd, temp, _, _, params = self.session.state
             self.session.set(cap_code, q_code, vdd=vdd, temp=temp, **dict(params))
         (level,) = self.session.operating_point(["v(observe)"])
         return level > self.session.ctx.vdd / 2

@@ -44,6 +44,7 @@ def deck(header, cells, schematic):
         f".include {header}",
         f".include {cells}",
         f".include {schematic}",
+        f".include {netlist.DRAWN_WIRES / 'booquad_buffer_inside.spice'}",
         "",
         "* bias generator on a supply of its own",
         "vbias vddbias 0 {vdd}",
@@ -64,6 +65,7 @@ def deck(header, cells, schematic):
             drive = "driveobserve" if source in OBSERVATION else "drive"
             lines.append(f"rsource_{source}_{tag} {drive} {source}_{tag} {SOURCE_OHM}")
             lines.append(f"xload_{output}_{tag} {output}_{tag} 0 {LOAD}")
+            lines.append(f"xpocket_{output}_{tag} 0 {output}_{tag} vdd_{tag} booquad_buffer_inside")
         ports = " ".join(f"{source}_{tag}" for source, _ in FOLLOWERS)
         outputs = " ".join(f"{output}_{tag}" for _, output in FOLLOWERS)
         lines.append(f"x{tag} vdd_{tag} 0 {ports} {outputs} ntail observe {subcircuit}")
@@ -80,6 +82,8 @@ def deck(header, cells, schematic):
             lines.append(f"let {output}_level_{tag}_v = v({output}_{tag})")
             lines.append(f"print {output}_level_{tag}_v")
     lines += currents("supply_trim")
+    lines += ["let pocket_leakage_na = -1e9 * @d.xpocket_outp_drawn.dpocket[id]",
+              "print pocket_leakage_na"]
     lines += ["", "* low-frequency gain", "ac lin 1 10k 10k"]
     for tag in TAGS:
         for source, output in FOLLOWERS:
@@ -148,6 +152,9 @@ def main():
     for tag in TAGS:
         for mode in ("trim", "service"):
             print(f"supply_{mode}_{tag}_ua = {figures[f'supply_{mode}_{tag}_ua']:.6g}", flush=True)
+    if "pocket_leakage_na" not in figures:
+        raise SystemExit("the run printed no pocket_leakage_na")
+    print(f"pocket_leakage_na = {figures['pocket_leakage_na']:.4g}", flush=True)
     for name, value in result.items():
         print(f"{name} = {value:.4g}", flush=True)
     return 0

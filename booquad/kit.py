@@ -21,6 +21,7 @@ CROSSINGS = {
     "ff_125C_1v62": ("ff", "low", "low", 1.62, 125),
     "ss_lrc_n40C_1v62": ("ss", "low", "low", 1.62, -40),
     "ff_hrc_n40C_1v98": ("ff", "high", "high", 1.98, -40),
+    "ss_n40C_1v98": ("ss", "high", "high", 1.98, -40),
 }
 
 CORNERS = {**SIGNOFF_CORNERS, **CROSSINGS}

@@ -11,7 +11,7 @@ from booquad.crossings import (F3DB, FILTER_LIMITS, Limit, describe, filter_figu
                                labelled, recorder, stage, write_rows)
 from booquad.filtersim import TRIM_TEMP, FilterSession
 
-CORNERS = ["tt_27C_1v80", "ss_n40C_1v62"]
+CORNERS = ["tt_27C_1v80", "ss_n40C_1v62", "ff_n40C_1v98"]
 FIRST_SEED = 1001
 SAMPLES = 30
 SUPPLY_ENDS = {"1v62": 1.62, "1v98": 1.98}
@@ -24,6 +24,7 @@ LIMITS = {
        for name in ("pole_q", "lp_gain", "output_cm_v", "node1_cm_v", "node2_cm_v",
                     "output_offset_mv")},
     "thd_dbc": FILTER_LIMITS["thd"]["thd_dbc"],
+    "tune_code": FILTER_LIMITS["tuning"]["tune_code"],
 }
 
 SIGMA = Limit(None, None, "")
@@ -51,8 +52,9 @@ def run_sample(corner, seed, drawn=()):
                     stage(figures, errors, [f"f3db_27C_{name}_mhz"],
                           lambda: benches.response_ac(sim, record))
 
-                # Measure pole, levels and THD at the corner's own conditions
+                # Measure pole, levels and THD at the corner's own conditions and tune code
                 print(f"response at {ctx.label}", flush=True)
+                stage(figures, errors, ["tune_code"], lambda: benches.tuned(sim, recorder(figures)))
                 sim.set(result.cap_code, result.q_code)
                 filter_figures(sim, result, figures, errors, names)
         except Exception as error:

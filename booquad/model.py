@@ -10,7 +10,7 @@ import numpy as np
 
 from booquad import measure, netlist, spice
 from booquad.benches import report, trimmed
-from booquad.filtersim import LOWPASS, FilterSession, code_params
+from booquad.filtersim import LOWPASS, MID_TUNE_CODE, TUNE_BITS, FilterSession, code_params
 
 OSDI = netlist.ROOT / "build" / "model" / "booquad.osdi"
 BLOCK_HZ = 1e6
@@ -121,6 +121,11 @@ def _head(ctx, title, levels):
     ]
 
 
+# Tune code pins at the mid code, tune_code0 first: the block figures are taken where the
+# transistors' own run holds its code.
+MID_CODE_PINS = " ".join("vdd" if (MID_TUNE_CODE >> bit) & 1 else "0" for bit in range(TUNE_BITS))
+
+
 def _bias(tag):
     return [
         f"iref_{tag} vdd iref_{tag} 10u",
@@ -129,6 +134,9 @@ def _bias(tag):
         "booquad_bias",
         f"xbias_{tag}_between 0 iref_{tag} pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} "
         "booquad_bias_between",
+        f"xdac_{tag} vdd 0 vcm vdd {MID_CODE_PINS} nbias_{tag} ntail_{tag} "
+        f"vtune_{tag} booquad_tune_dac",
+        f"xdac_{tag}_between 0 vtune_{tag} booquad_tune_dac_between",
     ]
 
 
@@ -147,7 +155,7 @@ def _gm_cell(tag, inp, inn, outp, outn, bias):
     pins = f"{inp} {inn} {outp} {outn} {outp} {outn} vcm"
     return [
         f"x{tag} vdd 0 {pins} pbias_{bias} pcas_{bias} ncas_{bias} nbias_{bias} ntail_{bias} "
-        "booquad_gmcell",
+        f"vtune_{bias} booquad_gmcell",
         f"x{tag}_inside {pins} 0 booquad_gmcell_inside",
         f"x{tag}_between {pins} 0 booquad_gmcell_between",
     ]
@@ -190,7 +198,7 @@ def cells_deck(ctx, q_code, path):
     ] + _bias("gm2") + _code_sources(0, q_code, parts=("q",)) + _drive("gm2in", "gm2inp", "gm2inn")
     lines += [
         "xgm2 vdd 0 gm2inp gm2inn gm2outp gm2outn gm2outp gm2outn vcm q_code0 q_code1 q_code2 "
-        "pbias_gm2 pcas_gm2 ncas_gm2 nbias_gm2 ntail_gm2 booquad_gm2",
+        "pbias_gm2 pcas_gm2 ncas_gm2 nbias_gm2 ntail_gm2 vtune_gm2 booquad_gm2",
         "xgm2_inside gm2inp gm2inn gm2outp gm2outn gm2outp gm2outn 0 booquad_gm2_inside",
         "vgm2p gm2outp gm2hold 0",
         "vgm2n gm2outn gm2hold 0",
@@ -238,7 +246,7 @@ def _loop(tag, driven, held, cap_code, q_code):
     lp_p, lp_n = nodes[2]
     codes = " ".join([f"cap_code{bit}_{tag}" for bit in range(5)]
                      + [f"q_code{bit}_{tag}" for bit in range(3)])
-    bias = f"pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag}"
+    bias = f"pbias_{tag} pcas_{tag} ncas_{tag} nbias_{tag} ntail_{tag} vtune_{tag}"
     lines += [
         f"xloop_{tag} vdd 0 inp_{tag} inn_{tag} {bp_p} {bp_n} {lp_p} {lp_n}",
         f"+ {bp_p} {bp_n} {bp_p} {bp_n} {bp_p} {bp_n} {lp_p} {lp_n}",
@@ -250,7 +258,7 @@ def _loop(tag, driven, held, cap_code, q_code):
     for name, node in (("outp", lp_p), ("outn", lp_n), ("bpp", bp_p), ("bpn", bp_n)):
         out = f"{name}_{tag}"
         lines += [
-            f"xbuffer_{out}_inside 0 {out} booquad_buffer_inside",
+            f"xbuffer_{out}_inside 0 {out} vdd booquad_buffer_inside",
             f"xbuffer_{out}_between 0 {node} {out} ntail_{tag} booquad_buffer_between",
             f"xload_{out} {out} 0 {NODE_LOAD}",
         ]

@@ -10,12 +10,12 @@ from booquad import kit
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
 LEAVES = ["booquad_ota", "booquad_cmfb", "booquad_gm2_slice", "booquad_capbank", "booquad_bias",
-          "booquad_buffer"]
+          "booquad_buffer", "booquad_tune_dac"]
 PARENTS = ["booquad_gmcell", "booquad_gm2", "booquad_arrays", "booquad_followers", "booquad_loop",
            "booquad"]
 WIRES = ["booquad_gmcell_inside", "booquad_gmcell_between", "booquad_gm2_inside",
          "booquad_capbank_inside", "booquad_capbank_between", "booquad_bias_between",
-         "booquad_buffer_inside", "booquad_buffer_between"]
+         "booquad_buffer_inside", "booquad_buffer_between", "booquad_tune_dac_between"]
 DRAWN_WIRES = CIRCUITS / "wires" / "drawn"
 # The drawn cell that holds each block whose inside wiring its extraction replaces
 DRAWN_OWNER = {"booquad_capbank": "booquad_arrays", "booquad_buffer": "booquad_followers"}
@@ -190,7 +190,8 @@ NET_GROUPS = [
 ]
 GATE_GROUPS = {"ntail": "tails", "nbias": "tails", "pbias": "sources", "pcas": "cascodes",
                "ncas": "sinks", "cmfb": "sinks", "inp": "pair", "inn": "pair",
-               "q_code0": "degeneration", "q_code1": "degeneration", "q_code2": "degeneration"}
+               "q_code0": "degeneration", "q_code1": "degeneration", "q_code2": "degeneration",
+               "vtune": "degeneration"}
 RAILS = {"vdd", "vss", "0"}
 
 

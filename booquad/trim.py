@@ -35,7 +35,7 @@ def _magnitude(value, what, cap_code, q_code, frequency):
     return magnitude
 
 
-def _successive_approximation(bits, metric):
+def successive_approximation(bits, metric):
     """Largest code whose metric stays below zero, bit by bit from the top.
 
     metric rises with the code. Returns the code and every value seen.
@@ -117,12 +117,12 @@ def _search(response, tone_hz, reference_hz, drop_db, q_start):
     def cap_metric(code):
         return cap_metric_db(response, code, q_start, tone_hz)
 
-    code, cap_seen = _successive_approximation(CAP_BITS, cap_metric)
+    code, cap_seen = successive_approximation(CAP_BITS, cap_metric)
     cap_code = _nearer(code, cap_seen, cap_metric, CAP_BITS, "cap_code", tone_hz)
 
     def q_metric(code):
         return q_metric_db(response, cap_code, code, tone_hz, reference_hz, drop_db)
 
-    code, q_seen = _successive_approximation(Q_BITS, q_metric)
+    code, q_seen = successive_approximation(Q_BITS, q_metric)
     q_code = _nearer(code, q_seen, q_metric, Q_BITS, "q_code", tone_hz)
     return TrimResult(cap_code, q_code, cap_seen, q_seen)

@@ -2,10 +2,32 @@
 
 * Pair drains cross to the fold nodes, so outp rises when inp rises.
 .subckt booquad_gm2 vdd vss inp inn outp outn senp senn vcm q_code0 q_code1 q_code2 pbias pcas ncas nbias ntail
++ vtune
 
-* fixed pair, 77 units of transconductance
-xfixinp xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=52.4 l=1 ad=15.2 as=15.2 pd=105.38 ps=105.38 $ gm/ID 16 (1.25 uA/um), 74/56.5 x the gm cell pair at its L of 1
-xfixinn xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=52.4 l=1 ad=15.2 as=15.2 pd=105.38 ps=105.38 $ gm/ID 16, copy of xfixinp
+* fixed pair
+* The fixed part copies the gm cell's pair, degeneration and tuning devices. The pair and tails
+* are 1.3 x the gm cell's (13 tail half units against 10, the same density), and the string is
+* the gm cell's strips in a network of 3/4 their value, which centres the Q landing.
+xfixinp1 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ first of ten 5.2 um fingers, listed as drawn because one 52 um device sits in another model bin; 1.3 x the gm cell pair, gm/ID 16 at 1.25 uA/um
+xfixinp2 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp3 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp4 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp5 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp6 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp7 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp8 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp9 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinp10 xn inp fsp vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn1 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ copy of xfixinp1 to xfixinp10
+xfixinn2 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn3 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn4 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn5 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn6 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn7 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn8 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn9 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xfixinn10 xp inn fsn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
 * fixed tails, 6.5 ntail units per side
 * Repeat the half unit rather than draw one wide device, which sits in another model bin.
@@ -63,37 +85,59 @@ xrfixtailn11 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 xrfixtailn12 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 xrfixtailn13 fixtailnfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 
-* fixed degeneration, eight parallel strips per half
-* Strips share the slice width so both track in sheet, edge and head resistance.
-* 4.58 kohm with the switch gives 76.5 units; the pair is sized for 74 so that Q lands mid-code with the measured Q loss.
-* l is 17.36, not 17.21, because with every block drawn the Q crossings sat at 1.67 (ss), 3.51 (tt)
-* and 4.42 (ff), 0.45 code below the middle of the codes that keep two from each end.
-xfixdegp1 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegp2 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegp3 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegp4 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegp5 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegp6 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegp7 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegp8 fsp fmp vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn1 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn2 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn3 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn4 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn5 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn6 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn7 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
-xfixdegn8 fsn fmn vss sky130_fd_pr__res_high_po w=0.35 l=17.36
+* fixed degeneration, 12 strips per half
+* Each half is the gm cell's half (one strip, then a segment of two) at 3/4 of its value, built
+* from its strip (w 1.41) so that sheet, edge and head resistance track. The exact 1.3 x copy
+* (10/13) landed Q at code 5.0 to 5.2 on the schematic at every corner. At 3/4 and the gm cell's
+* l of 5.52 the drawn filter crossed at 3.4 (ss), 5.1 (tt) and 4.6 (ff); l 5.41 lowers the
+* string 1.9 % and the crossings to 2.7, 4.45 and 3.9. gm1*R/2 then sits 4 % below the gm cell's.
+* The switch at the midpoint is always on and keeps the slices' share of Ron.
+xfixdegpa1 fsp fhalfp vss sky130_fd_pr__res_high_po w=1.41 l=5.41 $ outer part, 3/4 strip: one strip across three in series
+xfixdegpa2 fsp fpa1 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpa3 fpa1 fpa2 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpa4 fpa2 fhalfp vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpb1 fhalfp fsegmidp vss sky130_fd_pr__res_high_po w=1.41 l=5.41 $ segment, two 3/4 networks in series
+xfixdegpb2 fhalfp fpb1 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpb3 fpb1 fpb2 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpb4 fpb2 fsegmidp vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpc1 fsegmidp fmp vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpc2 fsegmidp fpc1 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpc3 fpc1 fpc2 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegpc4 fpc2 fmp vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegna1 fsn fhalfn vss sky130_fd_pr__res_high_po w=1.41 l=5.41 $ copy of the p half
+xfixdegna2 fsn fna1 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegna3 fna1 fna2 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegna4 fna2 fhalfn vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnb1 fhalfn fsegmidn vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnb2 fhalfn fnb1 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnb3 fnb1 fnb2 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnb4 fnb2 fsegmidn vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnc1 fsegmidn fmn vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnc2 fsegmidn fnc1 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnc3 fnc1 fnc2 vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+xfixdegnc4 fnc2 fmn vss sky130_fd_pr__res_high_po w=1.41 l=5.41
+
 xfixswitch fmp vdd fmn vss sky130_fd_pr__nfet_01v8 w=31.08 l=0.15 ad=9.01 as=9.01 pd=62.74 ps=62.74 $ always on, 74 x slice switch so Ron keeps its share of R
 
+* fixed tuning devices
+* Each shunts the segment of its half on the string side of the switch, at 4/3 of the gm cell's
+* W so that the device keeps its share of the segment. Three fingers near the gm cell's finger
+* width track its device within 1.5 % over corners and codes, where two wider fingers drift by 4 %.
+xfixtunep1 fhalfp vtune fmp vss sky130_fd_pr__nfet_01v8_lvt w=4.622 l=1 ad=1.34 as=1.34 pd=9.824 ps=9.824 $ first of three fingers, 4/3 x the gm cell's 10.4 um per half
+xfixtunep2 fhalfp vtune fmp vss sky130_fd_pr__nfet_01v8_lvt w=4.622 l=1 ad=1.34 as=1.34 pd=9.824 ps=9.824
+xfixtunep3 fhalfp vtune fmp vss sky130_fd_pr__nfet_01v8_lvt w=4.622 l=1 ad=1.34 as=1.34 pd=9.824 ps=9.824
+xfixtunen1 fmn vtune fhalfn vss sky130_fd_pr__nfet_01v8_lvt w=4.622 l=1 ad=1.34 as=1.34 pd=9.824 ps=9.824 $ copy of the p half's device
+xfixtunen2 fmn vtune fhalfn vss sky130_fd_pr__nfet_01v8_lvt w=4.622 l=1 ad=1.34 as=1.34 pd=9.824 ps=9.824
+xfixtunen3 fmn vtune fhalfn vss sky130_fd_pr__nfet_01v8_lvt w=4.622 l=1 ad=1.34 as=1.34 pd=9.824 ps=9.824
+
 * switched slices, 1, 2 and 4 units
-xslice1 vdd vss inp inn xp xn q_code0 pbias nbias booquad_gm2_slice
-xslice2a vdd vss inp inn xp xn q_code1 pbias nbias booquad_gm2_slice
-xslice2b vdd vss inp inn xp xn q_code1 pbias nbias booquad_gm2_slice
-xslice4a vdd vss inp inn xp xn q_code2 pbias nbias booquad_gm2_slice
-xslice4b vdd vss inp inn xp xn q_code2 pbias nbias booquad_gm2_slice
-xslice4c vdd vss inp inn xp xn q_code2 pbias nbias booquad_gm2_slice
-xslice4d vdd vss inp inn xp xn q_code2 pbias nbias booquad_gm2_slice
+xslice1 vdd vss inp inn xp xn q_code0 pbias nbias vtune booquad_gm2_slice
+xslice2a vdd vss inp inn xp xn q_code1 pbias nbias vtune booquad_gm2_slice
+xslice2b vdd vss inp inn xp xn q_code1 pbias nbias vtune booquad_gm2_slice
+xslice4a vdd vss inp inn xp xn q_code2 pbias nbias vtune booquad_gm2_slice
+xslice4b vdd vss inp inn xp xn q_code2 pbias nbias vtune booquad_gm2_slice
+xslice4c vdd vss inp inn xp xn q_code2 pbias nbias vtune booquad_gm2_slice
+xslice4d vdd vss inp inn xp xn q_code2 pbias nbias vtune booquad_gm2_slice
 
 * PMOS sources, 121.6 uA per side
 * 12.16 pbias units feed 71.6 uA of tails for all 81 units and a branch of five cmfb units.
@@ -158,8 +202,8 @@ xrrep4b reptopb3 reptopb4 vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series c
 xrrep5b reptopb4 reptop vss sky130_fd_pr__res_high_po w=2.85 l=9.59 $ series copy of xpdegp
 xrepsrc repfold pbias reptop vdd sky130_fd_pr__pfet_01v8_lvt w=48.64 l=1 ad=14.11 as=14.11 pd=97.86 ps=97.86 $ two fifths of xpsrcp, gm/ID 9 at 1 uA/um; L 1 of the unit
 xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 2.8 pcas units, gm/ID 11 at 0.7 uA/um; wider than two fifths of xpcasp so it still holds repfold at ss, where cmfb rises near the fold
-xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.48 l=1 ad=3.04 as=3.04 pd=21.54 ps=21.54 $ fifth of xfixinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
-xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.48 l=1 ad=3.04 as=3.04 pd=21.54 ps=21.54 $ fifth of xfixinn; with xrepinp the input swing cancels in the sum
+xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.4 l=1 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ fifth of xfixinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
+xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=10.4 l=1 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ fifth of xfixinn; with xrepinp the input swing cancels in the sum
 * Copy two fifths of 13 half units and seven slice tails as five half units and four slice tails.
 xreptail1 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ntail half unit, degenerated as the fixed tails
 xreptail2 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
@@ -171,18 +215,26 @@ xrreptail2 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 xrreptail3 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 xrreptail4 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 xrreptail5 reptailfoot vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
-xrepslice1a reptail nbias repslice1a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
-xrepslice1b repslice1a nbias repslice1b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
-xrepslice1c repslice1b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
-xrepslice2a reptail nbias repslice2a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
-xrepslice2b repslice2a nbias repslice2b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
-xrepslice2c repslice2b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
-xrepslice3a reptail nbias repslice3a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
-xrepslice3b repslice3a nbias repslice3b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
-xrepslice3c repslice3b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
-xrepslice4a reptail nbias repslice4a vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copy of a slice tail stack, top
-xrepslice4b repslice4a nbias repslice4b vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ middle
-xrepslice4c repslice4b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ bottom
+xrepslice1top1 reptail nbias repslice1top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of a slice tail stack, first finger of the top
+xrepslice1top2 reptail nbias repslice1top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepslice1a repslice1top nbias repslice1a vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ upper of the three narrow devices
+xrepslice1b repslice1a nbias repslice1b vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ middle
+xrepslice1c repslice1b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ bottom
+xrepslice2top1 reptail nbias repslice2top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepslice2top2 reptail nbias repslice2top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepslice2a repslice2top nbias repslice2a vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice2b repslice2a nbias repslice2b vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice2c repslice2b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice3top1 reptail nbias repslice3top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepslice3top2 reptail nbias repslice3top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepslice3a repslice3top nbias repslice3a vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice3b repslice3a nbias repslice3b vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice3c repslice3b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice4top1 reptail nbias repslice4top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepslice4top2 reptail nbias repslice4top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepslice4a repslice4top nbias repslice4a vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice4b repslice4a nbias repslice4b vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xrepslice4c repslice4b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48
 
 * common-mode feedback
 xcmfb vdd vss senp senn vcm cmfb nbias booquad_cmfb

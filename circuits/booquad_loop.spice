@@ -3,16 +3,16 @@
 .subckt booquad_loop vdd vss inp inn bp_p bp_n lp_p lp_n
 + sense1p_gm1 sense1n_gm1 sense1p_gm2 sense1n_gm2 sense1p_gm4 sense1n_gm4 sense2p_gm3 sense2n_gm3
 + vcm cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 q_code0 q_code1 q_code2
-+ pbias pcas ncas nbias ntail
++ pbias pcas ncas nbias ntail vtune
 
 * input integrator, node 1 (bandpass)
-xgm1 vdd vss inp inn bp_p bp_n sense1p_gm1 sense1n_gm1 vcm pbias pcas ncas nbias ntail booquad_gmcell
+xgm1 vdd vss inp inn bp_p bp_n sense1p_gm1 sense1n_gm1 vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 xgm2 vdd vss bp_p bp_n bp_n bp_p sense1p_gm2 sense1n_gm2 vcm q_code0 q_code1 q_code2
-+ pbias pcas ncas nbias ntail booquad_gm2
-xgm4 vdd vss lp_p lp_n bp_n bp_p sense1p_gm4 sense1n_gm4 vcm pbias pcas ncas nbias ntail booquad_gmcell
++ pbias pcas ncas nbias ntail vtune booquad_gm2
+xgm4 vdd vss lp_p lp_n bp_n bp_p sense1p_gm4 sense1n_gm4 vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 
 * second integrator, node 2 (lowpass)
-xgm3 vdd vss bp_p bp_n lp_p lp_n sense2p_gm3 sense2n_gm3 vcm pbias pcas ncas nbias ntail booquad_gmcell
+xgm3 vdd vss bp_p bp_n lp_p lp_n sense2p_gm3 sense2n_gm3 vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 
 * both arrays, C1 on node 1 and C2 on node 2
 xarrays bp_p bp_n lp_p lp_n vss cap_code0 cap_code1 cap_code2 cap_code3 cap_code4 booquad_arrays

@@ -1,16 +1,40 @@
 * booquad folded-cascode transconductor
 
-.subckt booquad_ota vdd vss inp inn outp outn cmfb pbias pcas ncas nbias ntail
+.subckt booquad_ota vdd vss inp inn outp outn cmfb pbias pcas ncas nbias ntail vtune
 
 * input pair and degeneration
 * Every resistor is listed strip by strip as drawn. Each strip brings its own res_high_po head,
 * so each strip's l is cut until the string with its heads keeps the single device's value.
-xinp foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 16 at 1.25 uA/um gives gm1 800 uS; L 1 lowers VGS for tail headroom
-xinn foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 16 at 1.25 uA/um gives gm1 800 uS; L 1 lowers VGS for tail headroom
-xdegena srcp halfp vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ first of four strips, two per half about the midpoint; the string with its heads is 6.2 kohm, not 7.5, because body effect on the pair costs 12 % of Gm; sets Gm 200 uS
-xdegenb halfp degenmid vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 2 of 4
-xdegenc degenmid halfn vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 3 of 4
-xdegend halfn srcn vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 4 of 4
+xinp1 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ first of eight 5 um fingers, listed as drawn because one 40 um device sits in another model bin, 2.5 mV off at the pair's source, which is 8 % of the tuning overdrive at code 0; eight give gm/ID 16 at 1.25 uA/um and gm1 800 uS, L 1 lowers VGS for tail headroom
+xinp2 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp3 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp4 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp5 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp6 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp7 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinp8 foldn inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn1 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xinp1 to xinp8
+xinn2 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn3 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn4 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn5 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn6 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn7 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn8 foldp inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdegena srcp halfp vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ first of six strips, three per half about the midpoint; each half is one strip plus two shunted by its tuning device
+xdegenb halfp segp vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 2 of 6, first of the p segment
+xdegenc segp degenmid vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 3 of 6, second of the p segment
+xdegend degenmid segn vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 4 of 6, first of the n segment
+xdegene segn halfn vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 5 of 6, second of the n segment
+xdegenf halfn srcn vss sky130_fd_pr__res_high_po w=1.41 l=5.52 $ strip 6 of 6
+
+* tuning devices
+* Each shunts the two strips of its half next to the midpoint, the AC virtual ground. The split
+* tails leave the midpoint without DC current, so the devices carry signal only and add no flicker.
+xtunep1 halfp vtune degenmid vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ triode, first of two fingers; W 10.4 per half puts R_ds near the segment's 3.1 kohm at the mid code and Gm at 203.3 uS
+xtunep2 halfp vtune degenmid vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ finger 2 of 2
+xtunen1 degenmid vtune halfn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ copy of the p half's device; lvt at L 1 keeps the strong end's overdrive low
+xtunen2 degenmid vtune halfn vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ finger 2 of 2
 
 * split tails
 * Each tail is ten ntail half units over ten parallel 14 kohm strips, 0.067 V at 5 uA, which
@@ -109,8 +133,10 @@ xrrep2a reptop1 rrep2mid vss sky130_fd_pr__res_high_po w=2.85 l=6.05 $ second of
 xrrep2b rrep2mid reptop vss sky130_fd_pr__res_high_po w=2.85 l=6.05 $ strip 2 of 2
 xrepsrc repfold pbias reptop vdd sky130_fd_pr__pfet_01v8_lvt w=43.9 l=1 ad=12.73 as=12.73 pd=88.38 ps=88.38 $ half of xsrcp less 2.4 %, which nulls the node common mode at tt; gm/ID 9 at 1 uA/um, L 1 of the unit
 xrepcas cmfb pcas repfold vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 2.8 pcas units, gm/ID 11 at 0.7 uA/um; wider than half of xpcasp so it still holds repfold at ss, where cmfb rises near the fold
-xrepinp repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of xinp, gm/ID 16 at 1.25 uA/um; puts reptail at the pair's source voltage
-xrepinn repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of xinn; with xrepinp the input swing cancels in the sum
+xrepinp1 repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers of the pair, a quarter of one side at gm/ID 16; puts reptail at the pair's source voltage
+xrepinp2 repfold inp reptail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrepinn1 repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xrepinp; with it the input swing cancels in the sum
+xrepinn2 repfold inn reptail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreptail1 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ half of one side's tail, degenerated alike
 xreptail2 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xreptail3 reptail ntail reptailfoot vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98

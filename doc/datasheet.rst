@@ -3,7 +3,7 @@ booquad datasheet
 
 booquad is a fully differential second-order lowpass filter with a Butterworth response (f-3dB 1.00 MHz, Q 0.707) for the anti-aliasing front of a phase-current ADC. It is built from degenerated gm-C integrators on SKY130 1.8 V devices and drives the ADC's 2 pF sampling capacitors through source followers. A production trim on the tester removes the spread of the poly resistors and MIM capacitors, and the host holds the trim word.
 
-Every block is drawn and checked, and every block is extracted into the filter. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` in ``make signoff`` of 2026-12-24, in which every block is simulated from its drawing's C-only extraction and only the wiring between blocks is estimated, unless another run is named. The full table of that run is in doc/results/signoff_table.md, and the section Performance includes it.
+Every block is drawn and checked, the tuning DAC included, and every block is extracted into the filter. Every figure in this datasheet comes from the run ``signoff run signoff/booquad.toml`` in ``make signoff`` of 2026-12-25, in which every block is simulated from its drawing's C-only extraction and only the wiring between blocks is estimated, unless another run is named. The full table of that run is in doc/results/signoff_table.md, and the section Performance includes it.
 
 Pins
 ----
@@ -44,18 +44,70 @@ Pins
    * - enable
      - input
      - high runs the filter, low powers it down; CMOS level from the host
+   * - tune_code0 to tune_code6
+     - input
+     - tune code for every transconductor, CMOS levels; the mid code 64 during the trim, and in service the code that holds Gm over temperature (section Tuning over temperature)
 
 Operation
 ---------
 
 The input transconductor gm1 drives node 1, which carries the bandpass response. gm3 integrates node 1 onto node 2, which carries the lowpass response, and gm4 closes the loop from node 2 back to node 1. gm2 damps node 1 and sets Q = Gm/gm2. With gm3 = gm4 = Gm and equal arrays, the pole frequency is Gm/(2 pi C). Each transconductor has its own common-mode feedback, which holds its outputs at vcm.
 
+Tuning over temperature
+-----------------------
+
+The trim sets f-3dB at 27 C. Every resistor of the kit has a positive temperature coefficient and the pair's gm falls with temperature, so with the trim codes held f-3dB would run from 0.921 MHz at ss, 1.62 V and 125 C to 1.059 MHz at -40 C. Each degeneration string therefore carries nfet_01v8_lvt devices in triode across the two strips of each half next to its midpoint. The midpoint is the AC virtual ground and the split tails leave it without DC current, so the devices carry signal current only and add no flicker noise. gm2's fixed part and every slice carry the same devices scaled with their strings, on the string side of each Q switch, so Q holds while the code moves Gm.
+
+The tuning DAC drives the devices' gates, vtune, from the bias generator's lines. vtune is a replica of the pair's source (an nfet_01v8_lvt at the pair's density with its gate on vcm), plus a threshold replica of the tuning device, plus an overdrive set by the code, so the code sets the devices' overdrive rather than an absolute gate voltage. The overdrive is Vov = V_u 2^e (32 + m) with e = tune_code[6:5] and m = tune_code[4:0], which keeps adjacent steps of Gm within 2:1. Mantissa units of 15.9 nA feed a string of 16 res_high_po strips at the tap that the exponent selects, and the string with a 0.5 pF MIM capacitor filters vtune. enable low pulls vtune to vss and stops the DAC's currents.
+
+.. list-table:: Tuning DAC (tune_dac_codes block bench, schematic; the drawn DAC's extraction gives the same figures at tt)
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 1.80 V, 27 C
+     - worst over the corners and crossings
+   * - Vov at codes 0, 32, 64, 96, 127
+     - 32.5, 65.0, 130.0, 259.9, 509.4 mV
+     - 29.2 to 35.3 mV at code 0, 457 to 549 mV at code 127
+   * - smallest step
+     - 1.006 mV
+     - 0.902 mV (ss_n40C_1v62)
+   * - largest ratio of adjacent steps, codes 16 to 112
+     - 1.84
+     - 1.86 (ss_125C_1v62)
+   * - power at the mid code
+     - 4.18 uW
+     - 4.67 uW (ff_n40C_1v98)
+
+The benches hold, at the run's temperature and supply, the code at which a gm cell on its own bias generator and DAC, with its outputs held at vcm, has the Gm that it has at the mid code at 27 C and 1.80 V. The code is found by successive approximation over operating points, not by a transient. This is the code that an ideal tuning loop would hold. The loop's master, which will measure Gm/C on chip and set the code, is not built yet, so in this release your host would have to drive tune_code itself.
+
+.. list-table:: Tune codes that hold Gm, and the steps of Gm (``python3 -m booquad.tuning``, every block extracted)
+   :header-rows: 1
+
+   * - Process and supply
+     - code at -40 C
+     - code at 125 C
+     - largest step of Gm
+     - largest ratio of adjacent steps
+   * - ss, 1.62 V
+     - 40
+     - 93
+     - 0.78 %
+     - 1.81
+   * - ff, 1.98 V
+     - 33
+     - 96
+     - 0.66 %
+     - 1.81
+
+With these codes f-3dB runs from 0.977 to 1.015 MHz at -40 and 125 C over the four corners (``signoff run signoff/booquad.toml``), which meets the specification's 4 % stretch row but misses the project's own 2 % row at ss, 1.62 V and -40 C. The devices' overdrive is set against a replica of the pair's source at vcm, while each cell's pair sits at its own input's common mode, so a cell's Gm moves by -1.6 % per 10 mV of input common mode at the mid code. Node 1 and node 2 sit a few millivolts above 0.9 V at ss and -40 C, so gm3 and gm4 run slightly below the gm cell that sets the code. For the same reason the DC gain reaches 0.996 at ss_n40C_1v62, and under mismatch the Q code spreads wider than the 3-bit code holds (section Mismatch).
+
 Modes
 -----
 
 The filter has two modes, set by the observe pin. In service (observe low) only the lowpass followers run, and bpp and bpn float. The trim (observe high) also runs the two observation followers on node 1, alike to the lowpass followers, so that the trim's comparison of \|BP\| and \|LP\| sees equal gains and equal node loads. Each follower sinks 55 uA through a switch at the foot of its degenerated sink, so an observation follower that is off draws nothing.
 
-.. list-table:: Power in each mode at tt, 1.80 V, 27 C (power bench, ``signoff run signoff/booquad.toml``)
+.. list-table:: Power in each mode at tt, 1.80 V, 27 C (power bench, ``python3 -m booquad.benches power`` with every block extracted; the sign-off's power row reads the same 2.148 mW)
    :header-rows: 1
 
    * - Mode
@@ -64,12 +116,12 @@ The filter has two modes, set by the observe pin. In service (observe low) only 
      - Power
    * - service
      - low
-     - 1191 uA
-     - 2.144 mW
+     - 1193 uA
+     - 2.148 mW
    * - trim
      - high
-     - 1299 uA
-     - 2.338 mW
+     - 1301 uA
+     - 2.342 mW
 
 An off follower changes node 1's load very little. At tt with codes 14 and 3, f-3dB is 0.9951 MHz in both modes and Q moves from 0.7218 in trim mode to 0.7223 in service (two AC runs of one ngspice session, one in each mode, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic; not part of CI).
 
@@ -114,8 +166,8 @@ The lowpass gain from the input to node 2 is one at DC. The buffered outputs fol
      - Least
      - Greatest
    * - DC gain, input to outp - outn
-     - 0.966
-     - 0.981
+     - 0.968
+     - 0.996 (ss_n40C_1v62, above the project's 0.99)
    * - outp and outn DC level
      - 0.312 V
      - 0.396 V
@@ -125,25 +177,27 @@ Trim
 
 The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass and lowpass outputs. Because gm3 = gm4 and the arrays are equal, the bandpass and lowpass magnitudes are equal at the pole frequency. The trim first searches the capacitor code, by successive approximation, for \|BP\| = \|LP\| at a 1 MHz tone. It then searches the Q code until \|LP\| at 1 MHz is 3.0 dB below \|LP\| at 10 kHz. Each search returns the nearer of the two codes around the crossing, and a search that ends on its first or last code means the range was not enough, so the part is rejected. The searches run in trim mode, with observe set, and the trim ends by clearing observe and reading the pin back low, so that the part leaves the tester in service mode. booquad/trim.py implements the procedure for the tester and for simulation.
 
-.. list-table:: Codes landed in simulation (every block extracted), with the crossing that each search rounded
+.. list-table:: Codes landed in simulation (trim bench, ``python3 -m booquad.benches trim`` with every block extracted), with the crossing that each search rounded
    :header-rows: 1
 
    * - Corner
      - cap_code
      - q_code
    * - tt
-     - 13 (13.24)
-     - 4 (3.95)
+     - 12 (12.32)
+     - 4 (4.45)
    * - ss (high R and C)
-     - 5 (5.05)
-     - 2 (2.13)
+     - 4 (3.59)
+     - 3 (2.70)
    * - ff (low R and C)
-     - 25 (24.84)
-     - 5 (4.84)
+     - 24 (23.88)
+     - 4 (3.94)
+
+The trim runs at the mid tune code 64.
 
 The extraction adds about 4.5 % of C under the MIM cells that the arrays do not hold (signoff/pending, tool_mim_overlap), so on silicon the capacitor codes are expected about two codes higher.
 
-Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.363 and 0.726 MHz at tt, 1.051 and 0.555 MHz at ss and 125 C, 1.196 and 0.632 MHz at ss and -40 C, and 1.795 and 0.966 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.4 to 2.9 %, and one Q code by 1.1 to 1.3 %. These figures come from ``make sweep-codes`` of 2026-12-24, with every block from its drawing's extraction (doc/results/code_sweep.csv, 1024 points, none failed).
+Each corner's f-3dB spans its target with room at both ends of the capacitor code. At the landed Q code, code 0 and code 31 give 1.363 and 0.726 MHz at tt, 1.051 and 0.555 MHz at ss and 125 C, 1.196 and 0.632 MHz at ss and -40 C, and 1.795 and 0.966 MHz at ff and -40 C, each corner at its own supply and temperature. One capacitor code moves f-3dB by 1.4 to 2.9 %, and one Q code by 1.1 to 1.3 %. These figures come from ``make sweep-codes`` of 2026-12-24, with every block from its drawing's extraction (doc/results/code_sweep.csv, 1024 points, none failed), on the filter before the tuning devices; the sweep has not been run again since.
 
 .. image:: plots/code_sweep.png
    :width: 500
@@ -230,7 +284,7 @@ Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at 
 .. image:: plots/noise_density.png
    :width: 500
 
-The three plots come from ``make plots`` of 2026-12-24, with every block from its drawing's extraction, each part trimmed as on the tester. The noise plot integrates to 94.0 uVrms, against the sign-off's 93.92 uVrms at the same corner and codes.
+The three plots come from ``make plots`` of 2026-12-24, with every block from its drawing's extraction, each part trimmed as on the tester, on the filter before the tuning devices; they have not been made again since. The noise plot integrates to 94.0 uVrms, against the sign-off's 93.92 uVrms at the same corner and codes.
 
 The noise at ss, 1.62 V and 125 C divides among the blocks and their device groups as the table shows, in percent of the output noise power (noise bench of the sign-off run, with the drawn cells' devices grouped by their nets). The bias generator, the CMFBs and the arrays add under 0.1 %, and the bench's 1 kohm source resistors 0.65 %.
 
@@ -348,9 +402,9 @@ Every block is drawn by a gdstk script in layout/ from Magic's device generators
      - Area
      - Configuration
    * - booquad_gmcell
-     - gm1, gm3 or gm4: one transconductor with its CMFB, common-centroid input pair, interdigitated degeneration strips, tail units and their foot strips about one centroid
-     - 74.6 x 218.1 um
-     - 16,280 um2
+     - gm1, gm3 or gm4: one transconductor with its CMFB, common-centroid input pair, interdigitated degeneration strips with the tuning devices at their midpoint, tail units and their foot strips about one centroid
+     - 74.6 x 226.2 um
+     - 16,885 um2
      - signoff/booquad_gmcell.toml
    * - booquad_bias
      - bias generator with its power-down switches, every nbias and ntail copy drawn as the same half unit in one row
@@ -358,9 +412,9 @@ Every block is drawn by a gdstk script in layout/ from Magic's device generators
      - 7,031 um2
      - signoff/booquad_gmcell.toml
    * - booquad_gm2
-     - gm2's fixed part, seven switched slices whose resistor halves sit among the fixed degeneration strips, the replica leg and the CMFB
-     - 148.0 x 348.8 um
-     - 51,625 um2
+     - gm2's fixed part with its tuning devices, seven switched slices each with its tuning stack and self-cascode tails, the replica leg and the CMFB
+     - 160.9 x 418.0 um
+     - 67,259 um2
      - signoff/booquad_gm2.toml
    * - booquad_arrays
      - C1 and C2 in one grid of MIM cells: C2 is C1 turned by 180 degrees, every bit group of both arrays has its centroid on the grid's centre, dummies at the edges, switch banks at both ends
@@ -372,8 +426,13 @@ Every block is drawn by a gdstk script in layout/ from Magic's device generators
      - 77.3 x 100.1 um
      - 7,741 um2
      - signoff/booquad_buffer.toml
+   * - booquad_tune_dac
+     - the tuning DAC: 63 mantissa units and their mirror in one array with a common centroid, the 16-strip string between dummies, the replicas, switches and decoding
+     - 87.6 x 150.8 um
+     - 13,207 um2
+     - signoff/booquad.toml (drawn and extracted there; its own configuration comes with the master)
 
-The cells add up to 0.243 mm2 with three gm cells. The arrays take half of it, because the noise sets C.
+The cells add up to 0.274 mm2 with three gm cells. The arrays take half of it, because the noise sets C.
 
 .. image:: gmcell_layout.png
    :width: 200
@@ -387,7 +446,10 @@ The cells add up to 0.243 mm2 with three gm cells. The arrays take half of it, b
 .. image:: followers_layout.png
    :width: 200
 
+.. image:: tune_dac_layout.png
+   :width: 200
+
 Limitations
 -----------
 
-The pole frequency drifts with temperature once the code is held (0.921 to 1.059 MHz over the corners), because Gm has no temperature compensation, so the specification's 4 % stretch row is missed. At ss, mismatch lands the Q code one code from the end of its range in about a quarter of the parts (8 of 30 samples in ``make mismatch``), so a larger mismatch could leave the Q search without a code, and such a part is rejected by the trim. The output noise is 93.9 uVrms at ss, 1.62 V and 125 C against 110. The extraction's MIM capacitance is about 4.5 % high (signoff/pending, tool_mim_overlap), so silicon is expected to land capacitor codes about two higher than the simulations in this datasheet. Every row not met and every miss recorded outside CI is listed in signoff/pending.
+The tune code that holds Gm over temperature comes from a fixed point of a gm cell, which stands in for the tuning loop's master until that is built, so in this release the code must come from your host. Each cell's Gm follows its own input common mode through the tuning devices (-1.6 % per 10 mV at the mid code), so f-3dB at ss, 1.62 V and -40 C reads 0.977 MHz with the code held at the fixed point, the DC gain reaches 0.996 at ss_n40C_1v62, and mismatch spreads the Q code over more than its 3-bit range, so the trim rejects some parts (section Mismatch). The output noise is 93.3 uVrms at ss, 1.62 V and 125 C against 110. The extraction's MIM capacitance is about 4.5 % high (signoff/pending, tool_mim_overlap), so silicon is expected to land capacitor codes about two higher than the simulations in this datasheet. Every row not met and every miss recorded outside CI is listed in signoff/pending.

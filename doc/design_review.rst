@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of booquad was reviewed twice from the specification and the plan alone, before any circuit existed. The table keeps each finding, its fix and the run that covers it. The status column gives the result of that run on the schematic of the first whole circuit (``signoff run signoff/booquad.toml`` and the block benches named, 2026-12-24), except where a row names a later run. R16 to R20 come from the review of plan v4 and are judged on the filter with the redrawn gm cell.
+The plan of booquad was reviewed twice from the specification and the plan alone, before any circuit existed. The table keeps each finding, its fix and the run that covers it. The status column gives the result of that run on the schematic of the first whole circuit (``signoff run signoff/booquad.toml`` and the block benches named, 2026-12-24), except where a row names a later run. R16 to R20 come from the review of plan v4 and are judged on the filter with the redrawn gm cell. R21 to R30 come from the reviews of the drawn filter and of plan v5. R21, R22, R26 and R30 are judged on the filter with the tuning devices and the drawn tuning DAC (``make signoff`` of 2026-12-25); R23 to R25 belong to the tuning loop's master and logic, which are not built yet, and R27 to R29 are open.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,27 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - The testbench's reference source is cut by the same enable input, and the bias generator pulls nbias and ntail to vss and pbias, pcas and the ncas mirror's gate to vdd, so iref falls to vss through the reference string and no junction clamps it.
      - own rows disabled_current_typical, disabled_current and enable_startup (enable bench, every corner)
      - passes with every block drawn and extracted (``make signoff``, 2026-12-24): 0.017 to 0.139 uA disabled, of which 18 to 20 nA is the bench source's 100 Mohm, and 1.09 to 1.28 us from enable to both nodes settled
+   * - R21
+     - A triode device across a segment has a 10:1 conductance law, drifts with temperature, and needs more gate drive than a DAC from the bias reaches at 1.62 V.
+     - uneven steps dither f-3dB by about 1 %; the range misses the crossings
+     - nfet_01v8_lvt devices across the two strips next to the midpoint of each half. vtune is a replica of the pair's source plus a threshold replica plus Vov = V_u 2^e (32 + m) from a 7-bit code, so the DAC sets the overdrive and adjacent steps stay within 2:1.
+     - ``python3 -m booquad.tuning`` (``make blocks``), every block extracted; tune_dac_codes at the corners and crossings; own rows fp_tuned and tune_code_room
+     - the knob: the temperature ends need codes 33 to 40 and 93 to 96 at ss and ff at their own supply, at least 31 codes from each end; adjacent steps within 1.81:1 over every code, the largest 0.78 % of Gm (ss, -40 C). The DAC is monotonic at every corner and crossing (smallest step 0.90 mV) and draws 4.2 uW at tt. fp_tuned is missed (0.977 MHz at ss_125C_1v62 and -40 C) through the input common-mode dependence that R30's status gives
+   * - R22
+     - In gm2 a device across the midpoint bridges the Q switch.
+     - every corner's Q search ends below code 0
+     - One device per half on the string side of each switch, in the fixed part and in every slice, and each slice tail a self-cascode so that an off slice has no path.
+     - gm2_switch at tune codes 0, 64 and 127, every corner
+     - passes the Q steps (1.18 to 1.33 %). An off slice keeps 0.21 to 0.95 % of an on slice's Gm, against 1.1 to 2.7 % with the first slice tails (schematic)
+   * - R26
+     - The followers' pocket junction was simulated as a capacitor, and the kit's diode was left out.
+     - a junction that the schematic does not hold
+     - The kit's pw2dn junction from each follower's output to vdd, in the schematic and in the drawn cell's inside wiring, with a model typed from the kit's parameters without its 7 pohm series resistance, which lost 1.1 uA in the node.
+     - buffer_ac and the followers' configuration; enable bench
+     - passes: 0.119 nA at ss_125C_1v62 (buffer_ac); the followers' configuration ends SIGNOFF PASS
+   * - R30
+     - The Q landings spread over three codes between the corners, and mismatch adds 0.7 code of sigma.
+     - a mismatch sample at ss runs off code 0
+     - gm2's fixed part takes the gm cell's own strip (w 1.41) at 3/4 of its half, its pair at the gm cell's density and finger width, and tuning devices at 4/3 of the gm cell's.
+     - trim bench at tt, ss and ff, every block extracted; ``make mismatch``
+     - the corner spread narrows from 2.71 to 1.75 codes (crossings 2.70, 4.45 and 3.90 at ss, tt and ff). Mismatch now spreads the landings wider than before, because the tuning devices make each cell's Gm follow its own input common mode (-1.6 % per 10 mV at the mid code against -0.13 % without them), and mismatch moves node 1 and node 2 apart by about 10 mV. Attempt 1 of 3, see signoff/pending

@@ -94,7 +94,10 @@ Bias, capacitor array and buffer
 --------------------------------
 
 Buffer currents not balancing
-   The kit's p-well to deep n-well diode model made the buffer's node currents miss by 2 to 4 uA, because its series resistance scales to about 7 pohm. The pocket junction is a 45 fF estimate in the buffer's wire-load file instead.
+   The kit's p-well to deep n-well diode model made the buffer's node currents miss by 2 to 4 uA, because its series resistance scales to about 7 pohm. The pocket junction was first left as a 45 fF estimate in the buffer's wire-load file.
+
+Pocket junction restored without its series resistance
+   With the kit's pw2dn diode from each follower's output to vdd, buffer_ac read 55.71 uA into the follower against 54.62 uA out of it at tt. The kit gives the diode rs = 900e-12 per square micron of area, which ngspice turns into a 7 pohm resistor, and the solver loses about 1.1 uA in that node. The wire-load file now types a diode model of its own from the kit's pw2dn parameters without rs, which leaves a reverse-biased junction nothing to carry. The currents then balance, and the leakage is 0.119 nA at ss_125C_1v62 (buffer_ac).
 
 Buffer sink 6 % high
    A single W = 14 um sink sat in another model bin than the W = 4 um unit and ran at 37 uA. Four repeated W = 3.5 um devices give 34.9 uA.
@@ -256,4 +259,25 @@ Q landings low with every block drawn
    With every block drawn the Q search crossed at 1.67, 3.51 and 4.42 codes at ss, tt and ff, and one of the eight mismatch samples at ss_n40C_1v62 ended its Q search on code 0, so the trim refused that part. gm2's fixed degeneration strips were lengthened from 17.21 to 17.36 um, which lowers the fixed part by about half a code, and the crossings moved to 2.13, 3.95 and 4.84.
 
 Planted faults on schematics that the filter no longer simulates
-   The buffer sink's width slip and the ntail string fault patched only the schematics of the followers and the bias generator. Once both blocks were simulated from their extraction, the filter ran the unchanged drawings and the faults would not have been caught. Each patch now makes the same slip in the schematic and in the drawing script and rebuilds the layout. The buffer fault became a decimal slip in the sink strips (l 2.861 um), which the followers' multi-finger drawing can show, and it fails power at 2.298 mW. The ntail fault first named thd_typical, which the sign-off does not judge in a fault run because it is a stretch row, and now names THD with mismatch.
+   The buffer sink's width slip and the ntail string fault patched only the schematics of the followers and the bias generator. Once both blocks were simulated from their extraction, the filter ran the unchanged drawings and the faults would not have been caught. Each patch now makes the same slip in the schematic and in the drawing script and rebuilds the layout. The buffer fault became a decimal slip in the sink strips (l 2.861 um), which the followers' multi-finger drawing can show, and it fails power at 2.298 mW. The ntail fault first named thd_typical, which the sign-off does not judge in a fault run because it is a stretch row, and then THD with mismatch. With the tuning devices in, two of that row's four samples end their Q search on code 0 under the fault, so the row has no value rather than a failed one and the fault read as not caught. It now names power, which reads 2.27 mW at tt under the fault.
+
+Tuning knob
+-----------
+
+Drawn gm cell 0.96 % off its schematic at code 0
+   With the pair written as one 40 um device, the drawn cell's Gm was 0.96 % off the schematic at ss_n40C_1v62 and tune code 0, against the 1 % row. The drawing has eight 5 um fingers per side, and the single wide device sits in another model bin, which moves the pair's source by 2.5 mV, 8 % of the tuning devices' overdrive at code 0. The schematic now lists the pair and its replica finger by finger, and the error is 0.27 to 0.43 % at every code. gm2's fixed pair had the same fault (0.43 to 0.68 %) and is now listed the same way (0.03 to 0.09 %).
+
+Fingers written with nf
+   The first fix wrote the pair as one device with nf=8. The sign-off runs ngspice in HSPICE-compatible mode, in which nf gives another answer than in the block benches' mode (201.53 against 202.86 uS on the same deck). Every schematic lists its fingers as devices instead.
+
+Off slice of gm2 at 1.7 % of an on slice
+   With its Q switch open, each half of a slice still sees its tail stack's output conductance at its source, about 65 nS at tt, so an off slice kept 1.1 to 2.7 % of an on slice's Gm over the corners and tune codes 0, 64 and 127, against 1 %. A longer stack gave 1.3 to 1.6 times the output resistance and a foot strip about 1.5 times, both with little headroom under the pair's source. Each slice tail is now a self-cascode on nbias (two W 8 L 1 fingers over the stack), and an off slice keeps 0.21 to 0.95 %.
+
+Q landing at code 5 with gm2 as an exact copy
+   gm2's fixed part first took its string at 11/15 of the gm cell's half and then, as an exact 1.3 times copy, at 10/13. The first landed Q at code 2.0 to 2.3 and the second at 5.0 to 5.2 on the schematic at every corner, which left two codes of room at the top. The string is 3/4 of the gm cell's half with the strip shortened from 5.52 to 5.41 um, and the drawn filter crosses at 2.7 (ss), 4.45 (tt) and 3.9 (ff).
+
+Tune code not loaded in the response bench
+   The first response runs at the temperature ends gave 1.133 MHz at ff_n40C_1v98 and -40 C with tune code 33, the same as at the mid code. The bench set the code in the session after the trim had already loaded the run's conditions, so no alterparam followed. The session now reloads its conditions when the tune code changes, and the same run gives 0.995 MHz.
+
+Unit step of the DAC dipping below its start
+   The first drawing of the DAC put a dummy with every terminal on the bit-0 unit's node, and that gate added about 20 fF there, which made most of the dip of a one-code step at the mid code. The bit-0 unit now has its own short diffusion after a dummy whose gate is on vdd.

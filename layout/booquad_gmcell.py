@@ -2,15 +2,16 @@
 
 import sys
 
-from drawing import ROW_LEFT, Layout, alternate, check_schematic
+from drawing import ROW_LEFT, Layout, alternate, check_schematic, place_strip_heads
 
 # device sizes
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
 # No whole count of the sources' 7.5 um fingers gives xrepsrc's 43.9 um, so it takes six fingers
 # of 43.9/6 um, which the kit's grid draws at 7.32 um in the same model bin.
 MOS = {
-    "pair": ("nfet_01v8_lvt", 40, 1, 5),
-    "pair_replica": ("nfet_01v8_lvt", 10, 1, 5),
+    "pair": ("nfet_01v8_lvt", 5, 1, 5),
+    "pair_replica": ("nfet_01v8_lvt", 5, 1, 5),
+    "tune": ("nfet_01v8_lvt", 5.2, 1, 5.2),
     "tail": ("nfet_01v8_lvt", 3.2, 2, 3.2),
     "sink": ("nfet_01v8_lvt", 4, 0.5, 4),
     "ncas": ("nfet_01v8", 16, 0.5, 4),
@@ -27,7 +28,7 @@ MOS = {
 
 # Resistor groups: strip width, strip l, strips per schematic device.
 RESISTORS = {
-    "degen": (1.41, 5.52, 4),
+    "degen": (1.41, 5.52, 6),
     "source": (2.85, 6.05, 2),
     "sink": (0.69, 25.42, 2),
     "sense": (0.69, 20.09, 2),
@@ -41,8 +42,9 @@ TAIL_UNITS = {"p": 10, "n": 10, "r": 5}
 
 # schematic instances of each group
 INSTANCES = {
-    "pair": ["xinp", "xinn"],
-    "pair_replica": ["xrepinp", "xrepinn"],
+    "pair": [f"xin{side}{finger}" for side in "pn" for finger in range(1, 9)],
+    "pair_replica": [f"xrepin{side}{finger}" for side in "pn" for finger in (1, 2)],
+    "tune": ["xtunep1", "xtunep2", "xtunen1", "xtunen2"],
     "tail": [f"xtail{side}{unit}" for side in "pn" for unit in range(1, TAIL_UNITS[side] + 1)]
     + [f"xreptail{unit}" for unit in range(1, TAIL_UNITS["r"] + 1)]
     + [f"xtail{pair}{end}{level}" for pair in "pn" for end in "ab" for level in (1, 2)]
@@ -77,7 +79,7 @@ SCHEMATICS = ["circuits/booquad_ota.spice", "circuits/booquad_cmfb.spice"]
 
 # arrangement
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "senp", "senn", "vcm",
-         "pbias", "pcas", "ncas", "nbias", "ntail"]
+         "pbias", "pcas", "ncas", "nbias", "ntail", "vtune"]
 
 # drain and foot of each tail
 TAIL_NETS = {"p": ("srcp", "tailpfoot"), "n": ("srcn", "tailnfoot"), "r": ("reptail", "reptailfoot")}
@@ -106,11 +108,27 @@ def foot_strips():
     return ["vss"] + [TAIL_NETS[side][1] for side in order] + ["vss"]
 
 
+# Degeneration row, left to right: three strips between dummies, the tuning devices, three
+# more strips between dummies. Of the seven places the p half takes 1, 5 and 6 and the n half
+# 2, 3 and 7, so both halves centre on the tuning devices in place 4.
+DEGEN_BLOCKS = (
+    [("vss", "vss"), ("srcp", "halfp"), ("degenmid", "segn"), ("halfn", "segn"), ("vss", "vss")],
+    [("vss", "vss"), ("halfp", "segp"), ("degenmid", "segp"), ("srcn", "halfn"), ("vss", "vss")],
+)
+DEGEN_LOCAL = ("segp", "segn")
+
+# Tuning fingers p n n p about the middle strip, each across the segment of its own half
+TUNE_STRIPS = ["halfp", "degenmid", "halfn", "degenmid", "halfp"]
+
+
 PAIR_UNITS = {
     "a": (["srcp", "foldn", "srcp"], ["inp", "inp"]),
     "b": (["srcn", "foldp", "srcn"], ["inn", "inn"]),
     "dummy": (["vss", "vss", "vss"], ["vss", "vss"]),
 }
+# schematic devices of each unit, by name
+UNIT_DEVICES = {"a": "xinp", "b": "xinn", "sensep": "xsensep", "refp": "xrefp", "sensen": "xsensen",
+                "refn": "xrefn"}
 CMFB_UNITS = {
     "sensep": (["srcpa", "sense"], ["senp"]),
     "refp": (["srcpb", "cmfb"], ["vcm"]),
@@ -134,6 +152,16 @@ def build():
         if drawn != count or strips != count:
             sys.exit(f"tail {side}: {drawn} half units and {strips} foot strips drawn for {count}")
 
+    # check the tuning fingers against the schematic devices
+    for side, half in (("p", "halfp"), ("n", "halfn")):
+        drawn = sum(1 for left, right in zip(TUNE_STRIPS, TUNE_STRIPS[1:]) if half in (left, right))
+        wanted = sum(1 for name in INSTANCES["tune"] if name.startswith(f"xtune{side}"))
+        if drawn != wanted * layout.fingers("tune"):
+            sys.exit(f"tune {side}: {drawn} fingers drawn for {wanted} devices")
+    drawn = sum(1 for block in DEGEN_BLOCKS for heads in block if heads != ("vss", "vss"))
+    if drawn != RESISTORS["degen"][2]:
+        sys.exit(f"degen: {drawn} strips drawn for {RESISTORS['degen'][2]}")
+
     # place the long resistors
     # The two diode units' strips take the middle of the sink strips.
     row = layout.start_row("long resistors")
@@ -151,10 +179,7 @@ def build():
 
     # place the short resistors and the tail feet
     row = layout.start_row("short resistors")
-    x = layout.place_res(row, ROW_LEFT, "degen", 6,
-                         [("srcp", "degenmid", [1, 4]), ("degenmid", "srcn", [2, 3])],
-                         dummies=[(0, "vss", -1), (5, "vss", 1)])
-    x = layout.place_res(row, x, "source", 8,
+    x = layout.place_res(row, ROW_LEFT, "source", 8,
                          [("vdd", "topp", [0, 3]), ("vdd", "topn", [1, 2]),
                           ("vdd", "reptop", list(range(4, 8)))])
     layout.place_res_strips(row, x, "tail_foot", feet, "vss")
@@ -169,9 +194,14 @@ def build():
     layout.finish_row(row)
 
     # place the CMFB tail stacks, each pair mirrored about its ground strip
-    row = layout.start_row("cmfb tails", rail="vss")
+    row = layout.start_row("cmfb tails and degeneration", rail="vss")
     x = layout.place_mos(row, ROW_LEFT, "tail", ["srcpa", None, "vss", None, "srcpb"], ["nbias"] * 4)
     x = layout.place_mos(row, x, "tail", ["srcnb", None, "vss", None, "srcna"], ["nbias"] * 4)
+
+    # place the degeneration under the pair, its tuning fingers in the middle
+    x = place_strip_heads(layout, row, x + 1.0, "degen", DEGEN_BLOCKS[0], DEGEN_LOCAL)
+    x = layout.place_mos(row, x, "tune", TUNE_STRIPS, ["vtune"] * (len(TUNE_STRIPS) - 1))
+    place_strip_heads(layout, row, x, "degen", DEGEN_BLOCKS[1], DEGEN_LOCAL)
     layout.finish_row(row)
 
     # place the CMFB pair, the input pair and the replica pair, common centroid over two rows
@@ -181,10 +211,12 @@ def build():
     for group, units, column in (("pair", PAIR_UNITS, 1), ("cmfb_pair", CMFB_UNITS, 2)):
         for unit in units:
             count = sum(row[column].split().count(unit) for row in rows)
-            if unit != "dummy" and count * len(units[unit][1]) != layout.fingers(group):
-                sys.exit(f"{group}: {count} units {unit} drawn for w {MOS[group][1]}")
-    if len(rows) != layout.fingers("pair_replica"):
-        sys.exit(f"pair_replica: {len(rows)} fingers drawn for w {MOS['pair_replica'][1]}")
+            devices = [name for name in INSTANCES[group] if name.startswith(UNIT_DEVICES.get(unit, "-"))]
+            if unit != "dummy" and count * len(units[unit][1]) != layout.fingers(group) * len(devices):
+                sys.exit(f"{group}: {count} units {unit} drawn for {len(devices)} devices")
+    devices = [name for name in INSTANCES["pair_replica"] if name.startswith("xrepinp")]
+    if len(rows) != layout.fingers("pair_replica") * len(devices):
+        sys.exit(f"pair_replica: {len(rows)} fingers drawn for {len(devices)} devices")
     for name, pair, cmfb, replica in rows:
         row = layout.start_row(name, rail="vss")
         x = ROW_LEFT

@@ -429,7 +429,8 @@ class Layout:
         return right + CELL_GAP
 
     def rail(self, row):
-        x0, x1 = 0.2, row.right
+        # A row beside another block starts its rail at its own left edge.
+        x0, x1 = getattr(row, "left", 0.2), row.right
         y1 = row.base - RAIL_GAP
         y0 = y1 - RAIL_HEIGHT
         implant = PSDM if row.rail == "vss" else NSDM
@@ -444,15 +445,20 @@ class Layout:
         count = int((x1 - x0 - 0.4) / 0.36)
         for index in range(count):
             centred(self.top, MCON, x0 + 0.285 + index * 0.36, cy, 0.17, 0.17)
-        self.via1(RAIL_STUB_X, cy)
-        row.pins.append(Pin(row.rail, RAIL_STUB_X, cy))
+        stub = x0 + RAIL_STUB_X - 0.2
+        self.via1(stub, cy)
+        row.pins.append(Pin(row.rail, stub, cy))
+
+    def track_order(self, net):
+        """Sort key of a net's track in a channel, lowest first."""
+        return net
 
     def finish_row(self, row):
         if row.rail:
             self.rail(row)
 
         # channel above the row, one track per net
-        nets = sorted({pin.net for pin in row.pins})
+        nets = sorted({pin.net for pin in row.pins}, key=self.track_order)
         bottom = row.top + CHANNEL_MARGIN
         tracks = {}
         for index, net in enumerate(nets):

@@ -13,6 +13,7 @@ PICTURES = {
     "booquad_gm2": ("gm2_layout.png", 900),
     "booquad_arrays": ("arrays_layout.png", 1000),
     "booquad_followers": ("followers_layout.png", 900),
+    "booquad_tune_dac": ("tune_dac_layout.png", 800),
 }
 
 # layer, colour, dither pattern (0 solid, 1 hollow, others hatched)

@@ -119,7 +119,7 @@ def test_follower_groups_read_each_follower_from_its_nets():
 
 def test_drawn_followers_keep_their_inside_wires_estimate(tmp_path):
     text = (netlist.DRAWN_WIRES / "booquad_buffer_inside.spice").read_text()
-    assert "cwell out vss" in text
+    assert "dpocket out vdd" in text
 
 
 GMCELL_DRAWN = """\

@@ -23,7 +23,7 @@ rsource source in 1k
 * load the buffer with the ADC sampling capacitor
 vbuffersupply vdd vddbuffer dc 0
 xbuffer vddbuffer 0 in out ntail vdd booquad_buffer
-xbuffer_inside 0 out booquad_buffer_inside
+xbuffer_inside 0 out vdd booquad_buffer_inside
 xbuffer_between 0 in out ntail booquad_buffer_between
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -39,7 +39,8 @@ let follower_gm_us = @m.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let follower_gm_id = @m.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]
 let buffer_current_ua = i(vbuffersupply)*1e6
 let sink_vds_margin_mv = (v(out) - @m.xbuffer.xsink1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-print output_dc_v level_shift_v follower_gm_us follower_gm_id buffer_current_ua sink_vds_margin_mv
+let pocket_leakage_na = -@d.xbuffer_inside.dpocket[id]*1e9
+print output_dc_v level_shift_v follower_gm_us follower_gm_id buffer_current_ua sink_vds_margin_mv pocket_leakage_na
 
 * measure gain and pole into 2 pF
 ac dec 40 1e3 1e9

@@ -22,7 +22,7 @@ rsource source in 1k
 
 * load the buffer with the ADC sampling capacitor
 xbuffer vdd 0 in out ntail vdd booquad_buffer
-xbuffer_inside 0 out booquad_buffer_inside
+xbuffer_inside 0 out vdd booquad_buffer_inside
 xbuffer_between 0 in out ntail booquad_buffer_between
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

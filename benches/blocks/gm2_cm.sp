@@ -13,6 +13,15 @@ rref vdd iref 10meg
 vin vin 0 0.9
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtune vtthreshold 0.13
+
 * reference steps by 50 mV with a 1 ns edge
 vcm vcm 0 pwl(0 0.9 100n 0.9 101n 0.95)
 
@@ -26,7 +35,7 @@ vq1 q1 0 0
 vq2 q2 0 {vdd}
 
 * gm2 with 1 pF grounded per output
-xgm2 vdd 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail booquad_gm2
+xgm2 vdd 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail vtune booquad_gm2
 x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 xcapp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcapn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

@@ -17,6 +17,15 @@ iref vdd iref 10u
 rref vdd iref 10meg
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtune vtthreshold 0.13
+
 * input through 1 kohm per side
 vsigp sigp 0 dc 0.9 ac 0.5
 vsign sign 0 dc 0.9 ac 0.5 180
@@ -29,7 +38,7 @@ vq1 q1 0 0
 vq2 q2 0 0
 
 * block with sense ports tied to its outputs
-xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail booquad_gm2
+xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail vtune booquad_gm2
 x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 
 * 32 pF MIM per output, ammeter in each

@@ -17,6 +17,15 @@ iref vdd iref 10u
 rref vdd iref 10meg
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtune vtthreshold 0.13
+
 * differential drive through 1 kohm per side
 vdiff vd 0 0
 vincm incm 0 0.9
@@ -32,7 +41,7 @@ vq2 q2 0 {vdd}
 
 * outputs held near 0.9 V
 * The 2 kohm loads stand in for the loop that holds node 1; 33 uA moves an output by under 70 mV.
-xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail booquad_gm2
+xgm2 vddgm2 0 inp inn outp outn outp outn vcm q0 q1 q2 pbias pcas ncas nbias ntail vtune booquad_gm2
 x_inside inp inn outp outn outp outn 0 booquad_gm2_inside
 rholdp outp vcm 2k
 rholdn outn vcm 2k

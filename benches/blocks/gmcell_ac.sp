@@ -14,6 +14,15 @@ rref vdd iref 10meg
 vcm vcm 0 0.9
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtune vtthreshold 0.13
+
 * differential drive through 1 kohm per side
 vinp drivep vcm dc 0 ac 0.5
 vinn driven vcm dc 0 ac -0.5
@@ -21,7 +30,7 @@ vinn driven vcm dc 0 ac -0.5
 * cell loaded by 32 pF per output
 rloadp drivep inp 1k
 rloadn driven inn 1k
-xload vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
+xload vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 xload_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
 xload_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 vcapp outp capp 0
@@ -34,7 +43,7 @@ rshortp drivep shinp 1k
 rshortn driven shinn 1k
 * Its reference has a separate source so that the CM path can be driven alone.
 vcmshort cmshort 0 dc 0.9 ac 0
-xshort vdd 0 shinp shinn shoutp shoutn shoutp shoutn cmshort pbias pcas ncas nbias ntail booquad_gmcell
+xshort vdd 0 shinp shinn shoutp shoutn shoutp shoutn cmshort pbias pcas ncas nbias ntail vtune booquad_gmcell
 xshort_inside shinp shinn shoutp shoutn shoutp shoutn cmshort 0 booquad_gmcell_inside
 xshort_between shinp shinn shoutp shoutn shoutp shoutn cmshort 0 booquad_gmcell_between
 vshortp shoutp vcm 0
@@ -43,7 +52,7 @@ vshortn shoutn vcm 0
 * cell with a differential test voltage on its outputs for go
 rgop vcm goinp 1k
 rgon vcm goinn 1k
-xgo vdd 0 goinp goinn gooutp gooutn gooutp gooutn vcm pbias pcas ncas nbias ntail booquad_gmcell
+xgo vdd 0 goinp goinn gooutp gooutn gooutp gooutn vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 xgo_inside goinp goinn gooutp gooutn gooutp gooutn vcm 0 booquad_gmcell_inside
 xgo_between goinp goinn gooutp gooutn gooutp gooutn vcm 0 booquad_gmcell_between
 vgop gooutp vcm dc 0 ac 0.5

@@ -14,6 +14,15 @@ rref vdd iref 10meg
 vin vin 0 0.9
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtune vtthreshold 0.13
+
 * reference steps by 50 mV with a 1 ns edge
 vcm vcm 0 pwl(0 0.9 100n 0.9 101n 0.95)
 
@@ -22,7 +31,7 @@ rsrcp vin inp 1k
 rsrcn vin inn 1k
 
 * cell with 1 pF grounded per output
-xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
+xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 x_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
 x_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 xcapp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

@@ -14,6 +14,15 @@ rref vdd iref 10meg
 vcm vcm 0 0.9
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtune vtthreshold 0.13
+
 * inputs at 0.9 V through 1 kohm per side
 vinp drivep vcm dc 0 ac 0.5
 vinn driven vcm dc 0 ac -0.5
@@ -21,7 +30,7 @@ rsrcp drivep inp 1k
 rsrcn driven inn 1k
 
 * outputs held at 0.9 V, currents read as voltages
-xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
+xcell vdd 0 inp inn outp outn outp outn vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 x_inside inp inn outp outn outp outn vcm 0 booquad_gmcell_inside
 x_between inp inn outp outn outp outn vcm 0 booquad_gmcell_between
 voutp outp vcm 0
@@ -51,17 +60,25 @@ noise v(senseoutp, senseoutn) vinp lin 1 100k 100k 1
 * sum the degeneration resistor
 let total_r = 0
 let white_r = 0
-foreach device xdegena xdegenb xdegenc xdegend
+foreach device xdegena xdegenb xdegenc xdegend xdegene xdegenf
 let total_r = total_r + onoise_r.xcell.xota.{$device}.rbody^2
 let white_r = white_r + onoise_r.xcell.xota.{$device}.rbody_thermal^2
 let total_r = total_r + onoise_r.xcell.xota.{$device}.rhead^2
 let white_r = white_r + onoise_r.xcell.xota.{$device}.rhead_thermal^2
 end
 
+* sum the tuning devices
+let total_tune = 0
+let white_tune = 0
+foreach device xtunep1 xtunep2 xtunen1 xtunen2
+let total_tune = total_tune + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
+let white_tune = white_tune + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
+end
+
 * sum the pair group
 let total_pair = 0
 let white_pair = 0
-foreach device xinp xinn
+foreach device xinp1 xinp2 xinp3 xinp4 xinp5 xinp6 xinp7 xinp8 xinn1 xinn2 xinn3 xinn4 xinn5 xinn6 xinn7 xinn8
 let total_pair = total_pair + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
 let white_pair = white_pair + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
 end
@@ -121,7 +138,7 @@ foreach device xrepsrc xrepcas
 let total_replica = total_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 let white_replica = white_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt.id^2
 end
-foreach device xrepinp xrepinn xreptail1 xreptail2 xreptail3 xreptail4 xreptail5
+foreach device xrepinp1 xrepinp2 xrepinn1 xrepinn2 xreptail1 xreptail2 xreptail3 xreptail4 xreptail5
 let total_replica = total_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
 let white_replica = white_replica + onoise.m.xcell.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
 end
@@ -153,19 +170,23 @@ end
 * sum the bias group
 let total_bias = 0
 let white_bias = 0
-foreach device xmrefc xmpcasnc xmpbiasnc xmncasmnc xmncasd
+foreach device xmrefc xmpcasnc xmpbiasnc xmncasmnc xmncasd xenbn xoffnbias xoffntail
 let total_bias = total_bias + onoise.m.xbias.{$device}.msky130_fd_pr__nfet_01v8^2
 let white_bias = white_bias + onoise.m.xbias.{$device}.msky130_fd_pr__nfet_01v8.id^2
 end
-foreach device xmref1 xmref2 xmpcasn1 xmpcasn2 xmpbiasn1 xmpbiasn2 xmncasmn1 xmncasmn2
+foreach device xmref1 xmref2 xmpcasn1 xmpcasn2 xmpbiasn1 xmpbiasn2 xmncasmn1 xmncasmn2 xmntc xmnt
 let total_bias = total_bias + onoise.m.xbias.{$device}.msky130_fd_pr__nfet_01v8_lvt^2
 let white_bias = white_bias + onoise.m.xbias.{$device}.msky130_fd_pr__nfet_01v8_lvt.id^2
 end
-foreach device xmpcasd xmpbias xmpbiasc xmncasmd xmncasp
+foreach device xmpcasr xmpcasd xmpbias xmpbiasc xmncasmd xmncasp xmntsrc xmntsrcc
 let total_bias = total_bias + onoise.m.xbias.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 let white_bias = white_bias + onoise.m.xbias.{$device}.msky130_fd_pr__pfet_01v8_lvt.id^2
 end
-foreach device xrrefa xrrefb xrrefc xrrefd xrrefe xrreff xrrefg xrrefh xrrefi xrrefj xrpcasa xrpcasb xrpcasc xrpcasd xrpcase xrpcasf xrpcasg xrpcash xrpbiasa xrpbiasb xrpbiasc xrpbiasd xrncasa xrncasb xrncasc xrncasd xrncase xrncasf xrncasg xrncash
+foreach device xenbp xoffncas xoffpbias xoffpcas
+let total_bias = total_bias + onoise.m.xbias.{$device}.msky130_fd_pr__pfet_01v8^2
+let white_bias = white_bias + onoise.m.xbias.{$device}.msky130_fd_pr__pfet_01v8.id^2
+end
+foreach device xrrefa xrrefb xrrefc xrrefd xrrefe xrreff xrrefg xrrefh xrrefi xrrefj xrpcasa xrpcasb xrpcasc xrpcasd xrpbiasa xrpbiasb xrpbiasc xrpbiasd xrncasa xrncasb xrncasc xrncasd xrncase xrncasf xrncasg xrncash xrntsrca xrntsrcb xrntsrcc xrntsrcd xrntsrce xrntsrcf xrntsrcg xrntsrch xrnt
 let total_bias = total_bias + onoise_r.xbias.{$device}.rbody^2
 let white_bias = white_bias + onoise_r.xbias.{$device}.rbody_thermal^2
 let total_bias = total_bias + onoise_r.xbias.{$device}.rhead^2
@@ -175,11 +196,11 @@ end
 * Report per side as half the differential density, which counts antiphase noise such as R's once per side.
 let scale = 1 / (2 * $fourkt_value * $gm_value)
 let xi_total = scale * onoise_spectrum^2
-let xi_white = scale * (white_r + white_pair + white_tails + white_sources + white_sinks + white_cascodes + white_replica + white_cmfb + white_bias)
+let xi_white = scale * (white_r + white_tune + white_pair + white_tails + white_sources + white_sinks + white_cascodes + white_replica + white_cmfb + white_bias)
 let xi_flicker_100k = xi_total - xi_white
 let gm_uS = $gm_value * 1e6
 echo gm_100k = $&gm_uS
-foreach group r pair tails sources sinks cascodes replica cmfb bias
+foreach group r tune pair tails sources sinks cascodes replica cmfb bias
 let xi_white_group = scale * white_{$group}
 let xi_total_group = scale * total_{$group}
 echo xi_{$group} = $&xi_white_group

@@ -19,6 +19,15 @@ rref vdd iref 10meg
 vcm vcm 0 0.9
 xbias vdd 0 iref vcm vdd pbias pcas ncas nbias ntail booquad_bias
 
+* tuning voltage at the mid code
+* A stand-in for the tuning DAC's law: the pair's source from a replica at the pair's density,
+* a threshold replica of the tuning device and 0.13 V of overdrive above it.
+xvtsource vdd vcm vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ivtsource vtsource 0 1.25u
+ivtthreshold vdd vtthreshold 0.2u
+xvtthreshold vtthreshold vtthreshold vtsource 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvtoverdrive vtune vtthreshold 0.13
+
 * drive both sides of node 1 together
 vnode drive 0 dc 0.9 ac 1
 vsensep drive nodep 0
@@ -29,15 +38,15 @@ xarray nodep noden 0 0 0 0 0 0 booquad_capbank
 xarray_inside nodep noden 0 booquad_capbank_inside
 
 * gm3 input on node 1, its outputs held
-xgm3 vdd 0 nodep noden outp outn outp outn vcm pbias pcas ncas nbias ntail booquad_gmcell
+xgm3 vdd 0 nodep noden outp outn outp outn vcm pbias pcas ncas nbias ntail vtune booquad_gmcell
 vholdp outp vcm 0
 vholdn outn vcm 0
 
 * trim-observation followers with the ADC load
 xbufferp vdd 0 nodep bpp ntail vdd booquad_buffer
 xbuffern vdd 0 noden bpn ntail vdd booquad_buffer
-xbufferp_inside 0 bpp booquad_buffer_inside
-xbuffern_inside 0 bpn booquad_buffer_inside
+xbufferp_inside 0 bpp vdd booquad_buffer_inside
+xbuffern_inside 0 bpn vdd booquad_buffer_inside
 xbufferp_between 0 nodep bpp ntail booquad_buffer_between
 xbuffern_between 0 noden bpn ntail booquad_buffer_between
 xloadp bpp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -102,12 +102,12 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make gmid` | sweeps the devices in ngspice and writes the gm/ID tables in tables/ |
-| `make blocks` | runs the block benches of benches/blocks at the corners of the design review |
+| `make blocks` | runs the block benches of benches/blocks at the corners of the design review, then sweeps the gm cell's and gm2's Gm over every tune code at both temperature ends for each process at each supply end and prints the code that each end needs, the steps and Gm/gm2 (`python3 -m booquad.tuning`) |
 | `make extracted` | extracts every drawn block into build/extracted/ for the runs below |
 | `make sweep-codes` | f-3dB and Q at every trim code and corner with every drawn block from its extraction, written to doc/results/code_sweep.csv |
 | `make crossings` | each block's shortest bench and the trimmed filter's response, THD and headroom (fold source and cascode margins, tail current) at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), with every drawn block from its extraction in the filter, written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
-| `make mismatch` | 30 trimmed mismatch samples of the filter with every drawn block extracted, at tt_27C_1v80 and ss_n40C_1v62 (f-3dB at both supply ends, Q, THD, node common modes, output offset) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
-| `make layout` | draws the gm cell, the bias generator, gm2, both arrays and the four followers with gdstk and Magic's device generators, into build/layout/ |
+| `make mismatch` | 30 trimmed mismatch samples of the filter with every drawn block extracted, at tt_27C_1v80, ss_n40C_1v62 and ff_n40C_1v98 (codes with their room, f-3dB at both supply ends, Q, THD, node common modes, output offset and the tune code at the corner's own temperature) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
+| `make layout` | draws the gm cell, the bias generator, gm2, both arrays, the four followers and the tuning DAC with gdstk and Magic's device generators, into build/layout/ |
 | `make layout-png` | renders the pictures of the drawn cells in doc/ with KLayout |
 | `make results` | runs the sign-off and turns its tables into doc/results/signoff_table.md and doc/results/performance.rst, which the datasheet includes |
 | `make plots` | the datasheet's plots in doc/plots/: trimmed response at three corners, THD spectrum and noise density with every drawn block extracted, the code sweep, the mismatch histogram and the register's frame |
