@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SOURCES = {
     "booquad": "every block from its drawing's extraction (C only): the gm cell for gm1, gm3 and "
-               "gm4, gm2, both arrays, the four followers and the bias generator, with the wiring "
-               "between blocks estimated; the register's figures from its RTL and routed netlist, "
+               "gm4, gm2, both arrays, the four followers, the bias generator and the tuning DAC, "
+               "with the wiring between blocks estimated; the register's figures from its RTL and routed netlist, "
                "the model's from the Verilog-A model against the same transistors",
     "booquad_gmcell": "the drawn gm cell and bias generator, both extracted (C only)",
     "booquad_gm2": "the drawn gm2 and bias generator, both extracted (C only), against gm2's "

@@ -89,16 +89,33 @@ The benches hold, at the run's temperature and supply, the code at which a gm ce
      - code at 125 C
      - largest step of Gm
      - largest ratio of adjacent steps
+   * - tt, 1.80 V
+     - 37
+     - 94
+     - 0.73 %
+     - 1.81
    * - ss, 1.62 V
      - 40
      - 93
      - 0.78 %
      - 1.81
+   * - ss, 1.98 V
+     - 37
+     - 90
+     - 0.78 %
+     - 1.82
    * - ff, 1.98 V
      - 33
      - 96
      - 0.66 %
      - 1.81
+   * - ff, 1.62 V
+     - 36
+     - 98
+     - 0.67 %
+     - 1.79
+
+Over the codes between the two ends, Gm/gm2 moves by at most 0.48 % (ff, 1.62 V, 125 C), so Q holds while the code moves Gm. The steps are over every code of the range, at each end's temperature.
 
 With these codes f-3dB runs from 0.977 to 1.015 MHz at -40 and 125 C over the four corners (``signoff run signoff/booquad.toml``), which meets the specification's 4 % stretch row but misses the project's own 2 % row at ss, 1.62 V and -40 C. The devices' overdrive is set against a replica of the pair's source at vcm, while each cell's pair sits at its own input's common mode, so a cell's Gm moves by -1.6 % per 10 mV of input common mode at the mid code. Node 1 and node 2 sit a few millivolts above 0.9 V at ss and -40 C, so gm3 and gm4 run slightly below the gm cell that sets the code. For the same reason the DC gain reaches 0.996 at ss_n40C_1v62, and under mismatch the Q code spreads wider than the 3-bit code holds (section Mismatch).
 
@@ -347,39 +364,50 @@ The pole frequency moves with temperature once the code is frozen at 27 C, becau
 Mismatch
 --------
 
-Each part is trimmed, so mismatch leaves f-3dB and Q within their limits, but it moves the output offset and the node common mode. Over 30 trimmed samples (``make mismatch``, every block extracted, doc/results/mismatch.csv) the results are as follows.
+Each part is trimmed, so for a part that trims, mismatch leaves f-3dB and Q within their limits, but it moves the output offset and the node common mode. With the tuning devices it also spreads the Q code, because each cell's Gm follows its own input common mode (section Tuning over temperature) and mismatch moves node 1 and node 2 apart. Over 30 trimmed samples at each corner (``make mismatch`` of 2026-12-25, every block extracted, doc/results/mismatch.csv) the results are as follows.
 
-.. list-table:: Mismatch, 30 samples
+.. list-table:: Mismatch, 30 samples at each corner
    :header-rows: 1
 
    * - Quantity
      - tt, 1.80 V, 27 C
      - ss, 1.62 V, -40 C
-   * - output offset outp - outn, mean and sigma
-     - -1.0 mV, 7.1 mV
-     - -1.1 mV, 7.6 mV
-   * - output offset, worst sample
-     - -19.2 mV
-     - 20.2 mV
-   * - node 2 common mode, mean and sigma
-     - 0.899 V, 7.9 mV
-     - 0.906 V, 8.1 mV
-   * - node 1 common mode, mean and sigma
-     - 0.897 V, 4.5 mV
-     - 0.905 V, 4.7 mV
+     - ff, 1.98 V, -40 C
+   * - samples whose Q search ends on code 0 or 7 (rejected by the trim)
+     - 2
+     - 6
+     - 3
    * - q_code, mean and sigma
-     - 3.4, 0.62
-     - 2.0, 0.74
+     - 3.5, 1.57
+     - 3.2, 1.44
+     - 3.7, 0.98
+   * - output offset outp - outn, sigma and worst sample
+     - 10.2 mV, -19.0 mV
+     - 11.4 mV, -20.9 mV
+     - 10.4 mV, 19.9 mV
+   * - node 2 common mode, mean and sigma
+     - 0.901 V, 9.7 mV
+     - 0.908 V, 8.4 mV
+     - 0.900 V, 9.4 mV
+   * - DC gain to the buffered output, mean and worst sample
+     - 0.982, 1.013
+     - 0.999, 1.044
+     - 0.980, 1.019
    * - THD, worst sample
-     - -54.6 dBc
-     - -54.6 dBc
+     - -53.2 dBc
+     - -48.8 dBc
+     - -49.8 dBc
+   * - tune code at the corner's temperature, mean and sigma
+     - 64, 0
+     - 40.1, 0.88
+     - 33.2, 1.11
 
-Budget the offset as 3 sigma, about 23 mV at the buffered output against a 200 mV differential peak at full scale. At ss the Q code has less room under mismatch than the process corner alone shows: 8 of the 30 samples land q_code 1, and every sample trims. The sweep is from ``make mismatch`` of 2026-12-24.
+Before the tuning devices, the same run gave a Q code sigma of 0.62 (tt) and 0.74 (ss) and an offset sigma of 7.1 to 7.6 mV, and every sample trimmed. The figures above are for the samples that trim.
 
 .. image:: plots/mismatch_f3db.png
    :width: 500
 
-The histogram holds f-3dB at 27 C at both supply ends for each of the 30 samples at each corner, from the same run.
+The histogram holds f-3dB at 27 C at both supply ends for each of the 30 samples at each corner, from ``make plots`` of 2026-12-24 on the filter before the tuning devices; it has not been made again since.
 
 Model
 -----

@@ -172,7 +172,7 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - uneven steps dither f-3dB by about 1 %; the range misses the crossings
      - nfet_01v8_lvt devices across the two strips next to the midpoint of each half. vtune is a replica of the pair's source plus a threshold replica plus Vov = V_u 2^e (32 + m) from a 7-bit code, so the DAC sets the overdrive and adjacent steps stay within 2:1.
      - ``python3 -m booquad.tuning`` (``make blocks``), every block extracted; tune_dac_codes at the corners and crossings; own rows fp_tuned and tune_code_room
-     - the knob: the temperature ends need codes 33 to 40 and 93 to 96 at ss and ff at their own supply, at least 31 codes from each end; adjacent steps within 1.81:1 over every code, the largest 0.78 % of Gm (ss, -40 C). The DAC is monotonic at every corner and crossing (smallest step 0.90 mV) and draws 4.2 uW at tt. fp_tuned is missed (0.977 MHz at ss_125C_1v62 and -40 C) through the input common-mode dependence that R30's status gives
+     - the knob: the temperature ends need codes 33 to 40 and 90 to 98 over tt, ss and ff at both supply ends, at least 29 codes from each end; adjacent steps within 1.82:1 over every code, the largest 0.78 % of Gm (ss, -40 C). The DAC is monotonic at every corner and crossing (smallest step 0.90 mV) and draws 4.2 uW at tt. fp_tuned is missed (0.977 MHz at ss_125C_1v62 and -40 C) through the input common-mode dependence that R30's status gives
    * - R22
      - In gm2 a device across the midpoint bridges the Q switch.
      - every corner's Q search ends below code 0
@@ -190,4 +190,4 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - a mismatch sample at ss runs off code 0
      - gm2's fixed part takes the gm cell's own strip (w 1.41) at 3/4 of its half, its pair at the gm cell's density and finger width, and tuning devices at 4/3 of the gm cell's.
      - trim bench at tt, ss and ff, every block extracted; ``make mismatch``
-     - the corner spread narrows from 2.71 to 1.75 codes (crossings 2.70, 4.45 and 3.90 at ss, tt and ff). Mismatch now spreads the landings wider than before, because the tuning devices make each cell's Gm follow its own input common mode (-1.6 % per 10 mV at the mid code against -0.13 % without them), and mismatch moves node 1 and node 2 apart by about 10 mV. Attempt 1 of 3, see signoff/pending
+     - the corner spread narrows from 2.71 to 1.75 codes (crossings 2.70, 4.45 and 3.90 at ss, tt and ff). Mismatch now spreads the landings wider than before, because the tuning devices make each cell's Gm follow its own input common mode (-1.6 % per 10 mV at the mid code against -0.13 % without them), and mismatch moves node 1 and node 2 apart by about 10 mV: ``make mismatch`` gives a Q code sigma of 1.57, 1.44 and 0.98 code at tt, ss_n40C_1v62 and ff_n40C_1v98, and 2, 6 and 3 of 30 samples fail their Q search. Attempt 1 of 3, see signoff/pending

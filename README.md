@@ -11,75 +11,72 @@ booquad is a trimmed gm-C lowpass biquad for the anti-aliasing front of a phase-
                  +<-[gm4]<---------------+----------------+
                  node 1 ->[buffer]-> bpp,bpn (trim observation, on while observe is high)
  iref 10 uA ->[bias]-> every block          vcm 0.9 V -> every CMFB
+ tune_code[6:0] ->[tuning DAC]-> vtune, the tuning devices of gm1 to gm4
 ```
 
-Four degenerated folded-cascode transconductors, each with its own continuous-time common-mode feedback, and two switched MIM arrays form the two-integrator loop. gm2 is built from unit slices whose degeneration resistor has a switch at its midpoint, the AC virtual ground. Opening the switch takes a slice's transconductance to zero without moving any bias or common-mode current, so the Q code changes nothing but Q. Every tail and follower sink is degenerated and runs from a bias line of its own, and the observation followers run only in trim mode, set by the trim register's observe bit, so the filter spends its current in service where the noise is made. An enable input powers the whole filter down to a leakage current. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Four degenerated folded-cascode transconductors, each with its own continuous-time common-mode feedback, and two switched MIM arrays form the two-integrator loop. gm2 is built from unit slices whose degeneration resistor has a switch at its midpoint, the AC virtual ground. Opening the switch takes a slice's transconductance to zero without moving any bias or common-mode current, so the Q code changes nothing but Q. Every tail and follower sink is degenerated and runs from a bias line of its own, and the observation followers run only in trim mode, set by the trim register's observe bit, so the filter spends its current in service where the noise is made. Every degeneration string also carries triode devices next to its midpoint, whose gate voltage a 7-bit tuning DAC sets from the tune code, so that a tuning loop can hold Gm over temperature. The loop's master is the next part to build. An enable input powers the whole filter down to a leakage current. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every block is drawn and checked: the gm cell (gm1, gm3 and gm4), gm2, both capacitor arrays as one cell, the four followers as one cell, and the bias generator. The figures below come from `make signoff` of 2026-12-24, in which `signoff run signoff/booquad.toml` simulates every block from its drawing's C-only extraction, with only the wiring between blocks estimated. Its table is [doc/results/signoff_table.md](doc/results/signoff_table.md). Each run trims its own circuit at 1.80 V and 27 C in trim mode, then holds the codes and measures in service mode.
+Every block is drawn and checked: the gm cell (gm1, gm3 and gm4), gm2, both capacitor arrays as one cell, the four followers as one cell, the bias generator and the tuning DAC. The figures below come from `make signoff` of 2026-12-25, in which `signoff run signoff/booquad.toml` simulates every block from its drawing's C-only extraction, with only the wiring between blocks estimated. Each run trims its own circuit at 1.80 V and 27 C in trim mode at the mid tune code, then holds the codes and measures in service mode. At -40 and 125 C the run holds the tune code at which a gm cell on its own bias generator and DAC has its 27 C mid-code Gm, the code that an ideal tuning loop would hold, because the loop's master is not built yet.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 0.993 MHz (ff, 1.62 V); range 0.993 to 1.006 | met |
-| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 0.990 MHz (tt, 1.62 V, sample 4) | met |
-| pole Q | 0.657 to 0.757 | 0.718 to 0.720 | met |
-| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 93.9 uVrms (ss_125C_1v62) | met |
-| THD, 400 mVpp at 100 kHz | at most -45 dBc | -54.0 dBc (ff_n40C_1v98) | met |
-| THD with mismatch | at most -45 dBc | -56.0 dBc (tt, sample 4) | met |
-| THD at typical (stretch) | at most -55 dBc | -58.1 dBc | met |
-| common-mode phase margin, code 0 | at least 55 deg | 74.2 deg (ff_n40C_1v98) | met |
-| power at typical, service mode | at most 2.2 mW | 2.144 mW (trim mode 2.338 mW) | met |
-| f-3dB over temperature, code held (stretch) | 0.96 to 1.04 MHz | 0.921 to 1.059 MHz | missed, gates nothing |
-| landed capacitor code error | at most 0.5 LSB | 0.24 LSB (tt) | met |
-| landed Q code error | at most 0.5 LSB | 0.16 LSB (ff) | met |
-| 5 MHz rejection, typical | at least 25 dB | 28.1 dB | met |
-| 5 MHz rejection, every corner | at least 25 dB | 27.1 dB (ff_n40C_1v98) | met |
+| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 0.989 MHz (ss, 1.62 V); range 0.989 to 1.008 | met |
+| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 1.009 MHz (tt, 1.98 V, sample 3); range 0.992 to 1.009 | met |
+| pole Q | 0.657 to 0.757 | 0.723 to 0.733 | met |
+| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 93.3 uVrms (ss_125C_1v62) | met |
+| THD, 400 mVpp at 100 kHz | at most -45 dBc | -53.5 dBc (ss_125C_1v62) | met |
+| THD with mismatch | at most -45 dBc | -51.4 dBc (tt, sample 2) | met |
+| THD at typical (stretch) | at most -55 dBc | -57.5 dBc | met |
+| common-mode phase margin, code 0 | at least 55 deg | 76.0 deg (ss_125C_1v62) | met |
+| power at typical, service mode | at most 2.2 mW | 2.148 mW (trim mode 2.342 mW) | met |
+| f-3dB over temperature at the tune code that holds Gm (stretch) | 0.96 to 1.04 MHz | 0.977 to 1.015 MHz | met |
+| f-3dB at -40 and 125 C at that tune code (own row) | 0.98 to 1.02 MHz | 0.977 MHz (ss_125C_1v62, -40 C) | missed |
+| pole Q at -40 and 125 C at that tune code (own row) | 0.657 to 0.757 | 0.722 to 0.733 | met |
+| tune codes from the ends of their range (own row) | at least 4 | 31 (ff, 125 C) | met |
+| landed capacitor code error | at most 0.5 LSB | 0.42 LSB (ss) | met |
+| landed Q code error | at most 0.5 LSB | 0.45 LSB (tt) | met |
+| 5 MHz rejection, typical | at least 25 dB | 28.2 dB | met |
+| 5 MHz rejection, every corner | at least 25 dB | 28.2 dB | met |
 | start-up, node common mode within 20 mV | at most 20 us | 0 us after the 10 us ramp | met |
-| DC gain to the buffered output (own row) | 0.95 to 0.99 | 0.966 to 0.981 | met |
+| DC gain to the buffered output (own row) | 0.95 to 0.99 | 0.996 (ss_n40C_1v62); range 0.968 to 0.996 | missed |
 | output DC level (own row) | 0.20 to 0.45 V | 0.312 to 0.396 V | met |
-| node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | 0.863 to 0.938 V | met |
-| start-up with mismatch, each node to its own level (own row) | at most 20 us | 0 us in all 16 samples | met |
-| room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 5 capacitor codes and 2 Q codes (ss) | met |
+| node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | no value: sample 4 at ss_n40C_1v62 fails its Q search | missed |
+| start-up with mismatch, each node to its own level (own row) | at most 20 us | no value, the same sample | missed |
+| room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 4 capacitor codes (ss) and 3 Q codes | met |
 | supply current with enable low (own rows) | at most 1 uA at tt, 5 uA elsewhere | 0.023 uA (tt), 0.139 uA (ss_125C_1v62) | met |
-| enable rising to both nodes at their own level (own row) | at most 20 us | 1.28 us (ss_n40C_1v62) | met |
-| model f-3dB against transistors | at most 3 % | 0.64 % (ss_n40C_1v62); 0.12 to 0.64 % | met |
+| enable rising to both nodes at their own level (own row) | at most 20 us | 1.31 us (ss_n40C_1v62) | met |
+| model f-3dB against transistors | at most 3 % | 2.26 % (ss_n40C_1v62); 0.24 to 2.26 % | met |
 | register testbench failures, unknown bits after reset (Icarus, RTL) | 0 and 0 | 0 and 0 | met |
 | register flow, sky130hd, slow and fast corners with 5 % derate | slack at least 0 ns, no violations | setup 18.349 ns, hold 0.374 ns, 0 violations | met |
 | register delivers the landed word: code-pin and sdo bits wrong (own rows) | 0 and 0 | 0 and 0 at every corner | met |
 | observe low after the host's reload of the landed word (own row) | 0 bits high | 0 at every corner | met |
 
-The trim lands capacitor codes 13, 5 and 25 and Q codes 4, 2 and 5 at tt, ss and ff. The noise at ss_125C_1v62 divides as follows, in percent of the output noise power (noise bench of the same run, device groups of the drawn cells read from their nets).
+The four missed rows share one cause. The tuning devices' gates share vtune, which the DAC builds on a replica of the pair's source with its gate at vcm, while each cell's pair sits at its own input's common mode. A cell's Gm therefore moves by -1.6 % per 10 mV of its input common mode at the mid code, against -0.13 % without the devices (gmcell bench at tt, schematic), and node 1 and node 2 sit a few millivolts off 0.9 V at ss and -40 C and about 10 mV apart under mismatch. The fix, a tuning gate made in each cell from its own degeneration midpoint, is the next attempt (signoff/pending).
 
-| Group | gm3 | gm1 | gm4 | gm2 | each output follower |
-|---|---|---|---|---|---|
-| PMOS sources with their resistors | 13.7 | 4.7 | 4.7 | 6.2 | |
-| tails with their degeneration | 10.0 | 3.4 | 3.4 | 5.1 | |
-| input degeneration resistor | 6.5 | 2.2 | 2.2 | 2.8 | |
-| NMOS sinks and cascodes | 6.2 | 2.1 | 2.1 | 2.7 | |
-| input pair | 4.3 | 1.5 | 1.5 | 2.2 | |
-| follower device | | | | | 4.6 |
-| follower sink | | | | | 1.4 |
+The trim lands capacitor codes 12, 4 and 24 and Q codes 4, 3 and 4 at tt, ss and ff (trim bench, every block extracted), where the codes crossed at 12.32, 3.59 and 23.88 and at 4.45, 2.70 and 3.94.
 
-Each drawn cell has its own sign-off, and each ends SIGNOFF PASS in the same `make signoff`: zero DRC errors in KLayout and Magic, an LVS match, and these rows on the extracted cell against its schematic.
+Each drawn cell has its own sign-off, and each ends SIGNOFF PASS in the same `make signoff`: zero DRC errors in KLayout and Magic, an LVS match, and these rows on the extracted cell against its schematic. The tuning DAC is drawn, checked and extracted in the filter's configuration. Its own configuration, with the locked row of the tuning master, comes with the master.
 
 | Configuration | Row | Limit | Worst (where) |
 |---|---|---|---|
-| booquad_gmcell | common-mode phase margin of one gm cell at its third of node 1's code-0 load | at least 55 deg | 61.6 deg (ff_n40C_1v98) |
-| booquad_gmcell | drawn Gm against the schematic, per process corner | at most 1 % | 0.07 % (tt), 0.43 % (ss), 0.16 % (ff) |
-| booquad_gm2 | common-mode phase margin of gm2 at its share of node 1's code-0 load | at least 55 deg | 59.9 deg (ff_n40C_1v98) |
-| booquad_gm2 | drawn Gm against the schematic at every Q code, per process corner | at most 1 % | 0.06 % (tt), 0.05 % (ss), 0.09 % (ff) |
+| booquad_gmcell | common-mode phase margin of one gm cell at its third of node 1's code-0 load | at least 55 deg | 61.8 deg (ff_n40C_1v98) |
+| booquad_gmcell | drawn Gm against the schematic at tune codes 0, 32, 64, 96 and 127, per process corner | at most 1 % | 0.43 % (tt), 0.43 % (ss), 0.39 % (ff) |
+| booquad_gm2 | common-mode phase margin of gm2 at its share of node 1's code-0 load | at least 55 deg | 60.4 deg (ff_n40C_1v98) |
+| booquad_gm2 | drawn Gm against the schematic at every Q code and tune codes 0, 64 and 127, per process corner | at most 1 % | 0.04 % (tt), 0.03 % (ss), 0.06 % (ff) |
 | booquad_capbank | drawn C1/C2 against the schematic's at every capacitor code, per process corner | at most 0.2 % | 0 % at every corner |
 | booquad_buffer | drawn followers' gain and output level against the schematic, per process corner | 0.5 % and 5 mV | 0.008 % and 1.7 mV (ss) |
-| booquad_buffer | observation followers' current with observe low | at most 0.1 uA | 0.00014 uA (ss_125C_1v62) |
+| booquad_buffer | observation followers' current with observe low | at most 0.1 uA | 0.0001 uA (ss_125C_1v62) |
 
 | Cell | Size | Area |
 |---|---|---|
-| booquad_gmcell | 74.6 x 218.1 um | 16,280 um2 |
+| booquad_gmcell | 74.6 x 226.2 um | 16,885 um2 |
 | booquad_bias | 60.7 x 115.9 um | 7,031 um2 |
-| booquad_gm2 | 148.0 x 348.8 um | 51,625 um2 |
+| booquad_gm2 | 160.9 x 418.0 um | 67,259 um2 |
 | booquad_arrays (C1 and C2) | 322.7 x 396.5 um | 127,940 um2 |
 | booquad_followers | 77.3 x 100.1 um | 7,741 um2 |
+| booquad_tune_dac | 87.6 x 150.8 um | 13,207 um2 |
 
 Rows not met yet, and parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
