@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from booquad import kit, measure, netlist, register, trim, tuning
-from booquad.filtersim import FilterSession
+from booquad.filtersim import MID_TUNE_CODE, TRIM_TEMP, FilterSession
 
 NOISE_BAND = (1e3, 10e6)
 THD_HZ = 100e3
@@ -34,19 +34,29 @@ def trimmed(sim):
     return result
 
 
-def tuned(sim, record=report):
-    """Hold the tune code that keeps the gm cell's Gm at its trimmed value here.
+def fixed_point(sim, record=report):
+    """Record the tune code that an ideal tuning loop would hold here, and its room.
 
-    This is the code that an ideal tuning loop would hold; it comes from an operating point
-    of a gm cell on its own bias generator and DAC, not from a transient.
+    It comes from an operating point of a gm cell on its own bias generator and DAC, not from a
+    transient. The session keeps the trim's tune code, which is what the chip holds.
     """
     point = tuning.tune_point(sim.ctx)
     record("tune_code", point.code)
     record("tune_code_room", point.room)
     if point.reference_us is not None:
         record("tune_gm_error_pct", (point.gm_us / point.reference_us - 1) * 100)
-    sim.hold_tune(point.code)
     return point.code
+
+
+def tuned_response(sim, record=report):
+    """f-3dB and pole Q at the fixed-point tune code, then back to the held code."""
+    code = fixed_point(sim, record)
+    sim.hold_tune(code)
+    freqs, (lowpass, _) = sim.ac(1e3, 20e6, 50)
+    record("f3db_tuned_mhz", measure.f3db(freqs, lowpass) / 1e6, 5)
+    _, quality, _ = measure.fit_lowpass(freqs, lowpass, fmax=2.5e6)
+    record("pole_q_tuned", quality)
+    sim.hold_tune(MID_TUNE_CODE)
 
 
 LEVEL_NODES = ["v(outp)", "v(outn)", "v(xdut.bp_p)", "v(xdut.bp_n)", "v(xdut.lp_p)",
@@ -111,9 +121,11 @@ def headroom(sim, record=report):
 def bench_response(ctx):
     with FilterSession(ctx, "response") as sim:
         trimmed(sim)
-        tuned(sim)
         response_ac(sim)
         response_levels(sim)
+        # Away from the trim's temperature, also read the code that a tuning loop would hold
+        if ctx.temp != TRIM_TEMP:
+            tuned_response(sim)
 
 
 def bench_trim(ctx):
@@ -145,7 +157,6 @@ def noise_density(sim):
 def bench_noise(ctx):
     with FilterSession(ctx, "noise") as sim:
         trimmed(sim)
-        tuned(sim)
         freqs, density = noise_density(sim)
         total = measure.integrated_noise(freqs, density, *NOISE_BAND)
         report("output_uvrms", total * 1e6)
@@ -197,7 +208,6 @@ def thd_figures(sim, result, record=report):
 def bench_thd(ctx):
     with FilterSession(ctx, "thd", save=[]) as sim:
         result = trimmed(sim)
-        tuned(sim)
         thd_figures(sim, result)
 
 
@@ -235,7 +245,6 @@ def host_frames(landed):
 def bench_main(ctx):
     with FilterSession(ctx, "main", save=[]) as sim:
         result = trimmed(sim)
-        tune_code = tuned(sim)
     landed = register.word(result.cap_code, result.q_code)
     host, checks, samples = host_frames(landed)
     print(f"tester frame loads {checks[0][1]:08b} with observe set, then the host loads "
@@ -247,7 +256,6 @@ def bench_main(ctx):
     probes = CODE_PINS + ["v(sdo)", "v(observe)", "i(vcells)"]
     with FilterSession(ctx, "main_register", save=probes, testbench=netlist.REGISTER_TESTBENCH,
                        lines=lines) as sim:
-        sim.hold_tune(tune_code)
         # Icarus runs once in an ngspice process, so this session holds one transient only.
         sim.set(None, None, ac_in=0, tone1_amp=TWO_TONE_PEAK, tone1_hz=PASS_HZ,
                 tone2_amp=TWO_TONE_PEAK, tone2_hz=STOP_HZ)

@@ -17,7 +17,7 @@ Limit = namedtuple("Limit", "low high held_to")
 RECORDED = Limit(None, None, "no limit")
 
 F3DB = Limit(0.98, 1.02, "the specification's, at 27 C")
-F3DB_TUNED = Limit(0.98, 1.02, "the project's fp_tuned row, at the tune code that holds Gm")
+F3DB_HELD = Limit(0.96, 1.04, "the specification's stretch row, every code held from the trim")
 TUNE_ROOM = Limit(4, None, "four codes from each end of the tune range")
 NODE_CM = Limit(0.85, 0.95, "the project's node common-mode band")
 LANDING = "at least two codes from each end of the range"
@@ -217,7 +217,7 @@ def run_filter(crossing, drawn=()):
     figures, errors = {}, {}
     limits = {bench: dict(bench_limits) for bench, bench_limits in FILTER_LIMITS.items()}
     if kit.CORNERS[crossing][4] != 27:
-        limits["response"]["f3db_mhz"] = F3DB_TUNED
+        limits["response"]["f3db_mhz"] = F3DB_HELD
     names = [name for bench_limits in limits.values() for name in bench_limits]
     with labelled(crossing):
         try:
@@ -227,7 +227,7 @@ def run_filter(crossing, drawn=()):
                 result = benches.trimmed(sim)
                 figures.update(cap_code=result.cap_code, q_code=result.q_code)
                 stage(figures, errors, list(limits["tuning"]),
-                      lambda: benches.tuned(sim, recorder(figures)))
+                      lambda: benches.fixed_point(sim, recorder(figures)))
                 filter_figures(sim, result, figures, errors, names)
         except Exception as error:
             # Keep a trim or session that fails as rows that failed to run.

@@ -52,9 +52,10 @@ def run_sample(corner, seed, drawn=()):
                     stage(figures, errors, [f"f3db_27C_{name}_mhz"],
                           lambda: benches.response_ac(sim, record))
 
-                # Measure pole, levels and THD at the corner's own conditions and tune code
+                # Measure pole, levels and THD at the corner's own conditions, trim's tune code held
                 print(f"response at {ctx.label}", flush=True)
-                stage(figures, errors, ["tune_code"], lambda: benches.tuned(sim, recorder(figures)))
+                stage(figures, errors, ["tune_code"],
+                      lambda: benches.fixed_point(sim, recorder(figures)))
                 sim.set(result.cap_code, result.q_code)
                 filter_figures(sim, result, figures, errors, names)
         except Exception as error:

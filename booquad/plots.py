@@ -28,7 +28,6 @@ def response(corner, drawn):
     ctx = session_context(corner, "response", drawn)
     with FilterSession(ctx, "plot_response") as sim:
         result = benches.trimmed(sim)
-        benches.tuned(sim)
         freqs, (lowpass, _) = sim.ac(1e4, 50e6, 40)
     return corner, result.cap_code, result.q_code, freqs, lowpass
 
@@ -37,7 +36,6 @@ def thd_spectrum(corner, drawn):
     ctx = session_context(corner, "thd", drawn)
     with FilterSession(ctx, "plot_thd", save=[]) as sim:
         result = benches.trimmed(sim)
-        benches.tuned(sim)
         times, output = benches.thd_waveform(sim, result)
     periods = 4
     amplitude = measure.coherent_spectrum(times, output, 1 / benches.THD_HZ, periods)
@@ -50,7 +48,6 @@ def noise_density(corner, drawn):
     ctx = session_context(corner, "noise", drawn)
     with FilterSession(ctx, "plot_noise") as sim:
         result = benches.trimmed(sim)
-        benches.tuned(sim)
         freqs, density = benches.noise_density(sim)
     total = measure.integrated_noise(freqs, density, *benches.NOISE_BAND)
     return corner, result.cap_code, result.q_code, freqs, density, total

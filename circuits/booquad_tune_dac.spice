@@ -13,12 +13,12 @@ xreplicafootd replicafoot3 vss vss sky130_fd_pr__res_high_po w=0.69 l=28.61
 
 * threshold replica
 * Every unit current ends here, either through the string or straight from the dump, so the
-* five fingers carry a constant 1.0 uA whatever the code and the step at each exponent stays clean.
-xthreshold1 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tuning device's L of 1 at 0.2 uA/um, well below its overdrive at every code
-xthreshold2 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthreshold3 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthreshold4 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthreshold5 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* five fingers carry 63 units whatever the code and the step at each exponent stays clean.
+xthreshold1 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tuning device's L of 1 at 0.06 uA/um: the low density leaves more of the mid-code overdrive to the string, where the PTAT unit moves it
+xthreshold2 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthreshold3 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthreshold4 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthreshold5 threshold threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * return the units' current
 * The threshold fingers' 1.0 uA would otherwise leave the replica short of its density.
@@ -27,7 +27,7 @@ xreturn2 return1 nbias return2 vss sky130_fd_pr__nfet_01v8_lvt w=2.16 l=2 ad=0.6
 xreturn3 return2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.16 l=2 ad=0.626 as=0.626 pd=4.9 ps=4.9 $ bottom of the stack
 
 * local mirror for the units
-xmirror1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ first of eight mantissa units as the diode, 127 nA
+xmirror1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ first of eight mantissa units as the diode, 152 nA at 27 C from the PTAT core
 xmirror2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xmirror3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xmirror4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
@@ -36,12 +36,68 @@ xmirror6 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 a
 xmirror7 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xmirror8 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xmirroroff mirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the units' gate to vdd when enable is low
-xmirrorfeed mirror enable mirrorfeed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cuts the feed when enable is low
-xmirrorfeed1 mirrorfeed nbias mirrorfeed1 vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=2 ad=0.133 as=0.133 pd=1.5 ps=1.5 $ stack of five nbias devices for eight units, 127 nA
+xmirrorfeed corefeed enable mirrorfeed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cuts the core's reference when enable is low
+xmirrorfeed1 mirrorfeed nbias mirrorfeed1 vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=2 ad=0.133 as=0.133 pd=1.5 ps=1.5 $ stack of five nbias devices, 127 nA for the core's reference
 xmirrorfeed2 mirrorfeed1 nbias mirrorfeed2 vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=2 ad=0.133 as=0.133 pd=1.5 ps=1.5
 xmirrorfeed3 mirrorfeed2 nbias mirrorfeed3 vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=2 ad=0.133 as=0.133 pd=1.5 ps=1.5
 xmirrorfeed4 mirrorfeed3 nbias mirrorfeed4 vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=2 ad=0.133 as=0.133 pd=1.5 ps=1.5
 xmirrorfeed5 mirrorfeed4 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=2 ad=0.133 as=0.133 pd=1.5 ps=1.5
+
+* PTAT unit current
+* A triode device's conductance falls with mobility at a held overdrive, so the units carry a
+* current that rises with temperature: the mirror diode sinks the drain current of eight wide
+* devices whose sources sit on a resistor below one diode at eight times their density, less a
+* fixed push from the nbias reference. The units then rise by 0.32 %/K, and a held code holds
+* a gm cell's Gm within 3.5 % from -40 to 125 C, where a fixed unit let it move by 12 %.
+xcoremirror1 corefeed corefeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ mantissa unit as a diode for the nbias reference, four share its 127 nA
+xcoremirror2 corefeed corefeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoremirror3 corefeed corefeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoremirror4 corefeed corefeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcorestart core corefeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ 29 nA that keeps the core out of its zero-current state, so it needs no start-up circuit
+xcorepush mirror corefeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ 29 nA fixed, taken from the PTAT current, which steepens the units' rise with temperature
+xcoreloop1 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ eight units copy the mirror diode back into the core diode
+xcoreloop2 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoreloop3 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoreloop4 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoreloop5 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoreloop6 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoreloop7 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcoreloop8 core mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcore core core vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 183 nA at 23 nA/um, gm/ID 24: weak inversion, where the density ratio gives a drop of n kT/q ln 8
+xcoreout1 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ first of eight copies of the diode at an eighth of its density
+xcoreout2 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcoreout3 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcoreout4 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcoreout5 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcoreout6 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcoreout7 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcoreout8 coredrain core coresource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcorecas mirror vcm coredrain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate at vcm puts the copies' drains at the diode's 0.36 V; without it Gm moved 1.8 % over the supply range
+xcoreres1 coresource coresource1 vss sky130_fd_pr__res_high_po w=0.69 l=93 $ first of eight strips, the string's width; this l sets the mid-code Gm, so trim it here on all eight alike
+xcoreres2 coresource1 coresource2 vss sky130_fd_pr__res_high_po w=0.69 l=93
+xcoreres3 coresource2 coresource3 vss sky130_fd_pr__res_high_po w=0.69 l=93
+xcoreres4 coresource3 coresource4 vss sky130_fd_pr__res_high_po w=0.69 l=93
+xcoreres5 coresource4 coresource5 vss sky130_fd_pr__res_high_po w=0.69 l=93
+xcoreres6 coresource5 coresource6 vss sky130_fd_pr__res_high_po w=0.69 l=93
+xcoreres7 coresource6 coresource7 vss sky130_fd_pr__res_high_po w=0.69 l=93
+xcoreres8 coresource7 vss vss sky130_fd_pr__res_high_po w=0.69 l=93
+* kick the units' gate after enable
+* The units' gate starts from vdd, and on the core's current alone its several pF took 26 us
+* to settle. Until three sense units outrun one reference unit, the kick pulls it down.
+xkicksense1 kick mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ three units carry 44 to 75 nA once the units conduct, against the reference's 29 nA
+xkicksense2 kick mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xkicksense3 kick mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xkickfeed kickref corefeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ one unit of the nbias reference, 29 nA
+xkickrefdiode kickref kickref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the reference into a sink on kick
+xkickref kick kickref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkickoff kick enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds kick high, and the kick off, while enable is low
+xkickbp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xkickbn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick mirror kickb kicklimit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch of the kick
+xkicklimit kicklimit nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ a quarter of an nbias half unit, 1.3 uA, so the gate falls without running far past its level
+
+xcoreoff core enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the core off when enable is low
+xcorefeedoff corefeed enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the reference's gate to vdd when enable is low
 
 * base of the mantissa
 * Thirty-two units always feed the bus, the 32 of (32 + m).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of booquad was reviewed twice from the specification and the plan alone, before any circuit existed. The table keeps each finding, its fix and the run that covers it. The status column gives the result of that run on the schematic of the first whole circuit (``signoff run signoff/booquad.toml`` and the block benches named, 2026-12-24), except where a row names a later run. R16 to R20 come from the review of plan v4 and are judged on the filter with the redrawn gm cell. R21 to R30 come from the reviews of the drawn filter and of plan v5. R21, R22, R26 and R30 are judged on the filter with the tuning devices and the drawn tuning DAC (``make signoff`` of 2026-12-25); R23 to R25 belong to the tuning loop's master and logic, which are not built yet, and R27 to R29 are open.
+The plan of booquad was reviewed twice from the specification and the plan alone, before any circuit existed. The table keeps each finding, its fix and the run that covers it. The status column gives the result of that run on the schematic of the first whole circuit (``signoff run signoff/booquad.toml`` and the block benches named, 2026-12-24), except where a row names a later run. R16 to R20 come from the review of plan v4 and are judged on the filter with the redrawn gm cell. R21 to R30 come from the reviews of the drawn filter and of plan v5. R21, R22, R26, R30 and R31 are judged on the filter with the tuning devices and the drawn tuning DAC (``make signoff`` of 2026-12-25); R23 to R25 belong to the tuning loop's master and logic, which are not built yet, and R27 to R29 are open.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - uneven steps dither f-3dB by about 1 %; the range misses the crossings
      - nfet_01v8_lvt devices across the two strips next to the midpoint of each half. vtune is a replica of the pair's source plus a threshold replica plus Vov = V_u 2^e (32 + m) from a 7-bit code, so the DAC sets the overdrive and adjacent steps stay within 2:1.
      - ``python3 -m booquad.tuning`` (``make blocks``), every block extracted; tune_dac_codes at the corners and crossings; own rows fp_tuned and tune_code_room
-     - the knob: the temperature ends need codes 33 to 40 and 90 to 98 over tt, ss and ff at both supply ends, at least 29 codes from each end; adjacent steps within 1.82:1 over every code, the largest 0.78 % of Gm (ss, -40 C). The DAC is monotonic at every corner and crossing (smallest step 0.90 mV) and draws 4.2 uW at tt. fp_tuned is missed (0.977 MHz at ss_125C_1v62 and -40 C) through the input common-mode dependence that R30's status gives
+     - the DAC is monotonic at tt, ss and ff at both temperature ends and at ff_125C_1v62 (smallest step 0.99 mV, adjacent steps within 1.84:1), its law holds to code 102 at ff_125C_1v62 and to 127 at the cold corners (tune_dac_codes, schematic), and it draws 4.97 uW at tt. fp_tuned is met with fixed-point codes 61 to 70 (``make signoff``, 2026-12-25)
    * - R22
      - In gm2 a device across the midpoint bridges the Q switch.
      - every corner's Q search ends below code 0
@@ -191,3 +191,9 @@ The first whole circuit was then reviewed from its netlists and waveforms (R8 to
      - gm2's fixed part takes the gm cell's own strip (w 1.41) at 3/4 of its half, its pair at the gm cell's density and finger width, and tuning devices at 4/3 of the gm cell's.
      - trim bench at tt, ss and ff, every block extracted; ``make mismatch``
      - the corner spread narrows from 2.71 to 1.75 codes (crossings 2.70, 4.45 and 3.90 at ss, tt and ff). Mismatch now spreads the landings wider than before, because the tuning devices make each cell's Gm follow its own input common mode (-1.6 % per 10 mV at the mid code against -0.13 % without them), and mismatch moves node 1 and node 2 apart by about 10 mV: ``make mismatch`` gives a Q code sigma of 1.57, 1.44 and 0.98 code at tt, ss_n40C_1v62 and ff_n40C_1v98, and 2, 6 and 3 of 30 samples fail their Q search. Attempt 1 of 3, see signoff/pending
+   * - R31
+     - A held tune code drifts f-3dB up to 13 %: the devices' conductance follows mobility.
+     - stretch row
+     - DAC units from a PTAT core less a fixed push.
+     - response bench, code 64 held
+     - 0.965 to 1.008 MHz (``make signoff``)

@@ -281,3 +281,24 @@ Tune code not loaded in the response bench
 
 Unit step of the DAC dipping below its start
    The first drawing of the DAC put a dummy with every terminal on the bit-0 unit's node, and that gate added about 20 fF there, which made most of the dip of a one-code step at the mid code. The bit-0 unit now has its own short diffusion after a dummy whose gate is on vdd.
+
+Tuning over temperature at a held code
+--------------------------------------
+
+Held tune code doubling the drift over temperature
+   With every code held from the 27 C trim, tune code 64 included, f-3dB at -40 and 125 C ran from 0.865 to 1.132 MHz over tt, ss and ff at both supply ends, where the filter without the tuning devices had run from 0.921 to 1.059 MHz. The DAC held the devices' overdrive fixed, and a triode device's conductance follows the carriers' mobility, which falls as temperature rises, so the devices added to the drift of res_high_po and the pair. The drawn gm cell on its own bias generator and DAC moved +12.0 % at -40 C and -12.5 % at 125 C at code 64, against +4.9 % and -7.0 % with vtune at vss. The benches had hidden it, because at the temperature ends they held a code that a search over a gm cell's operating points found, which nothing on the chip sets. The benches now hold the trim's code 64 for every row of the specification and read the searched code only for the project's fp_tuned row. The DAC's units now come from a PTAT core, less a fixed push from the nbias reference, and its threshold replica runs at a third of its former density, so the overdrive at a held code rises with temperature. The same gm cell on the schematic then moves -1.1 % at -40 C and -2.4 % at 125 C at code 64.
+
+Threshold replica's density as the knob
+   Raising the threshold replica's current density, so that its own overdrive rises with temperature, left the drift at code 64 at +10.7 to +12.2 % at -40 C and -12.1 to -12.7 % at 125 C (tune point bench, schematic). The mobility term outweighs it by far.
+
+Beta multiplier in strong inversion
+   A constant-gm core, whose current should follow 1/(mobility R^2), rose by only 18 % from 27 to 125 C with W 0.42 devices at L 4 to 20, because at the currents that the DAC can spend its devices sit in moderate inversion. The core now runs in weak inversion, where its drop is n kT/q ln 8.
+
+PTAT core fed from the nbias reference
+   With the core's diode fed a fixed current, the drop over its resistor followed ln(8 I_diode / I_out), which falls as the output current rises with temperature, and the units rose by only 12 to 15 % from 27 to 125 C. The diode is now fed by eight copies of the units' mirror, so the density ratio holds, and a single fixed unit of 29 nA keeps the core out of its zero-current state.
+
+Gm moving 1.8 % over the supply
+   The core's eight copies first had their drains on the units' gate, about vdd - 0.6 V, against 0.36 V on their diode, and at L 1 their drain current followed the supply: a gm cell's Gm moved -1.9 % at 1.62 V and +1.7 % at 1.98 V at 27 C, against -0.7 % and +0.6 % with the former DAC. A cascode with its gate on vcm now holds the copies' drains at the diode's level, and Gm moves -0.6 % and +0.5 %.
+
+vtune settling 26 us after enable
+   With the PTAT core, vtune took 26.5 us after enable rose to come within 1 % of its level at ss_n40C_1v62, against 11.7 us with the former fixed unit current (schematic, bias generator and DAC with the gates of four cells on vtune). The units' gate starts from vdd, and the core's 29 nA start current pulls its several pF down slowly until the units conduct, while the push takes 29 nA back. A kick now pulls the gate down with 1.3 uA from an nbias copy until three sense units on the gate carry more than one reference unit, and vtune settles in 3.0 to 5.5 us at the four corners and ff_125C_1v62, with its level unchanged.

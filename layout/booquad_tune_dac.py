@@ -13,10 +13,16 @@ from drawing import (CELL_GAP, CHANNEL_MARGIN, MET3, MET4, NWELL, RAIL_GAP, RAIL
 # MOS groups: model, w and l of each schematic instance, drawn finger width.
 MOS = {
     "unit": ("pfet_01v8_lvt", 0.84, 8, 0.84),
+    "core_unit": ("pfet_01v8_lvt", 0.84, 8, 0.84),
+    "core": ("nfet_01v8_lvt", 8, 1, 4),
+    "cascode": ("nfet_01v8_lvt", 4, 0.5, 4),
     "replica": ("nfet_01v8_lvt", 1, 1, 1),
+    "threshold": ("nfet_01v8_lvt", 4, 1, 4),
     "replica_sink": ("nfet_01v8_lvt", 0.8, 2, 0.8),
     "return": ("nfet_01v8_lvt", 2.16, 2, 2.16),
     "feed": ("nfet_01v8_lvt", 0.46, 2, 0.46),
+    "kick_reference": ("nfet_01v8", 0.42, 2, 0.42),
+    "kick_limit": ("nfet_01v8_lvt", 0.84, 2, 0.84),
     "switch_n": ("nfet_01v8", 0.42, 0.5, 0.42),
     "gate_n": ("nfet_01v8", 0.84, 0.5, 0.84),
     "switch_p": ("pfet_01v8", 0.42, 0.5, 0.42),
@@ -29,6 +35,7 @@ CAPACITORS = {"filter": ("cap_mim_m3_1", 15.5, 15.5, None)}
 RESISTORS = {
     "string": (0.69, 73.7, 1),
     "replica_foot": (0.69, 28.61, 4),
+    "core_resistor": (0.69, 93, 1),
 }
 
 # schematic instances of each group
@@ -37,18 +44,29 @@ INSTANCES = {
     "unit": [f"xmirror{index}" for index in range(1, 9)]
     + [f"xbase{index}" for index in range(1, 33)]
     + [f"xweight{bit}_{index}" for bit in range(5) for index in range(1, 2 ** bit + 1)],
-    "replica": ["xreplica"] + [f"xthreshold{index}" for index in range(1, 6)],
+    "core_unit": [f"xcoremirror{index}" for index in range(1, 5)] + ["xcorestart", "xcorepush"]
+    + [f"xcoreloop{index}" for index in range(1, 9)]
+    + [f"xkicksense{index}" for index in range(1, 4)] + ["xkickfeed"],
+    "core": ["xcore"] + [f"xcoreout{index}" for index in range(1, 9)],
+    "cascode": ["xcorecas"],
+    "replica": ["xreplica"],
+    "threshold": [f"xthreshold{index}" for index in range(1, 6)],
     "replica_sink": ["xreplicasink"],
     "return": ["xreturn1", "xreturn2", "xreturn3"],
     "feed": [f"xmirrorfeed{index}" for index in range(1, 6)],
-    "switch_n": ["xmirrorfeed", "xvtuneoff"] + [f"xinv{name}bn" for name in INVERTED],
+    "kick_reference": ["xkickrefdiode", "xkickref"],
+    "kick_limit": ["xkicklimit"],
+    "switch_n": ["xmirrorfeed", "xvtuneoff", "xcoreoff", "xkick", "xkickbn"]
+    + [f"xinv{name}bn" for name in INVERTED],
     "gate_n": [f"xnandselect{tap}bn{side}" for tap in range(4) for side in "ab"],
-    "switch_p": ["xmirroroff"] + [f"x{kind}{bit}" for bit in range(5) for kind in ("steer", "dump")],
-    "gate_p": [f"xinv{name}bp" for name in INVERTED]
+    "switch_p": ["xmirroroff", "xcorefeedoff", "xkickoff"]
+    + [f"x{kind}{bit}" for bit in range(5) for kind in ("steer", "dump")],
+    "gate_p": [f"xinv{name}bp" for name in INVERTED] + ["xkickbp"]
     + [f"xnandselect{tap}bp{side}" for tap in range(4) for side in "ab"],
     "select": ["xreplicafeed"] + [f"xselect{tap}" for tap in range(4)],
     "string": [f"xstring{index}" for index in range(1, 17)],
     "replica_foot": ["xreplicafoot"],
+    "core_resistor": [f"xcoreres{index}" for index in range(1, 9)],
     "filter": ["xfilter"],
 }
 SCHEMATICS = ["circuits/booquad_tune_dac.spice"]
@@ -59,6 +77,12 @@ PORTS = ["vdd", "vss", "vcm", "enable"] + [f"tune_code{bit}" for bit in range(7)
 
 # Units per drain net, as the schematic has them
 UNIT_NETS = {"mirror": 8, "bus": 32, "group0": 1, "group1": 2, "group2": 4, "group3": 8, "group4": 16}
+
+# The core's units per gate and drain net, as the schematic has them
+CORE_UNITS = {"mirror": {"core": 8}, "corefeed": {"corefeed": 4, "core": 1, "mirror": 1}}
+
+# The kick's sense and feed units, as the schematic has them
+KICK_UNITS = {"mirror": {"kick": 3}, "corefeed": {"kickref": 1}}
 
 # Pairs of units sharing a drain, four to a row. The lower rows are the upper ones turned by
 # 180 degrees about the middle row, so every group of pairs shares the array's centroid.
@@ -77,16 +101,21 @@ STRING_TAPS = [("threshold", "tap1", [1, 2]), ("tap1", "tap2", [3, 4]),
 # them and the code lines, and their trunks, like the units' gate's, keep spare slots either side.
 # The units' gate holds a few pF of gate on a diode of about 2 uS, so a charge that the wiring
 # couples into it takes microseconds to leave and shows as an overshoot at the step.
+# The core's diode and its reference drive the units' gate through the loop, so their trunks keep
+# the same spare slots.
+# The kick and its inverse swing rail to rail once after enable. Their tracks rank with the code
+# lines', far above the units' gate's, and the kick's devices stand right of that net's trunk.
 QUIET = ("threshold", "vtune", "tap1", "tap2", "tap4", "bus")
-ISOLATED = QUIET + ("mirror",)
-ANALOG = QUIET + ("mirror", "replica", "replicadrain", "replicafoot", "vcm", "nbias", "ntail",
-                  "group0", "group1", "group2", "group3", "group4")
+ISOLATED = QUIET + ("mirror", "core", "corefeed")
+ANALOG = QUIET + ("mirror", "core", "corefeed", "coredrain", "coresource", "replica", "replicadrain",
+                  "replicafoot", "vcm", "nbias", "ntail", "group0", "group1", "group2", "group3", "group4",
+                  "kickref", "kicklimit")
 
 # MIM contacts
 BOTTOM_VIA_OFFSET = 0.6
 TOP_REACH = 1.7
 
-# The circuit's rows stand right of the string, whose strips set the height of the lower part.
+# The circuit's rows stand right of the resistors.
 SIDE_GAP = 3.0
 
 
@@ -114,13 +143,42 @@ def array_rows():
     return [pair_row(row) for row in lower] + [middle_row()] + [pair_row(row) for row in UPPER_PAIRS]
 
 
-def drawn_units(rows):
-    # Count the units on each drain net, a unit being a finger gated by mirror.
+def core_unit_row(lone):
+    # The lone unit, the core's start or push, takes the left diffusion as bit 0 does in the middle
+    # row. Four loop units pair about two core strips, with two reference diodes between them.
+    return [(["vdd", "vdd", lone], ["vdd", "corefeed"]),
+            (["vdd", "core", "vdd", "corefeed", "vdd", "core", "vdd", "vdd", "vdd"],
+             ["mirror", "mirror", "corefeed", "corefeed", "mirror", "mirror", "vdd", "vdd"])]
+
+
+def unit_rows():
+    # the array between the core's unit rows, the start's below and the push's above
+    return [core_unit_row("core")] + array_rows() + [core_unit_row("mirror")]
+
+
+def kick_row():
+    # The feed unit and the three sense units stand as the lone unit and its neighbours do in the
+    # middle row, so the row ends in dummies and each group's drain faces the gap.
+    return [(["vdd", "vdd", "kickref"], ["vdd", "corefeed"]),
+            (["kick", "vdd", "kick", "vdd", "vdd"], ["mirror", "mirror", "mirror", "vdd"])]
+
+
+def core_row():
+    # The diode shares no net with its copies, so it takes a diffusion of its own between two of
+    # theirs, four copies to a side. Every diffusion ends in a dummy on its end strip's net.
+    copies = ["coresource", "coresource"] + ["coredrain", "coresource"] * 4 + ["coresource"]
+    copy_gates = ["coresource"] + ["core"] * 8 + ["coresource"]
+    return [(copies, copy_gates), (["vss", "vss", "core", "vss", "vss"], ["vss", "core", "core", "vss"]),
+            (copies, copy_gates)]
+
+
+def drawn_units(rows, unit_gate="mirror"):
+    # Count the units on each drain net, a unit being a finger on the gate given.
     units = Counter()
     for cells in rows:
         for strips, gates in cells:
             for index, gate in enumerate(gates):
-                if gate != "mirror":
+                if gate != unit_gate:
                     continue
                 ends = {strips[index], strips[index + 1]}
                 if "vdd" not in ends or len(ends) != 2:
@@ -195,25 +253,40 @@ def start_side_row(layout, name, left, rail=""):
 
 
 def build():
-    single = {"string": ("res_high_po", *RESISTORS["string"][:2], None)}
+    single = {group: ("res_high_po", *RESISTORS[group][:2], None) for group in ("string", "core_resistor")}
     check_schematic(SCHEMATICS, INSTANCES, MOS | single | CAPACITORS, RESISTORS)
     layout = SideLayout("booquad_tune_dac", MOS, RESISTORS)
 
     # check the array against the unit counts
-    rows = array_rows()
-    units = drawn_units(rows)
+    rows = unit_rows()
+    units = drawn_units(rows[1:-1])
     if units != Counter(UNIT_NETS) or sum(UNIT_NETS.values()) != len(INSTANCES["unit"]):
         sys.exit(f"array: drawn {dict(units)}, schematic {UNIT_NETS}")
 
-    # place the string between dummies and the replica's foot
+    # check the core's unit rows and the kick's row against the schematic
+    tables = {"core": (CORE_UNITS, [rows[0], rows[-1]]), "kick": (KICK_UNITS, [kick_row()])}
+    for name, (table, drawn) in tables.items():
+        for gate, nets in table.items():
+            units = drawn_units(drawn, gate)
+            if units != Counter(nets):
+                sys.exit(f"{name} units on {gate}: drawn {dict(units)}, schematic {nets}")
+    counts = [sum(nets.values()) for table, _ in tables.values() for nets in table.values()]
+    if sum(counts) != len(INSTANCES["core_unit"]):
+        sys.exit("core and kick units: the tables and the group differ")
+
+    # place the string, the replica's foot and the core's resistor, each between dummies
     # The string row's channel waits until the rows beside it are done.
     string_row = layout.start_row("resistors")
     strips = len(INSTANCES["string"])
     x = layout.place_res(string_row, ROW_LEFT, "string", strips + 2, STRING_TAPS,
                          dummies=[(0, "vss", -1), (strips + 1, "vss", 1)])
     strips = RESISTORS["replica_foot"][2]
-    left = layout.place_res(string_row, x + 1.0, "replica_foot", strips + 2,
-                            [("replicafoot", "vss", list(range(1, strips + 1)))],
+    x = layout.place_res(string_row, x + 1.0, "replica_foot", strips + 2,
+                         [("replicafoot", "vss", list(range(1, strips + 1)))],
+                         dummies=[(0, "vss", -1), (strips + 1, "vss", 1)])
+    strips = len(INSTANCES["core_resistor"])
+    left = layout.place_res(string_row, x + 1.0, "core_resistor", strips + 2,
+                            [("coresource", "vss", list(range(1, strips + 1)))],
                             dummies=[(0, "vss", -1), (strips + 1, "vss", 1)]) + SIDE_GAP
     layout.ceiling = 0.0
 
@@ -226,14 +299,24 @@ def build():
     layout.place_mos(row, x, "replica_sink", ["replica", "replicafoot"], ["ntail"])
     layout.finish_row(row)
 
-    # place the replica with its threshold fingers and the NMOS switches and gates
+    # place the core's diode amid its copies, then the cascode
+    row = start_side_row(layout, "core", left, rail="vss")
+    x = left
+    for strips, gates in core_row():
+        x = layout.place_mos(row, x, "core", strips, gates)
+    layout.place_mos(row, x, "cascode", ["coredrain", "mirror"], ["vcm"])
+    layout.finish_row(row)
+
+    # place the threshold fingers, the replica and the NMOS switches and gates
     row = start_side_row(layout, "nmos", left, rail="vss")
-    x = layout.place_mos(row, left, "switch_n", ["vtune", "vss"], ["enableb"])
-    x = layout.place_mos(row, x, "replica",
+    x = layout.place_mos(row, left, "switch_n", ["vtune", "vss", "core"], ["enableb", "enableb"])
+    x = layout.place_mos(row, x, "threshold",
                          ["threshold", "threshold", "replica", "threshold", "replica", "threshold",
-                          "replica", "replicadrain", "replicadrain"],
-                         ["threshold"] * 6 + ["vcm", "replicadrain"])
-    x = layout.place_mos(row, x, "switch_n", ["mirror", "mirrorfeed"], ["enable"])
+                          "replica", "replica"],
+                         ["threshold"] * 6 + ["replica"])
+    x = layout.place_mos(row, x, "replica", ["replica", "replica", "replicadrain", "replicadrain"],
+                         ["replica", "vcm", "replicadrain"])
+    x = layout.place_mos(row, x, "switch_n", ["corefeed", "mirrorfeed"], ["enable"])
     for first, second in zip(INVERTED[::2], INVERTED[1::2]):
         x = layout.place_mos(row, x, "switch_n", [f"{first}b", "vss", f"{second}b"],
                              [first.replace("code", "tune_code"), second.replace("code", "tune_code")])
@@ -255,7 +338,7 @@ def build():
     x = layout.place_mos(row, left, "select", ["vtune", "bus", "tap4"], ["select3b", "select2b"])
     x = layout.place_mos(row, x, "select", ["tap2", "bus", "tap1"], ["select1b", "select0b"])
     x = layout.place_mos(row, x, "switch_p", strips, gates)
-    x = layout.place_mos(row, x, "switch_p", ["mirror", "vdd"], ["enable"])
+    x = layout.place_mos(row, x, "switch_p", ["mirror", "vdd", "corefeed"], ["enable", "enable"])
     x = layout.place_mos(row, x, "select", ["replicadrain", "vdd"], ["enableb"])
     for first, second in zip(INVERTED[::2], INVERTED[1::2]):
         x = layout.place_mos(row, x, "gate_p", [f"{first}b", "vdd", f"{second}b"],
@@ -266,22 +349,44 @@ def build():
                       "tune_code5"])
     layout.finish_row(row)
 
-    # run the string's channel above both
+    # place the kick's switch, limit, inverter NMOS and reference
+    # The switch's drain on the units' gate stands leftmost, nearest that net's trunk.
+    row = start_side_row(layout, "kick", left, rail="vss")
+    x = layout.place_mos(row, left, "switch_n", ["mirror", "kicklimit"], ["kickb"])
+    x = layout.place_mos(row, x, "kick_limit", ["kicklimit", "vss"], ["nbias"])
+    x = layout.place_mos(row, x, "switch_n", ["vss", "kickb"], ["kick"])
+    layout.place_mos(row, x, "kick_reference", ["kick", "vss", "kickref"], ["kickref", "kickref"])
+    layout.finish_row(row)
+
+    # run the string's channel above the side rows
     string_row.top = max(string_row.top, layout.ceiling - CHANNEL_MARGIN)
     layout.finish_row(string_row)
 
-    # place the unit array, one row of pairs at a time
-    # The pair rows start one diffusion gap to the right, so every column of fingers lines up
-    # with the middle row's after its break.
-    whole = mos_cell(layout.kit, MOS["unit"], len(rows[0][0][1]))
+    # place the kick's units in the array's last columns, then its PMOS switch and inverter half
+    # It stands below the start's row, over the kick's NMOS row, so the kick's trunks stay short.
+    columns = len(pair_row(UPPER_PAIRS[0])[0][1])
+    whole = mos_cell(layout.kit, MOS["unit"], columns)
     pitch = whole.strips[1][0] - whole.strips[0][0]
+    row = layout.start_row("kick units", rail="vdd")
+    x = ROW_LEFT + (columns - sum(len(gates) for _, gates in kick_row())) * pitch
+    for strips, gates in kick_row():
+        x = layout.place_mos(row, x, "core_unit", strips, gates)
+    x = layout.place_mos(row, x, "switch_p", ["vdd", "kick"], ["enable"])
+    layout.place_mos(row, x, "gate_p", ["vdd", "kickb"], ["kick"])
+    layout.finish_row(row)
+
+    # place the unit array between the core's unit rows, one row of pairs at a time
+    # The pair rows start one diffusion gap to the right, so every column of fingers lines up
+    # with the other rows' after their break. The core's rows stand one each side of the array,
+    # so its loop units and reference diodes share the array's centroid.
     lone = mos_cell(layout.kit, MOS["unit"], len(middle_row()[0][1]))
     shift = lone.bbox[2] - lone.bbox[0] + CELL_GAP - len(middle_row()[0][1]) * pitch
     for index, cells in enumerate(rows):
+        group = "core_unit" if index in (0, len(rows) - 1) else "unit"
         row = layout.start_row(f"units {index}", rail="vdd")
         x = ROW_LEFT if len(cells) > 1 else ROW_LEFT + shift
         for strips, gates in cells:
-            x = layout.place_mos(row, x, "unit", strips, gates)
+            x = layout.place_mos(row, x, group, strips, gates)
         layout.finish_row(row)
 
     finish_isolated(layout, "booquad_tune_dac", PORTS, ISOLATED)

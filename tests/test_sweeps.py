@@ -135,7 +135,7 @@ def test_a_crossing_that_cannot_run_fails_every_figure(monkeypatch):
     assert rows and all(row["status"] == "failed to run" for row in rows)
     assert all("session ended" in row["note"] for row in rows)
     limits = {row["figure"]: row["low"] for row in rows}
-    assert limits["f3db_mhz"] == "0.98"
+    assert limits["f3db_mhz"] == "0.96"
     assert limits["tune_code_room"] == "4"
 
 

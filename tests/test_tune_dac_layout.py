@@ -12,13 +12,13 @@ sys.path.remove(str(ROOT / "layout"))
 ROWS = layout.array_rows()
 
 
-def unit_places():
+def unit_places(rows=ROWS, unit_gate="mirror"):
     places = {}
-    for row, cells in enumerate(ROWS):
+    for row, cells in enumerate(rows):
         start = 0
         for strips, gates in cells:
             for finger, gate in enumerate(gates):
-                if gate == "mirror":
+                if gate == unit_gate:
                     drain = ({strips[finger], strips[finger + 1]} - {"vdd"}).pop()
                     places.setdefault(drain, []).append((start + finger, row))
             start += len(gates)
@@ -77,6 +77,31 @@ def test_every_group_shares_the_array_centroid(net):
     print(f"centroid of {net}", flush=True)
     centre = ((sum(len(gates) for _, gates in ROWS[0]) - 1) / 2, (len(ROWS) - 1) / 2)
     assert centroid(unit_places()[net]) == pytest.approx(centre)
+
+
+@pytest.mark.parametrize("gate, net", [("mirror", "core"), ("corefeed", "corefeed")])
+def test_the_core_loop_and_reference_share_the_array_centroid(gate, net):
+    print(f"centroid of the core's units on {net}", flush=True)
+    rows = layout.unit_rows()
+    assert rows[1:-1] == ROWS
+    centre = ((sum(len(gates) for _, gates in ROWS[0]) - 1) / 2, (len(rows) - 1) / 2)
+    assert centroid(unit_places(rows, gate)[net]) == pytest.approx(centre)
+
+
+def test_the_core_diode_sits_at_the_centroid_of_its_copies():
+    print("core diode amid its copies", flush=True)
+    places = {"diode": [], "copies": []}
+    start = 0
+    for strips, gates in layout.core_row():
+        for finger, gate in enumerate(gates):
+            if gate == "core":
+                kind = "diode" if "vss" in strips[finger:finger + 2] else "copies"
+                places[kind].append(start + finger)
+        start += len(gates)
+    fingers = layout.MOS["core"][1] / layout.MOS["core"][3]
+    assert len(places["diode"]) == fingers and len(places["copies"]) == 8 * fingers
+    assert sum(places["diode"]) / len(places["diode"]) == pytest.approx(
+        sum(places["copies"]) / len(places["copies"]))
 
 
 def test_string_taps_sit_at_powers_of_two():
