@@ -46,7 +46,7 @@ Pins
      - high runs the filter, low powers it down; CMOS level from the host
    * - tune_code0 to tune_code6
      - input
-     - tune code for every transconductor, CMOS levels; the mid code 64 during the trim, and in service the code that holds Gm over temperature (section Tuning over temperature)
+     - tune code for every transconductor, CMOS levels; the mid code 64 during the trim and, in this release, held at 64 in service, where every row of the specification is read. The code that would hold Gm exactly depends on the part's process corner as well as its temperature (section Tuning over temperature)
 
 Operation
 ---------
@@ -56,75 +56,66 @@ The input transconductor gm1 drives node 1, which carries the bandpass response.
 Tuning over temperature
 -----------------------
 
-The trim sets f-3dB at 27 C. Every resistor of the kit has a positive temperature coefficient and the pair's gm falls with temperature, so with the trim codes held f-3dB would run from 0.921 MHz at ss, 1.62 V and 125 C to 1.059 MHz at -40 C. Each degeneration string therefore carries nfet_01v8_lvt devices in triode across the two strips of each half next to its midpoint. The midpoint is the AC virtual ground and the split tails leave it without DC current, so the devices carry signal current only and add no flicker noise. gm2's fixed part and every slice carry the same devices scaled with their strings, on the string side of each Q switch, so Q holds while the code moves Gm.
+The trim sets f-3dB at 27 C. Every resistor of the kit has a positive temperature coefficient and the pair's gm falls with temperature, so Gm falls as the part warms. Each degeneration string therefore carries nfet_01v8_lvt devices in triode across the two strips of each half next to its midpoint. The midpoint is the AC virtual ground and the split tails leave it without DC current, so the devices carry signal current only and add no flicker noise. gm2's fixed part and every slice carry the same devices scaled with their strings, on the string side of each Q switch, so Q holds while the code moves Gm.
 
-The tuning DAC drives the devices' gates, vtune, from the bias generator's lines. vtune is a replica of the pair's source (an nfet_01v8_lvt at the pair's density with its gate on vcm), plus a threshold replica of the tuning device, plus an overdrive set by the code, so the code sets the devices' overdrive rather than an absolute gate voltage. The overdrive is Vov = V_u 2^e (32 + m) with e = tune_code[6:5] and m = tune_code[4:0], which keeps adjacent steps of Gm within 2:1. Mantissa units of 15.9 nA feed a string of 16 res_high_po strips at the tap that the exponent selects, and the string with a 0.5 pF MIM capacitor filters vtune. enable low pulls vtune to vss and stops the DAC's currents.
+The tuning DAC drives the devices' gates, vtune, from the bias generator's lines. vtune is a replica of the pair's source (an nfet_01v8_lvt at the pair's density with its gate on vcm), plus a threshold replica of the tuning device, plus an overdrive set by the code, so the code sets the devices' overdrive rather than an absolute gate voltage. The overdrive is Vov = V_u 2^e (32 + m) with e = tune_code[6:5] and m = tune_code[4:0], which keeps adjacent steps of Gm within 2:1. Mantissa units feed a string of 16 res_high_po strips at the tap that the exponent selects, and the string with a 0.5 pF MIM capacitor filters vtune. enable low pulls vtune to vss and stops the DAC's currents.
 
-.. list-table:: Tuning DAC (tune_dac_codes block bench, schematic; the drawn DAC's extraction gives the same figures at tt)
+A triode device's conductance follows the carriers' mobility, which falls as temperature rises, so at a fixed overdrive the devices would add to the drift. The units' current therefore comes from a PTAT core: eight weak-inversion copies of a diode at an eighth of its density, over a res_high_po resistor, less a fixed 29 nA push from the nbias reference. The units carry 19.0 nA at 27 C and rise by about 0.32 %/K, so the overdrive at a held code rises with temperature and holds the devices' share of Gm. A gm cell on its own bias generator and DAC then holds its Gm at code 64 within -1.1 % at -40 C and -2.4 % at 125 C of its 27 C value at tt and 1.80 V (the tune point testbench of booquad/tuning.py, schematic).
+
+.. list-table:: Tuning DAC (tune_dac_codes block bench, schematic)
    :header-rows: 1
 
    * - Quantity
      - tt, 1.80 V, 27 C
-     - worst over the corners and crossings
+     - worst over the four corners and ff_125C_1v62
    * - Vov at codes 0, 32, 64, 96, 127
-     - 32.5, 65.0, 130.0, 259.9, 509.4 mV
-     - 29.2 to 35.3 mV at code 0, 457 to 549 mV at code 127
+     - 42.9, 85.8, 171.5, 342.8, 670.2 mV
+     - 31.9 (ss_n40C_1v62) to 60.8 mV (ff_125C_1v62) at code 0
    * - smallest step
-     - 1.006 mV
-     - 0.902 mV (ss_n40C_1v62)
+     - 1.33 mV
+     - 0.99 mV (ss_n40C_1v62)
    * - largest ratio of adjacent steps, codes 16 to 112
      - 1.84
-     - 1.86 (ss_125C_1v62)
+     - 1.84 (tt)
+   * - highest code that keeps the law within 2 %
+     - 127
+     - 102 (ff_125C_1v62) and 108 (ss_125C_1v62), where the units run out of headroom at 1.62 V
    * - power at the mid code
-     - 4.18 uW
-     - 4.67 uW (ff_n40C_1v98)
+     - 4.97 uW
+     - 5.53 uW (ff_n40C_1v98)
 
-The benches hold, at the run's temperature and supply, the code at which a gm cell on its own bias generator and DAC, with its outputs held at vcm, has the Gm that it has at the mid code at 27 C and 1.80 V. The code is found by successive approximation over operating points, not by a transient. This is the code that an ideal tuning loop would hold. The loop's master, which will measure Gm/C on chip and set the code, is not built yet, so in this release your host would have to drive tune_code itself.
+The trim leaves the part at tune code 64, and every row of the specification is read with that code held at every temperature, as the chip holds it. With every code held, f-3dB at -40 and 125 C runs from 0.965 MHz (ss, 1.62 V, -40 C) to 1.008 MHz (ff, 1.98 V, -40 C) over the four corners in the sign-off run, which meets the specification's 4 % stretch row.
 
-.. list-table:: Tune codes that hold Gm, and the steps of Gm (``python3 -m booquad.tuning``, every block extracted)
+.. list-table:: f-3dB at the temperature ends with every code held from the 27 C trim (response bench, every block extracted)
    :header-rows: 1
 
-   * - Process and supply
-     - code at -40 C
-     - code at 125 C
-     - largest step of Gm
-     - largest ratio of adjacent steps
-   * - tt, 1.80 V
-     - 37
-     - 94
-     - 0.73 %
-     - 1.81
-   * - ss, 1.62 V
-     - 40
-     - 93
-     - 0.78 %
-     - 1.81
-   * - ss, 1.98 V
-     - 37
-     - 90
-     - 0.78 %
-     - 1.82
-   * - ff, 1.98 V
-     - 33
-     - 96
-     - 0.66 %
-     - 1.81
-   * - ff, 1.62 V
-     - 36
-     - 98
-     - 0.67 %
-     - 1.79
+   * - Process
+     - 125 C at 1.62, 1.80, 1.98 V
+     - -40 C at 1.62, 1.80, 1.98 V
+   * - tt
+     - 0.972, 0.985, 0.992 MHz
+     - 0.978, 0.992, 1.003 MHz
+   * - ss (high R and C)
+     - 0.978, 0.995, 1.002 MHz
+     - 0.965, 0.981, 0.993 MHz
+   * - ff (low R and C)
+     - 0.961, 0.973, 0.979 MHz
+     - 0.984, 0.996, 1.008 MHz
 
-Over the codes between the two ends, Gm/gm2 moves by at most 0.48 % (ff, 1.62 V, 125 C), so Q holds while the code moves Gm. The steps are over every code of the range, at each end's temperature.
+The points at tt and 1.80 V, ss and 1.62 V and ff and 1.98 V come from the sign-off run. The others come from the same bench run on its own (``python3 -m booquad.benches response`` with ``--temp``, ``--vdd`` and the six extracted blocks), on the drawing of the DAC before its start kick was added, which carries no current at an operating point. All 18 points lie within the stretch row's 0.96 to 1.04 MHz, the lowest at ff, 1.62 V and 125 C, a crossing that the sign-off corners do not hold.
 
-With these codes f-3dB runs from 0.977 to 1.015 MHz at -40 and 125 C over the four corners (``signoff run signoff/booquad.toml``), which meets the specification's 4 % stretch row but misses the project's own 2 % row at ss, 1.62 V and -40 C. The devices' overdrive is set against a replica of the pair's source at vcm, while each cell's pair sits at its own input's common mode, so a cell's Gm moves by -1.6 % per 10 mV of input common mode at the mid code. Node 1 and node 2 sit a few millivolts above 0.9 V at ss and -40 C, so gm3 and gm4 run slightly below the gm cell that sets the code. For the same reason the DC gain reaches 0.996 at ss_n40C_1v62, and under mismatch the Q code spreads wider than the 3-bit code holds (section Mismatch).
+A tuning loop would move the code to take out the rest. The project's own fp_tuned row reads f-3dB at the code at which a gm cell on its own bias generator and DAC, with its outputs held at vcm, has the Gm that it has at code 64 at 27 C and 1.80 V, found by successive approximation over operating points. That code is 61 to 70 at the temperature ends, and f-3dB there runs from 0.985 to 1.011 MHz in the sign-off run. The code depends on the part's process corner as well as its temperature, which a host does not know, and the loop's master that would measure Gm/C on chip is not built yet. Hold 64 in this release.
+
+The devices' overdrive is set against a replica of the pair's source at vcm, while each cell's pair sits at its own input's common mode, so a cell's Gm moves by -1.6 % per 10 mV of input common mode at the mid code. Node 1 and node 2 sit a few millivolts above 0.9 V at ss and -40 C, so gm3 and gm4 run slightly below gm1, and the DC gain reaches 0.996 at ss_n40C_1v62. Under mismatch the Q code spreads wider than the 3-bit code holds (section Mismatch).
+
+After enable rises, the units' gate starts from vdd. A kick pulls it down until three sense units on the gate outrun one reference unit, and vtune comes within 1 % of its level in 3.0 to 5.5 us at the four corners and ff_125C_1v62 (schematic, bias generator and DAC with the gates of four cells on vtune). f-3dB reaches its value once vtune has.
 
 Modes
 -----
 
 The filter has two modes, set by the observe pin. In service (observe low) only the lowpass followers run, and bpp and bpn float. The trim (observe high) also runs the two observation followers on node 1, alike to the lowpass followers, so that the trim's comparison of \|BP\| and \|LP\| sees equal gains and equal node loads. Each follower sinks 55 uA through a switch at the foot of its degenerated sink, so an observation follower that is off draws nothing.
 
-.. list-table:: Power in each mode at tt, 1.80 V, 27 C (power bench, ``python3 -m booquad.benches power`` with every block extracted; the sign-off's power row reads the same 2.148 mW)
+.. list-table:: Power in each mode at tt, 1.80 V, 27 C (power bench of the sign-off run, every block extracted)
    :header-rows: 1
 
    * - Mode
@@ -133,12 +124,12 @@ The filter has two modes, set by the observe pin. In service (observe low) only 
      - Power
    * - service
      - low
-     - 1193 uA
-     - 2.148 mW
+     - 1194 uA
+     - 2.149 mW
    * - trim
      - high
      - 1301 uA
-     - 2.342 mW
+     - 2.343 mW
 
 An off follower changes node 1's load very little. At tt with codes 14 and 3, f-3dB is 0.9951 MHz in both modes and Q moves from 0.7218 in trim mode to 0.7223 in service (two AC runs of one ngspice session, one in each mode, with gm1, gm3 and gm4 from the drawn cell's extraction and every other block from its schematic; not part of CI).
 
@@ -159,17 +150,17 @@ Pulling enable low stops every current in the filter. The bias generator then pu
    * - supply current with enable low
      - 1 uA at tt, 5 uA elsewhere
      - 0.023 uA
-     - 0.139 uA
+     - 0.142 uA
      - 0.017 uA
-     - 0.022 uA
+     - 0.023 uA
    * - enable rising to both nodes settled within 20 mV of their final level
      - 20 us
-     - 1.09 us
-     - 1.22 us
-     - 1.28 us
-     - 1.21 us
+     - 1.20 us
+     - 1.25 us
+     - 1.30 us
+     - 1.23 us
 
-The bench ramps the supply with enable low, averages the supply current over 20 us before enable rises, then drives enable high through 200 ohm with a 10 ns edge. Of the disabled current, 18 to 20 nA flows in the 100 Mohm that stands for the reference source's output resistance.
+The bench ramps the supply with enable low, averages the supply current over 20 us before enable rises, then drives enable high through 200 ohm with a 10 ns edge. vtune takes longer than the nodes to settle (section Tuning over temperature). Of the disabled current, 18 to 20 nA flows in the 100 Mohm that stands for the reference source's output resistance.
 
 Output
 ------
@@ -194,23 +185,25 @@ Trim
 
 The trim runs on the tester at 1.80 V and 27 C, with the filter's own bandpass and lowpass outputs. Because gm3 = gm4 and the arrays are equal, the bandpass and lowpass magnitudes are equal at the pole frequency. The trim first searches the capacitor code, by successive approximation, for \|BP\| = \|LP\| at a 1 MHz tone. It then searches the Q code until \|LP\| at 1 MHz is 3.0 dB below \|LP\| at 10 kHz. Each search returns the nearer of the two codes around the crossing, and a search that ends on its first or last code means the range was not enough, so the part is rejected. The searches run in trim mode, with observe set, and the trim ends by clearing observe and reading the pin back low, so that the part leaves the tester in service mode. booquad/trim.py implements the procedure for the tester and for simulation.
 
-.. list-table:: Codes landed in simulation (trim bench, ``python3 -m booquad.benches trim`` with every block extracted), with the crossing that each search rounded
+.. list-table:: Codes landed in simulation (trim bench of the sign-off run, every block extracted), with the crossing that each search rounded
    :header-rows: 1
 
    * - Corner
      - cap_code
      - q_code
    * - tt
-     - 12 (12.32)
-     - 4 (4.45)
+     - 12 (12.26)
+     - 4 (4.37)
    * - ss (high R and C)
-     - 4 (3.59)
-     - 3 (2.70)
+     - 4 (3.84)
+     - 3 (3.31)
    * - ff (low R and C)
-     - 24 (23.88)
-     - 4 (3.94)
+     - 24 (24.44)
+     - 5 (4.75)
 
 The trim runs at the mid tune code 64.
+
+The Q search reads \|LP\| through the followers, so the load on the outputs during the trim sets the Q code that lands. The trim expects 2 pF on each of outp, outn, bpp and bpn, as the ADC's sampling capacitors load them. A heavier tester load attenuates the followers' output more at 1 MHz than at 10 kHz, so the search lands a lower Q code, and f-3dB then reads high in service with the ADC's load.
 
 The extraction adds about 4.5 % of C under the MIM cells that the arrays do not hold (signoff/pending, tool_mim_overlap), so on silicon the capacitor codes are expected about two codes higher.
 
@@ -288,7 +281,7 @@ The register goes through the kit's stock OpenROAD flow (sky130hd, ``make flow``
 Performance
 -----------
 
-Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at the corner's own supply and temperature with the landed codes held. The corners are tt at 1.80 V and 27 C, ss with high R and C at 1.62 V and 125 C and at 1.62 V and -40 C, and ff with low R and C at 1.98 V and -40 C. The tables are generated by ``make results`` from the sign-off's own tables. The sign-off's status reads "on the schematic" because the filter's configuration is of the models kind, but every block is its drawing's extraction there, as the caption says. A row missed or not yet built is listed in signoff/pending, and the rows named as the project's own (output gain, levels, code room, the register rows) are held in CI like the specification's.
+Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at the corner's own supply and temperature with the landed codes held, tune code 64 included, except the rows that name the tune code that holds Gm. The corners are tt at 1.80 V and 27 C, ss with high R and C at 1.62 V and 125 C and at 1.62 V and -40 C, and ff with low R and C at 1.98 V and -40 C. The tables are generated by ``make results`` from the sign-off's own tables. The sign-off's status reads "on the schematic" because the filter's configuration is of the models kind, but every block is its drawing's extraction there, as the caption says. A row missed or not yet built is listed in signoff/pending, and the rows named as the project's own (output gain, levels, code room, the register rows) are held in CI like the specification's.
 
 .. include:: results/performance.rst
 
@@ -301,9 +294,9 @@ Every part is trimmed at 1.80 V and 27 C, and every figure below is measured at 
 .. image:: plots/noise_density.png
    :width: 500
 
-The three plots come from ``make plots`` of 2026-12-24, with every block from its drawing's extraction, each part trimmed as on the tester, on the filter before the tuning devices; they have not been made again since. The noise plot integrates to 94.0 uVrms, against the sign-off's 93.92 uVrms at the same corner and codes.
+The three plots come from ``make plots`` of 2026-12-24, with every block from its drawing's extraction, each part trimmed as on the tester, on the filter before the tuning devices; they have not been made again since. The noise plot integrated to 94.0 uVrms then. The sign-off run gives 94.04 uVrms at the same corner with tune code 64 held.
 
-The noise at ss, 1.62 V and 125 C divides among the blocks and their device groups as the table shows, in percent of the output noise power (noise bench of the sign-off run, with the drawn cells' devices grouped by their nets). The bias generator, the CMFBs and the arrays add under 0.1 %, and the bench's 1 kohm source resistors 0.65 %.
+The noise at ss, 1.62 V and 125 C divides among the blocks and their device groups as the table shows, in percent of the output noise power (noise bench of the sign-off run, with the drawn cells' devices grouped by their nets). The bias generator, the CMFBs and the arrays add under 0.1 %, and the bench's 1 kohm source resistors 0.86 %.
 
 .. list-table:: Noise power at ss_125C_1v62, percent
    :header-rows: 1
@@ -315,33 +308,33 @@ The noise at ss, 1.62 V and 125 C divides among the blocks and their device grou
      - gm2
      - each output follower
    * - PMOS sources with their resistors
-     - 13.7
-     - 4.7
-     - 4.7
-     - 6.2
+     - 13.6
+     - 4.8
+     - 4.8
+     - 6.3
      - 
    * - tails with their degeneration
-     - 10.0
+     - 9.6
      - 3.4
      - 3.4
-     - 5.1
+     - 5.0
      - 
    * - input degeneration resistor
-     - 6.5
+     - 6.3
      - 2.2
      - 2.2
-     - 2.8
+     - 2.9
      - 
    * - NMOS sinks and cascodes
-     - 6.2
+     - 6.1
      - 2.1
      - 2.1
      - 2.7
      - 
    * - input pair
-     - 4.3
-     - 1.5
-     - 1.5
+     - 4.5
+     - 1.6
+     - 1.6
      - 2.2
      - 
    * - follower device
@@ -359,12 +352,12 @@ The noise at ss, 1.62 V and 125 C divides among the blocks and their device grou
 
 gm3 holds the largest share because its current noise reaches node 2 with gm2/Gm = 1.41 times the gain of gm1's.
 
-The pole frequency moves with temperature once the code is frozen at 27 C, because Gm is not compensated: from -8 % at 125 C to +5.5 % at -40 C (0.921 to 1.059 MHz over the four corners in the sign-off run). Keep this drift in mind where the filter's phase enters a current-control loop.
+With every code frozen at 27 C, f-3dB moves from -3.5 % (ss, 1.62 V, -40 C) to +0.8 % (ff, 1.98 V, -40 C) over the four corners at the temperature ends (0.965 to 1.008 MHz in the sign-off run, section Tuning over temperature). Keep this drift in mind where the filter's phase enters a current-control loop.
 
 Mismatch
 --------
 
-Each part is trimmed, so for a part that trims, mismatch leaves f-3dB and Q within their limits, but it moves the output offset and the node common mode. With the tuning devices it also spreads the Q code, because each cell's Gm follows its own input common mode (section Tuning over temperature) and mismatch moves node 1 and node 2 apart. Over 30 trimmed samples at each corner (``make mismatch`` of 2026-12-25, every block extracted, doc/results/mismatch.csv) the results are as follows.
+Each part is trimmed, so for a part that trims, mismatch leaves f-3dB and Q within their limits, but it moves the output offset and the node common mode. With the tuning devices it also spreads the Q code, because each cell's Gm follows its own input common mode (section Tuning over temperature) and mismatch moves node 1 and node 2 apart. Over 30 trimmed samples at each corner (``make mismatch`` of 2026-12-25, every block extracted, doc/results/mismatch.csv) the results are as follows. That sweep ran on the DAC with a fixed unit current, before its PTAT core, and held at the cold corners the tune code that held Gm there. It has not been run again. In the sign-off run with the PTAT core, two of the eight samples at ss_n40C_1v62 end their Q search on code 0, against one before. The extracted netlists set the order of the mismatch draws, so every change of a drawing draws other samples.
 
 .. list-table:: Mismatch, 30 samples at each corner
    :header-rows: 1
@@ -397,10 +390,6 @@ Each part is trimmed, so for a part that trims, mismatch leaves f-3dB and Q with
      - -53.2 dBc
      - -48.8 dBc
      - -49.8 dBc
-   * - tune code at the corner's temperature, mean and sigma
-     - 64, 0
-     - 40.1, 0.88
-     - 33.2, 1.11
 
 Before the tuning devices, the same run gave a Q code sigma of 0.62 (tt) and 0.74 (ss) and an offset sigma of 7.1 to 7.6 mV, and every sample trimmed. The figures above are for the samples that trim.
 
@@ -412,7 +401,7 @@ The histogram holds f-3dB at 27 C at both supply ends for each of the 30 samples
 Model
 -----
 
-model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.12 to 0.64 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, every block extracted).
+model/booquad.va is a Verilog-A model of the loop for OpenVAF, for system simulations and records too long for the transistors. It carries the two integrators with their output conductance, gm2, a third-order term at each transconductor's input and an input-referred noise density (white and 1/f). Its parameters come from block benches at each corner and landed code, and doc/model.rst describes its ports, parameters and use. The model's f-3dB agrees with the transistors' within 0.18 to 2.6 % at the four corners (row model_fp, limit 3 %, ``signoff run signoff/booquad.toml``, every block extracted).
 
 A 1.1 ms record on the model (``make model-record`` of 2026-12-24, doc/results/model_record.csv, parameters from the model bench at tt with every block extracted) puts a full-scale 100 kHz tone beside a 100 mVpp square interferer at 21 kHz to 997 kHz, as an inverter's edges couple in. The tone alone gives -58.9 dBc of THD, against -58.1 dBc for the transistors at tt in the sign-off's thd bench. The largest intermodulation product grows from -61.8 dBc with a 21 kHz interferer to -53.0 dBc at 499 kHz and at 997 kHz, because an interferer near the pole swings node 1 and so the input of gm3. The record has no noise.
 
@@ -455,12 +444,12 @@ Every block is drawn by a gdstk script in layout/ from Magic's device generators
      - 7,741 um2
      - signoff/booquad_buffer.toml
    * - booquad_tune_dac
-     - the tuning DAC: 63 mantissa units and their mirror in one array with a common centroid, the 16-strip string between dummies, the replicas, switches and decoding
-     - 87.6 x 150.8 um
-     - 13,207 um2
+     - the tuning DAC: 63 mantissa units and their mirror in one array with a common centroid, the PTAT core's units in a row either side of it, the core's diode amid its eight copies, the 16-strip string and the core's eight strips between dummies, the replicas, the start kick, switches and decoding
+     - 95.3 x 198.6 um
+     - 18,924 um2
      - signoff/booquad.toml (drawn and extracted there; its own configuration comes with the master)
 
-The cells add up to 0.274 mm2 with three gm cells. The arrays take half of it, because the noise sets C.
+The cells add up to 0.280 mm2 with three gm cells. The arrays take half of it, because the noise sets C.
 
 .. image:: gmcell_layout.png
    :width: 200
@@ -480,4 +469,4 @@ The cells add up to 0.274 mm2 with three gm cells. The arrays take half of it, b
 Limitations
 -----------
 
-The tune code that holds Gm over temperature comes from a fixed point of a gm cell, which stands in for the tuning loop's master until that is built, so in this release the code must come from your host. Each cell's Gm follows its own input common mode through the tuning devices (-1.6 % per 10 mV at the mid code), so f-3dB at ss, 1.62 V and -40 C reads 0.977 MHz with the code held at the fixed point, the DC gain reaches 0.996 at ss_n40C_1v62, and mismatch spreads the Q code over more than its 3-bit range, so the trim rejects some parts (section Mismatch). The output noise is 93.3 uVrms at ss, 1.62 V and 125 C against 110. The extraction's MIM capacitance is about 4.5 % high (signoff/pending, tool_mim_overlap), so silicon is expected to land capacitor codes about two higher than the simulations in this datasheet. Every row not met and every miss recorded outside CI is listed in signoff/pending.
+In this release the tune code is held at the trim's 64, because the tuning loop's master is not built. With the code held, f-3dB stays within 0.965 to 1.008 MHz at -40 and 125 C over the four corners, outside the 27 C band of 0.98 to 1.02 MHz at ss and -40 C and at 125 C. Each cell's Gm follows its own input common mode through the tuning devices (-1.6 % per 10 mV at the mid code), so the DC gain reaches 0.996 at ss_n40C_1v62 and mismatch spreads the Q code over more than its 3-bit range, so the trim rejects some parts (section Mismatch). The output noise is 94.0 uVrms at ss, 1.62 V and 125 C against 110. The extraction's MIM capacitance is about 4.5 % high (signoff/pending, tool_mim_overlap), so silicon is expected to land capacitor codes about two higher than the simulations in this datasheet. Every row not met and every miss recorded outside CI is listed in signoff/pending.

@@ -14,48 +14,48 @@ booquad is a trimmed gm-C lowpass biquad for the anti-aliasing front of a phase-
  tune_code[6:0] ->[tuning DAC]-> vtune, the tuning devices of gm1 to gm4
 ```
 
-Four degenerated folded-cascode transconductors, each with its own continuous-time common-mode feedback, and two switched MIM arrays form the two-integrator loop. gm2 is built from unit slices whose degeneration resistor has a switch at its midpoint, the AC virtual ground. Opening the switch takes a slice's transconductance to zero without moving any bias or common-mode current, so the Q code changes nothing but Q. Every tail and follower sink is degenerated and runs from a bias line of its own, and the observation followers run only in trim mode, set by the trim register's observe bit, so the filter spends its current in service where the noise is made. Every degeneration string also carries triode devices next to its midpoint, whose gate voltage a 7-bit tuning DAC sets from the tune code, so that a tuning loop can hold Gm over temperature. The loop's master is the next part to build. An enable input powers the whole filter down to a leakage current. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Four degenerated folded-cascode transconductors, each with its own continuous-time common-mode feedback, and two switched MIM arrays form the two-integrator loop. gm2 is built from unit slices whose degeneration resistor has a switch at its midpoint, the AC virtual ground. Opening the switch takes a slice's transconductance to zero without moving any bias or common-mode current, so the Q code changes nothing but Q. Every tail and follower sink is degenerated and runs from a bias line of its own, and the observation followers run only in trim mode, set by the trim register's observe bit, so the filter spends its current in service where the noise is made. Every degeneration string also carries triode devices next to its midpoint, whose overdrive a 7-bit tuning DAC sets from the tune code. The DAC's unit current comes from a PTAT core, so a held code holds Gm over temperature to a few percent, and a tuning loop can later take out the rest. The loop's master is the next part to build. An enable input powers the whole filter down to a leakage current. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every block is drawn and checked: the gm cell (gm1, gm3 and gm4), gm2, both capacitor arrays as one cell, the four followers as one cell, the bias generator and the tuning DAC. The figures below come from `make signoff` of 2026-12-25, in which `signoff run signoff/booquad.toml` simulates every block from its drawing's C-only extraction, with only the wiring between blocks estimated. Each run trims its own circuit at 1.80 V and 27 C in trim mode at the mid tune code, then holds the codes and measures in service mode. At -40 and 125 C the run holds the tune code at which a gm cell on its own bias generator and DAC has its 27 C mid-code Gm, the code that an ideal tuning loop would hold, because the loop's master is not built yet.
+Every block is drawn and checked: the gm cell (gm1, gm3 and gm4), gm2, both capacitor arrays as one cell, the four followers as one cell, the bias generator and the tuning DAC. The figures below come from `make signoff` of 2026-12-25, in which `signoff run signoff/booquad.toml` simulates every block from its drawing's C-only extraction, with only the wiring between blocks estimated. Each run trims its own circuit at 1.80 V and 27 C in trim mode at the mid tune code 64, then holds every code, the tune code included, and measures in service mode, as the chip holds them. The project's own fp_tuned rows also read f-3dB at -40 and 125 C at the tune code at which a gm cell on its own bias generator and DAC has its 27 C mid-code Gm, the code that an ideal tuning loop would hold. The loop's master that would set it is not built yet.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 0.989 MHz (ss, 1.62 V); range 0.989 to 1.008 | met |
-| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 1.009 MHz (tt, 1.98 V, sample 3); range 0.992 to 1.009 | met |
-| pole Q | 0.657 to 0.757 | 0.723 to 0.733 | met |
-| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 93.3 uVrms (ss_125C_1v62) | met |
-| THD, 400 mVpp at 100 kHz | at most -45 dBc | -53.5 dBc (ss_125C_1v62) | met |
-| THD with mismatch | at most -45 dBc | -51.4 dBc (tt, sample 2) | met |
+| f-3dB at 27 C, both supply ends | 0.98 to 1.02 MHz | 1.013 MHz (tt, 1.98 V); range 0.988 to 1.013 | met |
+| f-3dB with mismatch, 4 samples trimmed | 0.98 to 1.02 MHz | 0.984 MHz (tt, 1.62 V, sample 3); range 0.984 to 1.010 | met |
+| pole Q | 0.657 to 0.757 | 0.714 to 0.733 | met |
+| output noise, 1 kHz to 10 MHz | at most 110 uVrms | 94.0 uVrms (ss_125C_1v62) | met |
+| THD, 400 mVpp at 100 kHz | at most -45 dBc | -53.5 dBc (ff_n40C_1v98) | met |
+| THD with mismatch | at most -45 dBc | -52.1 dBc (tt, sample 4) | met |
 | THD at typical (stretch) | at most -55 dBc | -57.5 dBc | met |
-| common-mode phase margin, code 0 | at least 55 deg | 76.0 deg (ss_125C_1v62) | met |
-| power at typical, service mode | at most 2.2 mW | 2.148 mW (trim mode 2.342 mW) | met |
-| f-3dB over temperature at the tune code that holds Gm (stretch) | 0.96 to 1.04 MHz | 0.977 to 1.015 MHz | met |
-| f-3dB at -40 and 125 C at that tune code (own row) | 0.98 to 1.02 MHz | 0.977 MHz (ss_125C_1v62, -40 C) | missed |
-| pole Q at -40 and 125 C at that tune code (own row) | 0.657 to 0.757 | 0.722 to 0.733 | met |
-| tune codes from the ends of their range (own row) | at least 4 | 31 (ff, 125 C) | met |
-| landed capacitor code error | at most 0.5 LSB | 0.42 LSB (ss) | met |
-| landed Q code error | at most 0.5 LSB | 0.45 LSB (tt) | met |
+| common-mode phase margin, code 0 | at least 55 deg | 76.1 deg (ss_125C_1v62) | met |
+| power at typical, service mode | at most 2.2 mW | 2.149 mW (trim mode 2.343 mW) | met |
+| f-3dB at -40 and 125 C, every code held from the trim (stretch) | 0.96 to 1.04 MHz | 0.965 MHz (ss, 1.62 V, -40 C); range 0.965 to 1.008 | met |
+| f-3dB at -40 and 125 C at the tune code an ideal loop would hold (own row) | 0.98 to 1.02 MHz | 0.985 MHz (ss, 1.62 V, -40 C); range 0.985 to 1.011 | met |
+| pole Q at -40 and 125 C at that tune code (own row) | 0.657 to 0.757 | 0.714 to 0.734 | met |
+| that tune code from the ends of its range (own row) | at least 4 | 57 (ff, 125 C) | met |
+| landed capacitor code error | at most 0.5 LSB | 0.44 LSB (ff) | met |
+| landed Q code error | at most 0.5 LSB | 0.36 LSB (tt) | met |
 | 5 MHz rejection, typical | at least 25 dB | 28.2 dB | met |
-| 5 MHz rejection, every corner | at least 25 dB | 28.2 dB | met |
+| 5 MHz rejection, every corner | at least 25 dB | 27.9 dB (ff_n40C_1v98) | met |
 | start-up, node common mode within 20 mV | at most 20 us | 0 us after the 10 us ramp | met |
 | DC gain to the buffered output (own row) | 0.95 to 0.99 | 0.996 (ss_n40C_1v62); range 0.968 to 0.996 | missed |
 | output DC level (own row) | 0.20 to 0.45 V | 0.312 to 0.396 V | met |
-| node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | no value: sample 4 at ss_n40C_1v62 fails its Q search | missed |
-| start-up with mismatch, each node to its own level (own row) | at most 20 us | no value, the same sample | missed |
-| room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 4 capacitor codes (ss) and 3 Q codes | met |
-| supply current with enable low (own rows) | at most 1 uA at tt, 5 uA elsewhere | 0.023 uA (tt), 0.139 uA (ss_125C_1v62) | met |
-| enable rising to both nodes at their own level (own row) | at most 20 us | 1.31 us (ss_n40C_1v62) | met |
-| model f-3dB against transistors | at most 3 % | 2.26 % (ss_n40C_1v62); 0.24 to 2.26 % | met |
+| node common mode with mismatch, 3 sigma of 8 samples (own row) | 0.85 to 0.95 V | no value: samples 2 and 4 at ss_n40C_1v62 fail their Q search | missed |
+| start-up with mismatch, each node to its own level (own row) | at most 20 us | no value, the same samples | missed |
+| room from the landed codes to the ends of their ranges (own rows) | at least 2 codes | 4 capacitor codes (ss) and 2 Q codes (ff) | met |
+| supply current with enable low (own rows) | at most 1 uA at tt, 5 uA elsewhere | 0.023 uA (tt), 0.142 uA (ss_125C_1v62) | met |
+| enable rising to both nodes at their own level (own row) | at most 20 us | 1.30 us (ss_n40C_1v62) | met |
+| model f-3dB against transistors | at most 3 % | 2.6 % (ss_n40C_1v62); 0.18 to 2.6 % | met |
 | register testbench failures, unknown bits after reset (Icarus, RTL) | 0 and 0 | 0 and 0 | met |
 | register flow, sky130hd, slow and fast corners with 5 % derate | slack at least 0 ns, no violations | setup 18.349 ns, hold 0.374 ns, 0 violations | met |
 | register delivers the landed word: code-pin and sdo bits wrong (own rows) | 0 and 0 | 0 and 0 at every corner | met |
 | observe low after the host's reload of the landed word (own row) | 0 bits high | 0 at every corner | met |
 
-The four missed rows share one cause. The tuning devices' gates share vtune, which the DAC builds on a replica of the pair's source with its gate at vcm, while each cell's pair sits at its own input's common mode. A cell's Gm therefore moves by -1.6 % per 10 mV of its input common mode at the mid code, against -0.13 % without the devices (gmcell bench at tt, schematic), and node 1 and node 2 sit a few millivolts off 0.9 V at ss and -40 C and about 10 mV apart under mismatch. The fix, a tuning gate made in each cell from its own degeneration midpoint, is the next attempt (signoff/pending).
+The three missed rows share one cause. The tuning devices' gates share vtune, which the DAC builds on a replica of the pair's source with its gate at vcm, while each cell's pair sits at its own input's common mode. A cell's Gm therefore moves by -1.6 % per 10 mV of its input common mode at the mid code, against -0.13 % without the devices (gmcell bench at tt, schematic), and node 1 and node 2 sit a few millivolts off 0.9 V at ss and -40 C and about 10 mV apart under mismatch. The fix, a tuning gate made in each cell from its own degeneration midpoint, is the next attempt (signoff/pending).
 
-The trim lands capacitor codes 12, 4 and 24 and Q codes 4, 3 and 4 at tt, ss and ff (trim bench, every block extracted), where the codes crossed at 12.32, 3.59 and 23.88 and at 4.45, 2.70 and 3.94.
+The trim lands capacitor codes 12, 4 and 24 and Q codes 4, 3 and 5 at tt, ss and ff (trim bench of the same run), where the codes crossed at 12.26, 3.84 and 24.44 and at 4.37, 3.31 and 4.75.
 
 Each drawn cell has its own sign-off, and each ends SIGNOFF PASS in the same `make signoff`: zero DRC errors in KLayout and Magic, an LVS match, and these rows on the extracted cell against its schematic. The tuning DAC is drawn, checked and extracted in the filter's configuration. Its own configuration, with the locked row of the tuning master, comes with the master.
 
@@ -76,7 +76,7 @@ Each drawn cell has its own sign-off, and each ends SIGNOFF PASS in the same `ma
 | booquad_gm2 | 160.9 x 418.0 um | 67,259 um2 |
 | booquad_arrays (C1 and C2) | 322.7 x 396.5 um | 127,940 um2 |
 | booquad_followers | 77.3 x 100.1 um | 7,741 um2 |
-| booquad_tune_dac | 87.6 x 150.8 um | 13,207 um2 |
+| booquad_tune_dac | 95.3 x 198.6 um | 18,924 um2 |
 
 Rows not met yet, and parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -102,8 +102,8 @@ Other targets:
 | `make blocks` | runs the block benches of benches/blocks at the corners of the design review, then sweeps the gm cell's and gm2's Gm over every tune code at both temperature ends for each process at each supply end and prints the code that each end needs, the steps and Gm/gm2 (`python3 -m booquad.tuning`) |
 | `make extracted` | extracts every drawn block into build/extracted/ for the runs below |
 | `make sweep-codes` | f-3dB and Q at every trim code and corner with every drawn block from its extraction, written to doc/results/code_sweep.csv |
-| `make crossings` | each block's shortest bench and the trimmed filter's response, THD and headroom (fold source and cascode margins, tail current) at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), with every drawn block from its extraction in the filter, written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
-| `make mismatch` | 30 trimmed mismatch samples of the filter with every drawn block extracted, at tt_27C_1v80, ss_n40C_1v62 and ff_n40C_1v98 (codes with their room, f-3dB at both supply ends, Q, THD, node common modes, output offset and the tune code at the corner's own temperature) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
+| `make crossings` | each block's shortest bench and the trimmed filter's response, THD and headroom (fold source and cascode margins, tail current) with every code held at four crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), with every drawn block from its extraction in the filter, written to doc/results/crossings.csv with `JOBS` ngspice sessions at once (default 2) |
+| `make mismatch` | 30 trimmed mismatch samples of the filter with every drawn block extracted, at tt_27C_1v80, ss_n40C_1v62 and ff_n40C_1v98 (codes with their room, f-3dB at both supply ends, Q, THD, node common modes and output offset with every code held, and the tune code that would hold Gm at the corner's own temperature) with their mean, sigma and worst, written to doc/results/mismatch.csv with `JOBS` ngspice sessions at once (default 2) |
 | `make layout` | draws the gm cell, the bias generator, gm2, both arrays, the four followers and the tuning DAC with gdstk and Magic's device generators, into build/layout/ |
 | `make layout-png` | renders the pictures of the drawn cells in doc/ with KLayout |
 | `make results` | runs the sign-off and turns its tables into doc/results/signoff_table.md and doc/results/performance.rst, which the datasheet includes |

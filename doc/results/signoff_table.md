@@ -6,42 +6,42 @@ Source: every block from its drawing's extraction (C only): the gm cell for gm1,
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowpass -3 dB frequency at 27 C and both supply ends | at least 0.98, at most 1.02 | 0.98946 | MHz | ss_125C_1v62 temp=27 vdd=1.62 | 0.98946 | 1.0084 | met on the schematic |
-| lowpass -3 dB frequency with mismatch, each sample trimmed | at least 0.98, at most 1.02 | 1.0088 | MHz | tt_27C_1v80 temp=27 vdd=1.98 sample 3 | 0.99188 | 1.0088 | met on the schematic |
-| pole Q | at least 0.657, at most 0.757 | 0.7334 |  | ss_125C_1v62 | 0.7234 | 0.7334 | met on the schematic |
-| differential output noise, 1 kHz to 10 MHz, from .noise | at most 110 | 93.34 | uVrms | ss_125C_1v62 | 93.34 | 93.34 | met on the schematic |
-| THD at the lowpass output, 400 mVpp differential 100 kHz input | at most -45 | -53.52 | dBc | ss_125C_1v62 | -58.26 | -53.52 | met on the schematic |
-| THD with mismatch | at most -45 | -51.35 | dBc | tt_27C_1v80 sample 2 | -57.38 | -51.35 | met on the schematic |
-| THD at typical | at most -55 | -57.48 | dBc | tt_27C_1v80 | -57.48 | -57.48 | met on the schematic (stretch) |
-| worst common-mode loop phase margin at capacitor code 0 | at least 55 | 76.03 | deg | ss_125C_1v62 | 76.03 | 79.42 | met on the schematic |
-| supply power, trimmed, no signal | at most 2.2 | 2.148 | mW | tt_27C_1v80 | 2.148 | 2.148 | met on the schematic |
-| lowpass -3 dB frequency at both temperature ends, 27 C code held | at least 0.96, at most 1.04 | 0.97736 | MHz | ss_125C_1v62 temp=-40 | 0.97736 | 1.0151 | met on the schematic (stretch) |
-| landed capacitor code against the crossing of \|BP\| = \|LP\| at 1 MHz | at most 0.5 | 0.424 | LSB | ss_125C_1v62 temp=27 vdd=1.8 | 0.0892 | 0.424 | met on the schematic |
-| landed gm2 code against the crossing of \|LP(1 MHz)\| = \|LP(10 kHz)\| - 3.0 dB | at most 0.5 | 0.451 | LSB | tt_27C_1v80 temp=27 vdd=1.8 | 0.0276 | 0.451 | met on the schematic |
-| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 28.17 | dB | tt_27C_1v80 | 28.17 | 28.17 | met on the schematic |
-| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 28.17 | dB | tt_27C_1v80 | 28.17 | 28.78 | met on the schematic |
+| lowpass -3 dB frequency at 27 C and both supply ends | at least 0.98, at most 1.02 | 1.0133 | MHz | tt_27C_1v80 temp=27 vdd=1.98 | 0.9875 | 1.0133 | met on the schematic |
+| lowpass -3 dB frequency with mismatch, each sample trimmed | at least 0.98, at most 1.02 | 0.98405 | MHz | tt_27C_1v80 temp=27 vdd=1.62 sample 3 | 0.98405 | 1.0101 | met on the schematic |
+| pole Q | at least 0.657, at most 0.757 | 0.7325 |  | ss_125C_1v62 | 0.7144 | 0.7325 | met on the schematic |
+| differential output noise, 1 kHz to 10 MHz, from .noise | at most 110 | 94.04 | uVrms | ss_125C_1v62 | 94.04 | 94.04 | met on the schematic |
+| THD at the lowpass output, 400 mVpp differential 100 kHz input | at most -45 | -53.5 | dBc | ff_n40C_1v98 | -58.1 | -53.5 | met on the schematic |
+| THD with mismatch | at most -45 | -52.13 | dBc | tt_27C_1v80 sample 4 | -55.16 | -52.13 | met on the schematic |
+| THD at typical | at most -55 | -57.51 | dBc | tt_27C_1v80 | -57.51 | -57.51 | met on the schematic (stretch) |
+| worst common-mode loop phase margin at capacitor code 0 | at least 55 | 76.09 | deg | ss_125C_1v62 | 76.09 | 79.39 | met on the schematic |
+| supply power, trimmed, no signal | at most 2.2 | 2.149 | mW | tt_27C_1v80 | 2.149 | 2.149 | met on the schematic |
+| lowpass -3 dB frequency at both temperature ends, 27 C code held | at least 0.96, at most 1.04 | 0.96493 | MHz | ss_125C_1v62 temp=-40 | 0.96493 | 1.0082 | met on the schematic (stretch) |
+| landed capacitor code against the crossing of \|BP\| = \|LP\| at 1 MHz | at most 0.5 | 0.44 | LSB | ff_n40C_1v98 temp=27 vdd=1.8 | 0.165 | 0.44 | met on the schematic |
+| landed gm2 code against the crossing of \|LP(1 MHz)\| = \|LP(10 kHz)\| - 3.0 dB | at most 0.5 | 0.365 | LSB | tt_27C_1v80 temp=27 vdd=1.8 | 0.247 | 0.365 | met on the schematic |
+| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 28.18 | dB | tt_27C_1v80 | 28.18 | 28.18 | met on the schematic |
+| 5 MHz tone against 100 kHz tone at the buffered lowpass output, transient | at least 25 | 27.88 | dB | ff_n40C_1v98 | 27.88 | 28.99 | met on the schematic |
 | supply ramp end until the common mode of node 1 and node 2 stays within 20 mV of 0.9 V | at most 20 | 0 | us | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| Verilog-A model -3 dB frequency against the transistors, same corner and code | at most 3 | 2.26 | % | ss_n40C_1v62 | 0.236 | 2.26 | met on the schematic |
+| Verilog-A model -3 dB frequency against the transistors, same corner and code | at most 3 | 2.6 | % | ss_n40C_1v62 | 0.177 | 2.6 | met on the schematic |
 | self-checking bench around the model, failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | output bits still unknown after reset, Icarus | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 18.349 | ns | tt_27C_1v80 | 18.349 | 18.349 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.374 | ns | tt_27C_1v80 | 0.374 | 0.374 | met |
 | routing and DRC violations of the routed trim register | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| lowpass -3 dB frequency at -40 and 125 C, codes trimmed at 27 C, at the tune code whose gm cell Gm equals its 27 C mid-code value (an ideal loop's code) | at least 0.98, at most 1.02 | 0.97736 | MHz | ss_125C_1v62 temp=-40 | 0.97736 | 1.0151 | missed on the schematic |
-| pole Q at -40 and 125 C at the tune code that the temperature needs | at least 0.657, at most 0.757 | 0.7334 |  | ss_125C_1v62 temp=125 | 0.7223 | 0.7334 | met on the schematic |
-| codes between the tune code that -40 or 125 C needs and the nearer end of its range | at least 4 | 31 |  | ff_n40C_1v98 temp=125 | 31 | 40 | met on the schematic |
-| DC gain from the input to the buffered lowpass output; unity holds at node 2 only | at least 0.95, at most 0.99 | 0.9963 |  | ss_n40C_1v62 | 0.9678 | 0.9963 | missed on the schematic |
+| lowpass -3 dB frequency at -40 and 125 C, codes trimmed at 27 C, at the tune code whose gm cell Gm equals its 27 C mid-code value (an ideal loop's code) | at least 0.98, at most 1.02 | 0.98454 | MHz | ss_125C_1v62 temp=-40 | 0.98454 | 1.0112 | met on the schematic |
+| pole Q at -40 and 125 C at the tune code that the temperature needs | at least 0.657, at most 0.757 | 0.7339 |  | ss_125C_1v62 temp=125 | 0.714 | 0.7339 | met on the schematic |
+| codes between the tune code that -40 or 125 C needs and the nearer end of its range | at least 4 | 57 |  | ff_n40C_1v98 temp=125 | 57 | 63 | met on the schematic |
+| DC gain from the input to the buffered lowpass output; unity holds at node 2 only | at least 0.95, at most 0.99 | 0.9962 |  | ss_n40C_1v62 | 0.9676 | 0.9962 | missed on the schematic |
 | DC level of outp and outn, one follower VGS below node 2 | at least 0.2, at most 0.45 | 0.3955 | V | ss_125C_1v62 | 0.3116 | 0.3955 | met on the schematic |
 | common mode of node 1 or node 2, whichever sits farther from 0.9 V, 3 sigma about the mean over mismatch | at least 0.85, at most 0.95 |  | V |  |  |  | not measured |
 | supply ramp end until node 1 and node 2 each stay within 20 mV of their own final level, every mismatch sample | at most 20 |  | us |  |  |  | not measured |
 | code-pin bits, read against half the supply, that differ from the word loaded last: after a first word that differs from the reset and landed words, before the tone window and after the readback | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | observe read high at its pin, against half the supply, after the host's load of the landed word that follows a tester frame with observe set | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | bits of the held word clocked out on sdo after the tone window that differ from the landed word | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| supply current with enable low, averaged over 20 us of a transient after the supply ramp | at most 1 | 0.02269 | uA | tt_27C_1v80 | 0.02269 | 0.02269 | met on the schematic |
-| supply current with enable low, averaged over 20 us of a transient after the supply ramp | at most 5 | 0.1391 | uA | ss_125C_1v62 | 0.0168 | 0.1391 | met on the schematic |
-| enable rising until node 1 and node 2 each stay within 20 mV of their own final level | at most 20 | 1.314 | us | ss_n40C_1v62 | 1.208 | 1.314 | met on the schematic |
+| supply current with enable low, averaged over 20 us of a transient after the supply ramp | at most 1 | 0.02282 | uA | tt_27C_1v80 | 0.02282 | 0.02282 | met on the schematic |
+| supply current with enable low, averaged over 20 us of a transient after the supply ramp | at most 5 | 0.1415 | uA | ss_125C_1v62 | 0.01689 | 0.1415 | met on the schematic |
+| enable rising until node 1 and node 2 each stay within 20 mV of their own final level | at most 20 | 1.299 | us | ss_n40C_1v62 | 1.197 | 1.299 | met on the schematic |
 | codes between the landed capacitor code and the nearer end of its range | at least 2 | 4 |  | ss_125C_1v62 temp=27 vdd=1.8 | 4 | 12 | met on the schematic |
-| codes between the landed gm2 code and the nearer end of its range | at least 2 | 3 |  | tt_27C_1v80 temp=27 vdd=1.8 | 3 | 3 | met on the schematic |
+| codes between the landed gm2 code and the nearer end of its range | at least 2 | 2 |  | ff_n40C_1v98 temp=27 vdd=1.8 | 2 | 3 | met on the schematic |
 
 ## signoff/booquad_gmcell.toml
 
